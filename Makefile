@@ -1,0 +1,96 @@
+# ------------------------------------------------------------------
+# Makefile : domira netlists, benches, tests and sign-off
+# ------------------------------------------------------------------
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+VENV       := .venv
+PYTHON     := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT
+export PYTHONPATH := $(CURDIR)
+
+CELLS      := domira_bias domira_core
+NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+CONFIGS    := $(wildcard signoff/*.toml)
+CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all venv netlist sequencer typical plots pcno test check clean
+
+all: netlist sequencer
+
+# ------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------
+# Leaf cells from xschem
+# ------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem may exit 0 with no netlist, so the output is checked
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	mkdir -p build/netlist $(HOME)/.xschem
+	rm -f $@
+	cd xschem && xschem -n -s -q -x -l $(CURDIR)/build/netlist/$*.log --rcfile xschemrc \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(CURDIR)/build/netlist $*.sch
+	grep -q '^\.subckt $* ' $@
+	! grep -i 'error' build/netlist/$*.log
+
+# ------------------------------------------------------------------
+# Sequencer for d_cosim
+# ------------------------------------------------------------------
+
+sequencer: build/sim/domira_sequencer.vvp
+
+build/sim/domira_sequencer.vvp: rtl/domira_sequencer.sv
+	mkdir -p build/sim
+	iverilog -g2012 -Wall -o $@ $<
+
+# ------------------------------------------------------------------
+# Design runs
+# ------------------------------------------------------------------
+
+# typical-corner benches, results table, Touchstone file and plots
+typical: venv netlist sequencer
+	$(PYTHON) scripts/typical.py
+
+# datasheet plots, copied from the last typical run
+plots:
+	$(PYTHON) scripts/typical.py --no-run
+	mkdir -p doc/plots
+	cp build/plots/*.png doc/plots/
+
+# noise figure against M1 width, writes doc/noise_optimisation_table.rst
+pcno: venv netlist
+	$(PYTHON) scripts/pcno.py
+
+# ------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+check: venv netlist sequencer test
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "------------------------------------------------------------------"; \
+	echo "signoff/pending"; \
+	echo "------------------------------------------------------------------"; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

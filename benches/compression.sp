@@ -1,0 +1,59 @@
+* domira input compression bench
+.include $ROOT/spice/domira_analog.spice
+
+* ------------------------------------------------------------------
+* Tone steps
+* ------------------------------------------------------------------
+
+* 18 steps of 2 dB from -30 dBm available, 50 ns each
+.param f0      = 2.44e9
+.param pstart  = -30
+.param pstep   = 2
+.param tstep   = 50n
+.param tskip   = 12n
+.param tedge   = 1n
+.param rsource = 50
+.param rload   = 50
+
+* ------------------------------------------------------------------
+* Supply and controls
+* ------------------------------------------------------------------
+
+vdd    vdd    0  {vdd}
+ven    en_src 0  {vdd}
+ren    en_src en 100
+vbyp   byp    0  0
+
+* ------------------------------------------------------------------
+* Source, device and load
+* ------------------------------------------------------------------
+
+* Peak open-circuit amplitude of step k is sqrt(8 Rs P), with P in watts.
+bamp   amp    0  v = sqrt(8 * rsource * 1e-3 * pwr(10, (pstart + pstep * floor(time / tstep)) / 10))
++                    * min(1, time / tedge)
+bsrc   src    0  v = v(amp) * sin(2 * 3.14159265 * f0 * time)
+rsrc   src    rf_in {rsource}
+cpadin  rf_in  0  100f
+xdut    vdd 0 rf_in rf_out en byp domira_analog
+cpadout rf_out 0  100f
+rldout  rf_out 0  {rload}
+
+.save v(rf_out) v(xdut.g) v(xdut.d) l.xdut.xld.l1#branch
+
+.control
+tran 4p 900n 0 4p
+let i_drain = l.xdut.xld.l1#branch
+set wr_singlescale
+set wr_vecnames
+wrdata compression.dat v(rf_out) v(xdut.g) v(xdut.d) i_drain
+echo "f0_hz 2.44e9" > compression.cfg
+echo "p_start_dbm -30" >> compression.cfg
+echo "p_step_db 2" >> compression.cfg
+echo "steps 18" >> compression.cfg
+echo "t_step_s 50e-9" >> compression.cfg
+echo "t_skip_s 12e-9" >> compression.cfg
+echo "r_source_ohm 50" >> compression.cfg
+echo "r_load_ohm 50" >> compression.cfg
+.endc
+
+.end

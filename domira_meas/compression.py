@@ -1,0 +1,141 @@
+# ------------------------------------------------------------------
+# compression.py : input 1 dB point from a stepped-tone transient
+# ------------------------------------------------------------------
+
+import math
+import re
+
+import numpy as np
+from scipy.interpolate import Akima1DInterpolator
+
+from domira_meas import MeasurementError
+from domira_meas.readers import read_config, read_wrdata, require
+
+CONFIG_KEYS            = ("f0_hz", "p_start_dbm", "p_step_db", "steps", "t_step_s", "t_skip_s",
+                          "r_source_ohm", "r_load_ohm")
+POINTS_PER_CYCLE       = 64
+MIN_CYCLES             = 4
+MIN_RAW_POINTS         = 20
+SMALL_SIGNAL_SPREAD_DB = 0.5
+
+
+def read_setup(path):
+    setup = read_config(path, CONFIG_KEYS)
+    require(setup["f0_hz"] > 0, path, "f0_hz must be positive")
+    require(setup["p_step_db"] > 0, path, "p_step_db must be positive")
+    require(setup["steps"] >= 3 and setup["steps"] == int(setup["steps"]), path,
+            "steps must be a whole number of at least 3")
+    require(setup["t_step_s"] > 0, path, "t_step_s must be positive")
+    require(0 <= setup["t_skip_s"] < setup["t_step_s"], path,
+            "t_skip_s must lie in [0, t_step_s)")
+    # The drive is given as available power, so r_source_ohm is only checked.
+    require(setup["r_source_ohm"] > 0 and setup["r_load_ohm"] > 0, path,
+            "r_source_ohm and r_load_ohm must be positive")
+    setup["steps"] = int(setup["steps"])
+    return setup
+
+
+def figure_name(vector):
+    return re.sub(r"[^A-Za-z0-9]+", "_", vector).strip("_")
+
+
+def is_current(vector):
+    return vector.lower().startswith(("i(", "i_"))
+
+
+# ------------------------------------------------------------------
+# fundamental of each step
+# ------------------------------------------------------------------
+
+def step_windows(setup, path):
+    """Start times of the analysed windows and the whole number of cycles in each."""
+    f0 = setup["f0_hz"]
+    cycles = math.floor((setup["t_step_s"] - setup["t_skip_s"]) * f0 * (1 + 1e-9))
+    require(cycles >= MIN_CYCLES, path,
+            f"t_step_s - t_skip_s holds {cycles} cycles of f0_hz, at least {MIN_CYCLES} are needed")
+    starts = np.arange(setup["steps"]) * setup["t_step_s"] + setup["t_skip_s"]
+    return starts, cycles
+
+
+def fundamentals(time, columns, setup, path):
+    """Amplitude and mean of every column in every step, as (steps, columns) arrays."""
+    f0 = setup["f0_hz"]
+    starts, cycles = step_windows(setup, path)
+    length = cycles / f0
+    slack = 1e-6 / f0
+    if time[0] > starts[0] + slack or time[-1] < starts[-1] + length - slack:
+        raise MeasurementError(f"{path}: time {time[0]:.4g} to {time[-1]:.4g} s does not cover "
+                               f"the {setup['steps']} steps of the configuration")
+
+    # Akima keeps the resampled fundamental within 0.001 dB at 20 points per cycle, where
+    # linear interpolation would lose 0.08 dB, and it overshoots less than a spline on spikes.
+    curves = [Akima1DInterpolator(time, columns[:, column]) for column in range(columns.shape[1])]
+    count = cycles * POINTS_PER_CYCLE
+    phase = np.exp(-2j * np.pi * np.arange(count) / POINTS_PER_CYCLE)
+    amplitude = np.empty((len(starts), columns.shape[1]))
+    mean = np.empty_like(amplitude)
+    for step, start in enumerate(starts):
+        # raw sampling of the transient
+        inside = (time >= start) & (time <= start + length)
+        raw = np.concatenate(([start], time[inside], [start + length]))
+        if np.max(np.diff(raw)) > 1 / (MIN_RAW_POINTS * f0):
+            raise MeasurementError(f"{path}: step {step} is sampled more coarsely than "
+                                   f"{MIN_RAW_POINTS} points per cycle of f0_hz "
+                                   "(set the transient's maximum step)")
+
+        grid = start + np.arange(count) / (POINTS_PER_CYCLE * f0)
+        for column, curve in enumerate(curves):
+            samples = curve(grid)
+            amplitude[step, column] = 2 * abs(np.dot(samples, phase)) / count
+            mean[step, column] = np.mean(samples)
+    return amplitude, mean
+
+
+# ------------------------------------------------------------------
+# 1 dB point
+# ------------------------------------------------------------------
+
+def measure(config_path, data_path):
+    setup = read_setup(config_path)
+    vectors, data = read_wrdata(data_path, "time")
+    extra = vectors[1:]
+    names = [figure_name(vector) for vector in extra]
+    figures = [f"{name}_mean" if is_current(vector) else f"{name}_swing_v"
+               for name, vector in zip(names, extra)]
+    for vector, name in zip(extra, names):
+        if not name:
+            raise MeasurementError(f"{data_path} line 1: vector '{vector}' gives no figure name")
+    if len(set(figures)) != len(figures):
+        raise MeasurementError(f"{data_path} line 1: vector names {' '.join(extra)} "
+                               "give the same figure name twice")
+
+    amplitude, mean = fundamentals(data[:, 0], data[:, 1:], setup, data_path)
+    output = amplitude[:, 0]
+    if np.any(output <= 0):
+        raise MeasurementError(f"{data_path}: no output at f0_hz in step {int(np.argmin(output))}")
+
+    p_in = setup["p_start_dbm"] + setup["p_step_db"] * np.arange(setup["steps"])
+    p_out = 10 * np.log10(output**2 / (2 * setup["r_load_ohm"]) / 1e-3)
+    gain = p_out - p_in
+    gain_small = np.mean(gain[:2])
+    loss = gain_small - gain
+
+    if abs(gain[1] - gain[0]) > SMALL_SIGNAL_SPREAD_DB:
+        raise MeasurementError(f"{data_path}: gain changes {gain[1] - gain[0]:+.3g} dB between "
+                               "the first two steps, so the sweep does not start at small signal")
+    falling = np.nonzero(loss >= 1)[0]
+    if falling.size == 0:
+        raise MeasurementError(f"{data_path}: gain never falls 1 dB below its small-signal "
+                               f"{gain_small:.3f} dB (least {gain.min():.3f} dB at "
+                               f"{p_in[np.argmin(gain)]:.3g} dBm), so no 1 dB point")
+    step = falling[0]
+    fraction = (1 - loss[step - 1]) / (loss[step] - loss[step - 1])
+
+    def at_point(values):
+        return values[step - 1] + fraction * (values[step] - values[step - 1])
+
+    results = [("p1db_in_dbm", at_point(p_in)), ("gain_small_db", gain_small)]
+    for column, (vector, figure) in enumerate(zip(extra, figures), start=1):
+        source = mean if is_current(vector) else amplitude
+        results.append((figure, at_point(source[:, column])))
+    return results

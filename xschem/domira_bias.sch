@@ -1,0 +1,385 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------------
+domira_bias.sch : constant-gm bias with start-up and power-down
+------------------------------------------------------------------} -120 -900 0 0 0.3 0.3 {}
+T {Beta multiplier} 160 -780 0 0 0.4 0.4 {}
+T {Output buffer and legs} 560 -780 0 0 0.4 0.4 {}
+T {Power-down} 1160 -780 0 0 0.4 0.4 {}
+T {Start-up} 1560 -780 0 0 0.4 0.4 {}
+T {The loop resistor is 30% res_high_po and 70% res_generic_nd.
+The n-diffusion share has the larger positive temperature coefficient,
+so less current is lost at the cold corner. Its mismatch is not modelled in the kit.} -120 -860 0 0 0.25 0.25 {}
+T {MSH ties po to pg while the start-up runs, so the output legs
+are pulled on together with the loop instead of slewing from VDD.} 1360 -60 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -100 -700 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -100 -660 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -100 -620 0 0 {name=p3 lab=EN}
+C {devices/opin.sym} -100 -580 0 0 {name=p4 lab=IREF}
+C {devices/opin.sym} -100 -540 0 0 {name=p5 lab=ICAS}
+C {sky130_fd_pr/res_high_po.sym} 300 -650 0 0 {name=R1
+W=6
+L=18.6
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 -680 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 300 -620 0 1 {name=l2 lab=rm}
+C {devices/lab_pin.sym} 280 -650 0 0 {name=l3 lab=VSS}
+T {loop resistor, poly share} 320 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 500 -650 0 0 {name=R2
+W=6
+L=121
+model=res_generic_nd
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 500 -680 0 1 {name=l4 lab=rm}
+C {devices/lab_pin.sym} 500 -620 0 1 {name=l5 lab=rs}
+C {devices/lab_pin.sym} 480 -650 0 0 {name=l6 lab=VSS}
+T {loop resistor, warm share} 520 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MP1
+L=3.5
+W=59.2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -430 0 1 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 220 -370 0 1 {name=l8 lab=pg}
+C {devices/lab_pin.sym} 180 -400 0 0 {name=l9 lab=pg}
+C {devices/lab_pin.sym} 220 -400 0 1 {name=l10 lab=VDD}
+T {pair unit, area for match} 140 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MP2
+L=3.5
+W=236.8
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -430 0 1 {name=l11 lab=rs}
+C {devices/lab_pin.sym} 420 -370 0 1 {name=l12 lab=ng}
+C {devices/lab_pin.sym} 380 -400 0 0 {name=l13 lab=pg}
+C {devices/lab_pin.sym} 420 -400 0 1 {name=l14 lab=rs}
+T {K = 4, own well} 340 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -150 0 0 {name=MN1
+L=5
+W=39.6
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -180 0 1 {name=l15 lab=pg}
+C {devices/lab_pin.sym} 220 -120 0 1 {name=l16 lab=VSS}
+C {devices/lab_pin.sym} 180 -150 0 0 {name=l17 lab=ng}
+C {devices/lab_pin.sym} 220 -150 0 1 {name=l18 lab=VSS}
+T {loop mirror, long L} 140 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=MN2
+L=5
+W=39.6
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -180 0 1 {name=l19 lab=ng}
+C {devices/lab_pin.sym} 420 -120 0 1 {name=l20 lab=VSS}
+C {devices/lab_pin.sym} 380 -150 0 0 {name=l21 lab=ng}
+C {devices/lab_pin.sym} 420 -150 0 1 {name=l22 lab=VSS}
+T {loop mirror diode} 340 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=MN3
+L=5
+W=49.5
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -180 0 1 {name=l23 lab=po}
+C {devices/lab_pin.sym} 620 -120 0 1 {name=l24 lab=VSS}
+C {devices/lab_pin.sym} 580 -150 0 0 {name=l25 lab=ng}
+C {devices/lab_pin.sym} 620 -150 0 1 {name=l26 lab=VSS}
+T {5 of 4 fingers, 50 uA} 540 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MP3
+L=2
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -430 0 1 {name=l27 lab=VDD}
+C {devices/lab_pin.sym} 620 -370 0 1 {name=l28 lab=po}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l29 lab=po}
+C {devices/lab_pin.sym} 620 -400 0 1 {name=l30 lab=VDD}
+T {output unit, 10 um fingers} 540 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MPI
+L=2
+W=800
+nf=80
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -430 0 1 {name=l31 lab=VDD}
+C {devices/lab_pin.sym} 820 -370 0 1 {name=l32 lab=IREF}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l33 lab=po}
+C {devices/lab_pin.sym} 820 -400 0 1 {name=l34 lab=VDD}
+T {twenty units, 1 mA} 740 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MPC
+L=2
+W=80
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -430 0 1 {name=l35 lab=VDD}
+C {devices/lab_pin.sym} 1020 -370 0 1 {name=l36 lab=ICAS}
+C {devices/lab_pin.sym} 980 -400 0 0 {name=l37 lab=po}
+C {devices/lab_pin.sym} 1020 -400 0 1 {name=l38 lab=VDD}
+T {two units, 100 uA} 940 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MSWP
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -430 0 1 {name=l39 lab=VDD}
+C {devices/lab_pin.sym} 1220 -370 0 1 {name=l40 lab=pg}
+C {devices/lab_pin.sym} 1180 -400 0 0 {name=l41 lab=EN}
+C {devices/lab_pin.sym} 1220 -400 0 1 {name=l42 lab=VDD}
+T {loop off, minimum size} 1140 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MSWO
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -430 0 1 {name=l43 lab=VDD}
+C {devices/lab_pin.sym} 1420 -370 0 1 {name=l44 lab=po}
+C {devices/lab_pin.sym} 1380 -400 0 0 {name=l45 lab=EN}
+C {devices/lab_pin.sym} 1420 -400 0 1 {name=l46 lab=VDD}
+T {legs off, minimum size} 1340 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=MSWN
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -180 0 1 {name=l47 lab=ng}
+C {devices/lab_pin.sym} 820 -120 0 1 {name=l48 lab=VSS}
+C {devices/lab_pin.sym} 780 -150 0 0 {name=l49 lab=enb}
+C {devices/lab_pin.sym} 820 -150 0 1 {name=l50 lab=VSS}
+T {loop off, minimum size} 740 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MSUP
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -430 0 1 {name=l51 lab=VDD}
+C {devices/lab_pin.sym} 1620 -370 0 1 {name=l52 lab=sn}
+C {devices/lab_pin.sym} 1580 -400 0 0 {name=l53 lab=enb}
+C {devices/lab_pin.sym} 1620 -400 0 1 {name=l54 lab=VDD}
+T {weak pull-up, 3 uA} 1540 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=MSUS
+L=0.5
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -180 0 1 {name=l55 lab=sn}
+C {devices/lab_pin.sym} 1020 -120 0 1 {name=l56 lab=VSS}
+C {devices/lab_pin.sym} 980 -150 0 0 {name=l57 lab=ng}
+C {devices/lab_pin.sym} 1020 -150 0 1 {name=l58 lab=VSS}
+T {senses loop current} 940 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=MSUD
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -180 0 1 {name=l59 lab=sn}
+C {devices/lab_pin.sym} 1220 -120 0 1 {name=l60 lab=VSS}
+C {devices/lab_pin.sym} 1180 -150 0 0 {name=l61 lab=enb}
+C {devices/lab_pin.sym} 1220 -150 0 1 {name=l62 lab=VSS}
+T {start-up off when EN low} 1140 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=MINJ
+L=1
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -180 0 1 {name=l63 lab=pg}
+C {devices/lab_pin.sym} 1420 -120 0 1 {name=l64 lab=VSS}
+C {devices/lab_pin.sym} 1380 -150 0 0 {name=l65 lab=sn}
+C {devices/lab_pin.sym} 1420 -150 0 1 {name=l66 lab=VSS}
+T {injector, sized for overshoot} 1340 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -150 0 0 {name=MSH
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -180 0 1 {name=l67 lab=po}
+C {devices/lab_pin.sym} 1620 -120 0 1 {name=l68 lab=pg}
+C {devices/lab_pin.sym} 1580 -150 0 0 {name=l69 lab=sn}
+C {devices/lab_pin.sym} 1620 -150 0 1 {name=l70 lab=VSS}
+T {po to pg during start} 1540 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MINVP
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -430 0 1 {name=l71 lab=VDD}
+C {devices/lab_pin.sym} 1820 -370 0 1 {name=l72 lab=enb}
+C {devices/lab_pin.sym} 1780 -400 0 0 {name=l73 lab=EN}
+C {devices/lab_pin.sym} 1820 -400 0 1 {name=l74 lab=VDD}
+T {EN inverter} 1740 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -150 0 0 {name=MINVN
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -180 0 1 {name=l75 lab=enb}
+C {devices/lab_pin.sym} 1820 -120 0 1 {name=l76 lab=VSS}
+C {devices/lab_pin.sym} 1780 -150 0 0 {name=l77 lab=EN}
+C {devices/lab_pin.sym} 1820 -150 0 1 {name=l78 lab=VSS}
+T {EN inverter} 1740 -90 0 0 0.2 0.2 {}

@@ -1,0 +1,125 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------------
+domira_core.sch : cascode pair, mirror, bypass and switches
+------------------------------------------------------------------} -600 -760 0 0 0.3 0.3 {}
+T {Amplifier} 300 -480 0 0 0.4 0.4 {}
+T {Mirror and cascode bias} -260 -480 0 0 0.4 0.4 {}
+T {Power-down and bypass} 900 -480 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -600 -600 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -600 -570 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -600 -540 0 0 {name=p3 lab=EN}
+C {devices/ipin.sym} -600 -510 0 0 {name=p4 lab=BYPASS}
+C {devices/iopin.sym} -600 -480 0 0 {name=p5 lab=IREF}
+C {devices/iopin.sym} -600 -450 0 0 {name=p6 lab=ICAS}
+C {devices/iopin.sym} -600 -420 0 0 {name=p7 lab=VB}
+C {devices/iopin.sym} -600 -390 0 0 {name=p8 lab=X}
+C {devices/iopin.sym} -600 -360 0 0 {name=p9 lab=G}
+C {devices/iopin.sym} -600 -330 0 0 {name=p10 lab=S}
+C {devices/iopin.sym} -600 -300 0 0 {name=p11 lab=D}
+C {devices/iopin.sym} -600 -270 0 0 {name=p12 lab=VCAS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=M2 L=0.25 W=306.72 nf=72 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -330 0 1 {name=l1 lab=D}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l2 lab=VCAS}
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l3 lab=CAS}
+C {devices/lab_pin.sym} 420 -300 0 1 {name=l4 lab=VSS}
+T {72 x 4.26 um, L = 0.25 um cuts DIBL so VDS1 tracks VDS3} 470 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=M1 L=0.15 W=306.72 nf=72 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -180 0 1 {name=l5 lab=CAS}
+C {devices/lab_pin.sym} 380 -150 0 0 {name=l6 lab=G}
+C {devices/lab_pin.sym} 420 -120 0 1 {name=l7 lab=S}
+C {devices/lab_pin.sym} 420 -150 0 1 {name=l8 lab=VSS}
+T {72 x 4.26 um, lowest simulated NF at 4 mA} 470 -170 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M4 L=0.25 W=76.68 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l9 lab=IREF}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l10 lab=VCAS}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l11 lab=MIR}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l12 lab=VSS}
+T {replica of M2, 1/4} 70 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=M3 L=0.15 W=76.68 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -180 0 1 {name=l13 lab=MIR}
+C {devices/lab_pin.sym} -20 -150 0 0 {name=l14 lab=IREF}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l16 lab=VSS}
+T {18 M1 fingers, N = 4 for match} 70 -170 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 -150 0 0 {name=R2 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 -180 0 0 {name=l17 lab=IREF}
+C {devices/lab_pin.sym} 200 -120 0 0 {name=l18 lab=VB}
+C {devices/lab_pin.sym} 180 -150 0 0 {name=l19 lab=VSS}
+T {2 kohm, isolates mirror} 215 -110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -250 -300 0 0 {name=M5 L=0.25 W=8.52 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -230 -330 0 1 {name=l20 lab=ICAS}
+C {devices/lab_pin.sym} -270 -300 0 0 {name=l21 lab=ICAS}
+C {devices/lab_pin.sym} -230 -270 0 1 {name=l22 lab=CGEN}
+C {devices/lab_pin.sym} -230 -300 0 1 {name=l23 lab=VSS}
+T {two M2 fingers, VGS tracks M2} -180 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} -230 -150 0 0 {name=R1 W=0.35 L=3.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -230 -180 0 0 {name=l24 lab=CGEN}
+C {devices/lab_pin.sym} -230 -120 0 0 {name=l25 lab=VSS}
+C {devices/lab_pin.sym} -250 -150 0 0 {name=l26 lab=VSS}
+T {3.6 kohm, VDS1 near 0.4 V} -215 -110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} -400 -150 0 0 {name=R3 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -400 -180 0 0 {name=l27 lab=ICAS}
+C {devices/lab_pin.sym} -400 -120 0 0 {name=l28 lab=VCAS}
+C {devices/lab_pin.sym} -420 -150 0 0 {name=l29 lab=VSS}
+T {2 kohm, isolates generator} -385 -110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -350 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -320 0 1 {name=l30 lab=ENB}
+C {devices/lab_pin.sym} 880 -350 0 0 {name=l31 lab=EN}
+C {devices/lab_pin.sym} 920 -380 0 1 {name=l32 lab=VDD}
+C {devices/lab_pin.sym} 920 -350 0 1 {name=l33 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -250 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -280 0 1 {name=l34 lab=ENB}
+C {devices/lab_pin.sym} 880 -250 0 0 {name=l35 lab=EN}
+C {devices/lab_pin.sym} 920 -220 0 1 {name=l36 lab=VSS}
+C {devices/lab_pin.sym} 920 -250 0 1 {name=l37 lab=VSS}
+T {EN inverter} 960 -310 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -350 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -380 0 1 {name=l38 lab=VB}
+C {devices/lab_pin.sym} 1080 -350 0 0 {name=l39 lab=ENB}
+C {devices/lab_pin.sym} 1120 -320 0 1 {name=l40 lab=VSS}
+C {devices/lab_pin.sym} 1120 -350 0 1 {name=l41 lab=VSS}
+T {VB off} 1160 -370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -250 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -280 0 1 {name=l42 lab=VCAS}
+C {devices/lab_pin.sym} 1080 -250 0 0 {name=l43 lab=ENB}
+C {devices/lab_pin.sym} 1120 -220 0 1 {name=l44 lab=VSS}
+C {devices/lab_pin.sym} 1120 -250 0 1 {name=l45 lab=VSS}
+T {VCAS off} 1160 -270 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -70 0 1 {name=l46 lab=BYPASSB}
+C {devices/lab_pin.sym} 880 -100 0 0 {name=l47 lab=BYPASS}
+C {devices/lab_pin.sym} 920 -130 0 1 {name=l48 lab=VDD}
+C {devices/lab_pin.sym} 920 -100 0 1 {name=l49 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M11 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l50 lab=BYPASSB}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l51 lab=BYPASS}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l52 lab=VSS}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l53 lab=VSS}
+T {BYPASS inverter} 960 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=M12 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -130 0 1 {name=l54 lab=VB}
+C {devices/lab_pin.sym} 1280 -100 0 0 {name=l55 lab=BYPASS}
+C {devices/lab_pin.sym} 1320 -70 0 1 {name=l56 lab=X}
+C {devices/lab_pin.sym} 1320 -100 0 1 {name=l57 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 50 0 0 {name=M13 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 80 0 1 {name=l58 lab=X}
+C {devices/lab_pin.sym} 1280 50 0 0 {name=l59 lab=BYPASSB}
+C {devices/lab_pin.sym} 1320 20 0 1 {name=l60 lab=VB}
+C {devices/lab_pin.sym} 1320 50 0 1 {name=l61 lab=VDD}
+T {bypass gate, X follows VB within 20 ns} 1360 -90 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1550 -100 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1570 -130 0 1 {name=l62 lab=X}
+C {devices/lab_pin.sym} 1530 -100 0 0 {name=l63 lab=BYPASSB}
+C {devices/lab_pin.sym} 1570 -70 0 1 {name=l64 lab=X}
+C {devices/lab_pin.sym} 1570 -100 0 1 {name=l65 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 50 0 0 {name=M15 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1570 80 0 1 {name=l66 lab=X}
+C {devices/lab_pin.sym} 1530 50 0 0 {name=l67 lab=BYPASS}
+C {devices/lab_pin.sym} 1570 20 0 1 {name=l68 lab=X}
+C {devices/lab_pin.sym} 1570 50 0 1 {name=l69 lab=VDD}
+T {half-size dummies on X take back the injected charge} 1610 -90 0 0 0.25 0.25 {}
