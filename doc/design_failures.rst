@@ -60,3 +60,13 @@ deck run by signoff is not told its temperature, and ngspice does not accept
 TEMPER in an instance parameter (a test gave zero noise). The source and load
 resistors are now noiseless, and the post script adds the source's 290 K share,
 F = 1 + vn^2 / (4 k T0 Rs), where vn is the input-referred density.
+
+5. Little settling margin at ss_hot
+===================================
+
+With the plan's 12 bypass clocks, the wakeup bench gave 0.93 us at ss_hot
+against the 1 us row. At release VB was still 7.6 mV above its final value,
+because the bias loop settles slowly after its start-up overshoot, and once the
+bypass opens X can follow VB only through RB and CB (200 ns). The bypass was
+lengthened to 16 clocks, so READY now rises 590 ns after EN, and the same bench
+gives 0.56 us at ss_hot.

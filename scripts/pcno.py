@@ -154,6 +154,9 @@ def tune(finger_um, lg_nh=9.4, ls_nh=0.45):
     else:
         sys.exit(f"pcno: input match did not converge at finger {finger_um} um")
 
+    # Ls's loss moves the source, so the current is trimmed once more
+    iref *= DRAIN_A / drain
+    drain, real, imag, s21, s11 = simulate(SPARAM, iref, lg_nh, ls_nh, finger_um)
     inoise = simulate(NOISE, iref, lg_nh, ls_nh, finger_um)[0]
     nf_db = 10 * math.log10(1 + inoise ** 2 / (4 * BOLTZMANN * T0 * RS))
     return dict(finger=finger_um, width=FINGERS_M1 * finger_um, drain=drain * 1e3,

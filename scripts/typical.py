@@ -42,7 +42,9 @@ def figures(bench):
     if not logs:
         sys.exit(f"typical: no run of bench {bench} in {OUT}")
     values = {}
-    for line in logs[0].read_text().splitlines():
+    post = logs[0].parent / "post.log"
+    text = logs[0].read_text() + (post.read_text() if post.exists() else "")
+    for line in text.splitlines():
         match = re.match(r"^(\w+)\s*=\s*(\S+)\s*$", line)
         if match:
             values[match.group(1)] = float(match.group(2))
@@ -122,8 +124,11 @@ def plot_wakeup(folder):
 
 def main():
     if "--no-run" not in sys.argv:
-        subprocess.run(["signoff", "sim", "-j", "4", "--out", str(OUT), "signoff/domira.toml",
-                        *BENCHES, "--corner", "tt"], cwd=ROOT, check=True)
+        # a missed row still leaves its runs, so the exit status only adds a note
+        run = subprocess.run(["signoff", "sim", "-j", "4", "--out", str(OUT),
+                              "signoff/domira.toml", *BENCHES, "--corner", "tt"], cwd=ROOT)
+        if run.returncode != 0:
+            print(f"typical: signoff sim exited with {run.returncode}, see its rows above")
     PLOTS.mkdir(parents=True, exist_ok=True)
 
     results = {bench: figures(bench) for bench in BENCHES}
