@@ -8,7 +8,8 @@
 vdd    vdd    0  {vdd}
 ven    en_src 0  pwl(0 0 20n 0 20.1n {vdd})
 ren    en_src en 100
-vbyp   byp    0  pwl(0 0 20n 0 20.1n {vdd} 400n {vdd} 400.1n 0)
+vbyp   byp_src 0 pwl(0 0 20n 0 20.1n {vdd} 400n {vdd} 400.1n 0)
+rbyp   byp_src byp 100
 
 * ------------------------------------------------------------------
 * Source, device and load

@@ -77,7 +77,8 @@ schematic. The ss corners run at 1.7 V and the ff corner at 1.9 V.
 
 With EN low, the supply current at ff_hot is 0.018 uA (powerdown bench, limit
 5 uA). Over 30 fixed-seed mismatch samples at tt, the drain current stays
-between 3.83 and 4.32 mA (mismatch bench, limit 3.6 to 4.4 mA). Every figure
+between 3.83 and 4.32 mA with a sample sigma of 0.094 mA, or 2.3% (mismatch
+bench, limit 3.6 to 4.4 mA). Every figure
 above is from the schematic. No layout is drawn yet, and the behavioural model
 does not exist yet.
 
@@ -116,6 +117,12 @@ run `signoff run` on every configuration in signoff/, and print signoff/pending:
 
 `make pcno` repeats the noise-figure sweep against M1's width and rewrites
 doc/noise_optimisation_table.rst.
+
+On this machine `make check` took 95 s of wall time on eight cores in a clean
+clone (.ci/run), and `signoff run signoff/domira.toml` alone took 219 s when
+pinned to two cores (taskset -c 0,1, -j 2). The longest single runs are the
+function bench (about 45 s of CPU) and the compression bench (52 s at ss_hot,
+with its post script).
 
 ## 5. Files
 
