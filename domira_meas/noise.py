@@ -13,6 +13,11 @@ R_SOURCE    = 50.0
 F_CENTRE_HZ = 2.44e9
 
 
+def noise_factor(density):
+    # The bench's source resistor is noiseless, so its 290 K share is added here.
+    return 1 + density**2 / (4 * BOLTZMANN * T0_K * R_SOURCE)
+
+
 def measure(path):
     names, data = read_wrdata(path, "frequency")
     if names != ["inoise_spectrum"]:
@@ -27,7 +32,6 @@ def measure(path):
     if np.any(density <= 0):
         raise MeasurementError(f"{path}: inoise_spectrum is not positive")
 
-    # The bench's source resistor is noiseless, so its 290 K share is added here.
-    factor = 1 + density**2 / (4 * BOLTZMANN * T0_K * R_SOURCE)
+    factor = noise_factor(density)
     nf_db = 10 * np.log10(np.interp(np.log(F_CENTRE_HZ), np.log(frequency), factor))
     return [("nf_db", nf_db)]

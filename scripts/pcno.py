@@ -11,6 +11,9 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from domira_meas.noise import noise_factor  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
@@ -20,8 +23,6 @@ TABLE = ROOT / "doc" / "noise_optimisation_table.rst"
 F0 = 2.44e9
 OMEGA = 2 * math.pi * F0
 RS = 50.0
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
 DRAIN_A = 4.0e-3
 FINGERS_M1 = 72
 FINGERS_M3 = 18
@@ -136,21 +137,20 @@ def tune(finger_um, lg_nh=9.4, ls_nh=0.45):
         drain = simulate(SPARAM, iref, lg_nh, ls_nh, finger_um)[0]
         iref *= DRAIN_A / drain
 
-    # Newton steps on Zin, with X moved by Lg and R mostly by Ls
-    slope_r = None
+    # Newton steps on Zin, with X moved by Lg and R mostly by Ls. The slope of R
+    # against Ls starts near wT and is then taken from each step.
+    slope_r = 120.0
     for _ in range(12):
         drain, real, imag, s21, s11 = simulate(SPARAM, iref, lg_nh, ls_nh, finger_um)
         if abs(real - RS) < 0.3 and abs(imag) < 0.3:
             break
         lg_nh -= imag / OMEGA * 1e9
-        if slope_r is None:
-            slope_r = 1.2e11 * 1e-9
         step = (RS - real) / slope_r
         ls_nh = max(0.05, ls_nh + step)
         previous = real
         new_real = simulate(SPARAM, iref, lg_nh, ls_nh, finger_um)[1]
         if abs(step) > 1e-4:
-            slope_r = max(20e9 * 1e-9, (new_real - previous) / step)
+            slope_r = max(20.0, (new_real - previous) / step)
     else:
         sys.exit(f"pcno: input match did not converge at finger {finger_um} um")
 
@@ -158,7 +158,7 @@ def tune(finger_um, lg_nh=9.4, ls_nh=0.45):
     iref *= DRAIN_A / drain
     drain, real, imag, s21, s11 = simulate(SPARAM, iref, lg_nh, ls_nh, finger_um)
     inoise = simulate(NOISE, iref, lg_nh, ls_nh, finger_um)[0]
-    nf_db = 10 * math.log10(1 + inoise ** 2 / (4 * BOLTZMANN * T0 * RS))
+    nf_db = 10 * math.log10(noise_factor(inoise))
     return dict(finger=finger_um, width=FINGERS_M1 * finger_um, drain=drain * 1e3,
                 rgate=gate_resistance(finger_um),
                 iref=iref * 1e6, lg=lg_nh, ls=ls_nh, nf=nf_db, s21=s21, s11=s11)

@@ -15,6 +15,7 @@ import numpy as np
 import skrf
 
 from domira_meas import compression
+from domira_meas.noise import noise_factor
 from domira_meas.readers import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -75,7 +76,7 @@ def plot_sparam(folder):
 
 def plot_noise(folder):
     names, data = read_wrdata(folder / "noise.dat", "frequency")
-    factor = 1 + data[:, 1] ** 2 / (4 * 1.380649e-23 * 290 * 50)
+    factor = noise_factor(data[:, 1])
     figure, axis = plt.subplots(figsize=(6, 4))
     axis.plot(data[:, 0] / 1e9, 10 * np.log10(factor))
     axis.axvspan(2.40, 2.48, color="0.9")
