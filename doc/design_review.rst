@@ -48,3 +48,15 @@ run named in the last column shows the fix on the transistors.
    ====  ==================================================  ========  ===========================================================  ==============================================
 
 R10 came from a second reading of the plan after the first review.
+
+2. Open points
+==============
+
+R3 asked that ID1 / (N IREF) agree with 1 within 2%. The startup bench gives
+0.975 at tt, 0.978 at ss_hot, 0.976 at ss_cold and 0.987 at ff_hot
+(``signoff sim signoff/domira.toml startup``, schematic), with VDS1 and VDS3
+within 26 mV of each other. Most of the 2.5% offset is the series resistance
+of the Ls model (0.66 ohm for Q = 10, which the lumped model also carries at
+DC), whose 2.6 mV drop at 4 mA lowers M1's VGS. The offset is the same at every
+corner, and the drain current at tt is recentred on 4.0 mA through the bias
+resistor, so no row is affected. R5 stays open until the gate-level run exists.
