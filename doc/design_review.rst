@@ -42,8 +42,8 @@ run named in the last column shows the fix on the transistors.
          constants makes the run 11 to 15 us long.                     no DC current.                                               the datasheet.
    R9    VB charges only from IREF, so with a small IREF it  moderate  IREF is near 1 mA, the bypass gate is strong enough for X    ``wakeup`` bench prints vb_minus_x_mv at
          settles after the bypass opens.                               to follow VB within 20 ns, and the bypass lasts 16 clocks.   READY's rise, beside settle_us.
-   R10   M1's gate resistance is budgeted for noise but is   moderate  A series gate resistance of 2.0 ohm, from 72 fingers of      ``noise`` bench at all four corners, and the
-         in no simulated netlist, since the kit's model has            4.75 um contacted at both ends, sits at M1's gate in         width sweep of ``make pcno``.
+   R10   M1's gate resistance is budgeted for noise but is   moderate  A series gate resistance of 1.82 ohm, from 72 fingers of     ``noise`` bench at all four corners, and the
+         in no simulated netlist, since the kit's model has            4.26 um contacted at both ends, sits at M1's gate in         width sweep of ``make pcno``, which scales it.
          rgatemod = 0.                                                 domira_analog and stays there with the extracted core.
    ====  ==================================================  ========  ===========================================================  ==============================================
 
