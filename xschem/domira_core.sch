@@ -90,6 +90,12 @@ C {devices/lab_pin.sym} 1080 -250 0 0 {name=l43 lab=ENB}
 C {devices/lab_pin.sym} 1120 -220 0 1 {name=l44 lab=VSS}
 C {devices/lab_pin.sym} 1120 -250 0 1 {name=l45 lab=VSS}
 T {VCAS off} 1160 -270 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -330 0 1 {name=l70 lab=X}
+C {devices/lab_pin.sym} 1280 -300 0 0 {name=l71 lab=ENB}
+C {devices/lab_pin.sym} 1320 -270 0 1 {name=l72 lab=VSS}
+C {devices/lab_pin.sym} 1320 -300 0 1 {name=l73 lab=VSS}
+T {X off, so a re-enable starts from zero like a cold one} 1360 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -70 0 1 {name=l46 lab=BYPASSB}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l47 lab=BYPASS}
