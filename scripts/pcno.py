@@ -127,6 +127,32 @@ def simulate(body, iref, lg_nh, ls_nh, finger_um):
 
 
 # ------------------------------------------------------------------
+# Input match
+# ------------------------------------------------------------------
+
+def match_input(measure, lg_nh, ls_nh, label):
+    """Newton steps on Zin, with X moved by Lg and R mostly by Ls.
+
+    measure(lg_nh, ls_nh) gives the drain current, Re and Im of Zin, S21 and
+    S11 at 2.44 GHz. Returns the tuned Lg and Ls with the drain current there.
+    The slope of R against Ls starts near wT and is then taken from each step.
+    """
+    slope_r = 120.0
+    for _ in range(12):
+        drain, real, imag, s21, s11 = measure(lg_nh, ls_nh)
+        if abs(real - RS) < 0.3 and abs(imag) < 0.3:
+            return lg_nh, ls_nh, drain
+        lg_nh -= imag / OMEGA * 1e9
+        step = (RS - real) / slope_r
+        ls_nh = max(0.05, ls_nh + step)
+        previous = real
+        new_real = measure(lg_nh, ls_nh)[1]
+        if abs(step) > 1e-4:
+            slope_r = max(20.0, (new_real - previous) / step)
+    sys.exit(f"pcno: input match did not converge at {label}")
+
+
+# ------------------------------------------------------------------
 # One width: 4 mA, then a 50 ohm input
 # ------------------------------------------------------------------
 
@@ -136,22 +162,8 @@ def tune(finger_um, lg_nh=9.4, ls_nh=0.45):
         drain = simulate(SPARAM, iref, lg_nh, ls_nh, finger_um)[0]
         iref *= DRAIN_A / drain
 
-    # Newton steps on Zin, with X moved by Lg and R mostly by Ls. The slope of R
-    # against Ls starts near wT and is then taken from each step.
-    slope_r = 120.0
-    for _ in range(12):
-        drain, real, imag, s21, s11 = simulate(SPARAM, iref, lg_nh, ls_nh, finger_um)
-        if abs(real - RS) < 0.3 and abs(imag) < 0.3:
-            break
-        lg_nh -= imag / OMEGA * 1e9
-        step = (RS - real) / slope_r
-        ls_nh = max(0.05, ls_nh + step)
-        previous = real
-        new_real = simulate(SPARAM, iref, lg_nh, ls_nh, finger_um)[1]
-        if abs(step) > 1e-4:
-            slope_r = max(20.0, (new_real - previous) / step)
-    else:
-        sys.exit(f"pcno: input match did not converge at finger {finger_um} um")
+    lg_nh, ls_nh, drain = match_input(lambda lg, ls: simulate(SPARAM, iref, lg, ls, finger_um),
+                                      lg_nh, ls_nh, f"finger {finger_um} um")
 
     # Ls's loss moves the source, so the current is trimmed once more
     iref *= DRAIN_A / drain
