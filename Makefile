@@ -15,7 +15,7 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlist sequencer typical plots pcno test check clean
+.PHONY: all venv netlist sequencer typical plots pcno layout layout-plot test check clean
 
 all: netlist sequencer
 
@@ -73,6 +73,30 @@ plots:
 # noise figure against M1 width, writes doc/noise_optimisation_table.rst
 pcno: venv netlist
 	$(PYTHON) scripts/pcno.py
+
+# ------------------------------------------------------------------
+# Core layout
+# ------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/domira_core.gds
+
+# Magic reads stdin after a script error, so stdin is closed and the GDS
+# written last is the proof of a finished run.
+build/layout/domira_core.gds: layout/domira_core.tcl layout/domira_core_draw.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/domira_core.tcl < /dev/null > domira_core.log 2>&1
+	test -s $@
+
+# picture for the datasheet, drawn with KLayout's Python module
+layout-plot: layout
+	mkdir -p doc/plots
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/domira_core.gds \
+	    doc/plots/domira_core_layout.png
 
 # ------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,219 @@
+# ------------------------------------------------------------------
+# domira_core_draw.tcl : drawing procedures for the core layout
+# ------------------------------------------------------------------
+
+# ------------------------------------------------------------------
+# Units and paint
+# ------------------------------------------------------------------
+
+# Magic's internal unit is 5 nm under the sky130A magscale
+proc iu {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc um {value} {
+    return [expr {$value / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+    paint $layer
+}
+
+# Via stack over one area. The metals at both ends are drawn by the
+# caller, the pads between them here.
+proc stack {x1 y1 x2 y2 bottom top} {
+    set vias   {via1 via2 via3}
+    set metals {metal1 metal2 metal3 metal4}
+    for {set level $bottom} {$level < $top} {incr level} {
+        rect [lindex $vias [expr {$level - 1}]] $x1 $y1 $x2 $y2
+        if {$level > $bottom} {
+            rect [lindex $metals [expr {$level - 1}]] [expr {$x1 - 0.06}] \
+                [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+        }
+    }
+}
+
+proc port_label {name layer x1 y1 x2 y2 index} {
+    box [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+    label $name c $layer
+    port make $index
+}
+
+# ------------------------------------------------------------------
+# Kit devices
+# ------------------------------------------------------------------
+
+# Bounding box of some layers of a generated cell, in its own um
+proc probe {cell layers} {
+    pushstack $cell
+    select top cell
+    select clear
+    select area $layers
+    set bbox [select bbox]
+    select clear
+    popstack
+    return [lmap value $bbox {um $value}]
+}
+
+# Place a MOSFET from the kit's generator, with its diffusion centred on
+# (x, y), or (anchor corner) with the diffusion's left edge at x and the
+# lowest poly at y. Returns the diffusion, strip and gate positions.
+proc place_mos {name device params x y {anchor centre}} {
+    set cell [magic::gencell_makecell sky130::$device {*}$params]
+    set diff     [probe $cell "ndiff,pdiff,nfet,pfet,ndiffc,pdiffc"]
+    set contacts [probe $cell "ndiffc,pdiffc"]
+    set poly     [probe $cell "poly,polycont,nfet,pfet"]
+    lassign $diff dx1 dy1 dx2 dy2
+    set ox [um [iu [expr {$x - ($dx1 + $dx2) / 2.0}]]]
+    if {$anchor eq "centre"} {
+        set oy [um [iu [expr {$y - ($dy1 + $dy2) / 2.0}]]]
+    } else {
+        set ox [um [iu [expr {$x - $dx1}]]]
+        set oy [um [iu [expr {$y - [lindex $poly 1]}]]]
+    }
+    box [iu $ox] [iu $oy] [iu $ox] [iu $oy]
+    getcell $cell child 0 0
+    identify $name
+
+    set fingers [dict get $params nf]
+    lassign $contacts cx1 cy1 cx2 cy2
+    set first [expr {$cx1 + 0.085 + $ox}]
+    set pitch [expr {($cx2 - $cx1 - 0.17) / $fingers}]
+    set strips {}
+    set gates {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend strips [expr {$first + $i * $pitch}]
+        if {$i < $fingers} {
+            lappend gates [expr {$first + ($i + 0.5) * $pitch}]
+        }
+    }
+    return [dict create \
+        diff [list [expr {$dx1 + $ox}] [expr {$dy1 + $oy}] \
+                   [expr {$dx2 + $ox}] [expr {$dy2 + $oy}]] \
+        poly [list [expr {[lindex $poly 0] + $ox}] [expr {[lindex $poly 1] + $oy}] \
+                   [expr {[lindex $poly 2] + $ox}] [expr {[lindex $poly 3] + $oy}]] \
+        strips $strips gates $gates]
+}
+
+# Place a high-resistance poly resistor, lowest contact head at y.
+# Returns its centre line and the two metal 1 heads.
+proc place_res {name params x y} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 {*}$params]
+    set heads [probe $cell "xpolycontact"]
+    set body  [probe $cell "ppolyres"]
+    lassign $heads hx1 hy1 hx2 hy2
+    set ox [um [iu [expr {$x - ($hx1 + $hx2) / 2.0}]]]
+    set oy [um [iu [expr {$y - $hy1}]]]
+    box [iu $ox] [iu $oy] [iu $ox] [iu $oy]
+    getcell $cell child 0 0
+    identify $name
+    return [dict create x $x \
+        low  [list [expr {$hy1 + $oy + 0.1}] [expr {[lindex $body 1] + $oy - 0.1}]] \
+        high [list [expr {[lindex $body 3] + $oy + 0.1}] [expr {$hy2 + $oy - 0.1}]]]
+}
+
+# ------------------------------------------------------------------
+# Straps on the kit devices
+# ------------------------------------------------------------------
+
+# Source and drain strips widened for via 1
+proc strips {dev} {
+    lassign [dict get $dev diff] x1 y1 x2 y2
+    foreach x [dict get $dev strips] {
+        rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    }
+}
+
+# Even strips (sources) reach metal 2 in the lower half of the finger,
+# odd strips (drains) in the upper half.
+proc split_vias {dev} {
+    lassign [dict get $dev diff] x1 y1 x2 y2
+    set middle [expr {($y1 + $y2) / 2.0}]
+    set i 0
+    foreach x [dict get $dev strips] {
+        if {$i % 2 == 0} {
+            rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.13}] \
+                [expr {$x + 0.13}] [expr {$middle - 0.35}]
+        } else {
+            rect via1 [expr {$x - 0.13}] [expr {$middle + 0.35}] \
+                [expr {$x + 0.13}] [expr {$y2 - 0.13}]
+        }
+        incr i
+    }
+}
+
+# The generator contacts each gate at one end only, alternating. A poly
+# bar with a contact on every finger at both ends halves the gate
+# resistance, and a metal 1 bar from x1 to x2 runs over it.
+proc gate_bars {dev x1 x2} {
+    lassign [dict get $dev diff] dx1 dy1 dx2 dy2
+    set gates [dict get $dev gates]
+    set g1 [expr {[lindex $gates 0] - 0.165}]
+    set g2 [expr {[lindex $gates end] + 0.165}]
+    foreach {edge sign} [list $dy2 1 $dy1 -1] {
+        rect poly   $g1 [expr {$edge + $sign * 0.11}] $g2 [expr {$edge + $sign * 0.44}]
+        rect locali $g1 [expr {$edge + $sign * 0.19}] $g2 [expr {$edge + $sign * 0.36}]
+        rect metal1 $x1 [expr {$edge + $sign * 0.16}] $x2 [expr {$edge + $sign * 0.57}]
+        foreach gate $gates {
+            rect polycont [expr {$gate - 0.085}] [expr {$edge + $sign * 0.19}] \
+                [expr {$gate + 0.085}] [expr {$edge + $sign * 0.36}]
+            rect mcon [expr {$gate - 0.085}] [expr {$edge + $sign * 0.19}] \
+                [expr {$gate + 0.085}] [expr {$edge + $sign * 0.36}]
+        }
+    }
+}
+
+# Dummy: every strip joined to both gate bars
+proc dummy_ties {dev} {
+    lassign [dict get $dev diff] x1 y1 x2 y2
+    foreach x [dict get $dev strips] {
+        rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.57}] [expr {$x + 0.13}] \
+            [expr {$y2 + 0.57}]
+    }
+}
+
+# ------------------------------------------------------------------
+# Channels of the small devices
+# ------------------------------------------------------------------
+
+# Tracks are recorded while the devices are placed and drawn at the end
+proc track_use {channel net x} {
+    global track_x
+    lappend track_x($channel,$net) $x
+}
+
+# Metal 1 at (x, y) up to a metal 3 track of the upper channel
+proc up_stub {x y net} {
+    global track_y
+    lassign $track_y(upper,$net) ty1 ty2
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] \
+        [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.2}] [expr {$x + 0.14}] $ty2
+    rect via2 [expr {$x - 0.14}] [expr {$ty1 + 0.06}] [expr {$x + 0.14}] \
+        [expr {$ty2 - 0.06}]
+    track_use upper $net $x
+}
+
+proc strip_stub {dev index net} {
+    lassign [dict get $dev diff] x1 y1 x2 y2
+    up_stub [lindex [dict get $dev strips] $index] [expr {($y1 + $y2) / 2.0}] $net
+}
+
+# Metal 1 from x at height y down to a metal 2 track of the lower channel
+proc down_stub {x y net} {
+    global track_y
+    lassign $track_y(lower,$net) ty1 ty2
+    rect metal1 [expr {$x - 0.13}] $ty1 [expr {$x + 0.13}] $y
+    rect via1 [expr {$x - 0.13}] [expr {$ty1 + 0.07}] [expr {$x + 0.13}] \
+        [expr {$ty2 - 0.07}]
+    track_use lower $net $x
+}
+
+proc gate_stub {dev net} {
+    set gate [lindex [dict get $dev gates] 0]
+    set y [expr {[lindex [dict get $dev poly] 1] + 0.2}]
+    down_stub $gate $y $net
+}
