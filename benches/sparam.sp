@@ -1,5 +1,6 @@
 * domira S-parameter bench
 .include $ROOT/spice/domira_analog.spice
+.include $ROOT/build/netlist/domira_bias.spice
 
 * ------------------------------------------------------------------
 * Supply and controls

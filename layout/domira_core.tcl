@@ -103,17 +103,13 @@ stack [expr {$vcas_x + 0.08}] 7.95 [expr {$vcas_x + 0.42}] 8.6 1 4
 # Source, cascode and drain sheets
 # ------------------------------------------------------------------
 
-proc sheet_x {dev} {
-    set strips [dict get $dev strips]
-    return [list [expr {[lindex $strips 0] - 0.13}] [expr {[lindex $strips end] + 0.13}]]
-}
-
 # S: metal 2 under each half of M1, down to the metal 3 bus
-set s_bus {-6.0 -4.0}
+set s_bus {-6.0 -4.4}
 foreach name {M1A M1B} {
     lassign [sheet_x $dev($name)] x1 x2
     rect metal2 $x1 -6.0 $x2 -0.2
-    rect via2 [expr {$x1 + 0.1}] -5.9 [expr {$x2 - 0.1}] -4.1
+    rect via2 [expr {$x1 + 0.1}] [expr {[lindex $s_bus 0] + 0.1}] \
+        [expr {$x2 - 0.1}] [expr {[lindex $s_bus 1] - 0.1}]
 }
 
 # M3 sources: metal 2 down under both buses to the ring
@@ -127,7 +123,8 @@ foreach pair {{M1A M2A} {M1B M2B}} {
     rect metal2 $x1 0.2 $x2 5.8
     lassign [sheet_x $dev([lindex $pair 1])] x1 x2
     rect metal2 $x1 2.13 $x2 5.8
-    rect via2 [expr {$x1 + 0.1}] 2.5 [expr {$x2 - 0.1}] 3.5
+    rect via2 [expr {$x1 + 0.1}] [expr {[lindex $cas_bus 0] + 0.1}] \
+        [expr {$x2 - 0.1}] [expr {[lindex $cas_bus 1] - 0.1}]
 }
 
 # MIR: M3 drains and M4 sources
@@ -141,7 +138,8 @@ set d_bus {8.8 10.6}
 foreach name {M2A M2B} {
     lassign [sheet_x $dev($name)] x1 x2
     rect metal2 $x1 6.2 $x2 10.6
-    rect via2 [expr {$x1 + 0.1}] 8.9 [expr {$x2 - 0.1}] 10.5
+    rect via2 [expr {$x1 + 0.1}] [expr {[lindex $d_bus 0] + 0.1}] \
+        [expr {$x2 - 0.1}] [expr {[lindex $d_bus 1] - 0.1}]
 }
 
 # IREF: M4 drains over the D bus to metal 4
@@ -149,16 +147,24 @@ lassign [sheet_x $dev(M4)] x1 x2
 rect metal2 $x1 6.2 $x2 11.65
 stack [expr {$x1 + 0.15}] 11.05 [expr {$x1 + 0.55}] 11.55 2 4
 
-# buses on metal 3
+# Buses on metal 3, and on metal 4 as well for S and G, whose ports sit
+# at the middle of the row.
 lassign [sheet_x $dev(M1A)] s_x1 x2
 lassign [sheet_x $dev(M1B)] x1 s_x2
-rect metal3 $s_x1 [lindex $s_bus 0] $s_x2 [lindex $s_bus 1]
-rect metal3 [expr {$ring_left + 0.2}] [lindex $g_bus 0] \
-    [expr {[lindex $g_strips end] + 0.5}] [lindex $g_bus 1]
+set g_x1 [lindex $g_strips 0]
+set g_x2 [expr {[lindex $g_strips end] + 0.5}]
+foreach {bus x1 x2} [list $s_bus $s_x1 $s_x2 $g_bus $g_x1 $g_x2] {
+    lassign $bus y1 y2
+    rect metal3 $x1 $y1 $x2 $y2
+    rect metal4 $x1 $y1 $x2 $y2
+    rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] \
+        [expr {$y2 - 0.1}]
+}
 lassign [sheet_x $dev(M2A)] d_x1 x2
 lassign [sheet_x $dev(M2B)] x1 d_x2
 rect metal3 $d_x1 [lindex $cas_bus 0] $d_x2 [lindex $cas_bus 1]
-rect metal3 [expr {$ring_left + 0.2}] [lindex $d_bus 0] $d_x2 [lindex $d_bus 1]
+rect metal3 $d_x1 [lindex $d_bus 0] $d_x2 [lindex $d_bus 1]
+set middle [lindex $columns 2]
 
 # ------------------------------------------------------------------
 # Small devices between two channels
@@ -393,20 +399,20 @@ proc track_port {name channel index} {
 }
 
 track_port VDD upper 1
-port_label VSS metal1 [expr {($s_x1 + $s_x2) / 2.0 - 1.0}] $ring_bottom \
-    [expr {($s_x1 + $s_x2) / 2.0 + 1.0}] [expr {$ring_bottom + 1.0}] 2
+port_label VSS metal1 [expr {$middle - 1.0}] $ring_bottom \
+    [expr {$middle + 1.0}] [expr {$ring_bottom + 1.0}] 2
 track_port EN     lower 3
 track_port BYPASS lower 4
 track_port IREF   lower 5
 track_port ICAS   lower 6
 track_port VB     upper 7
 track_port X      upper 8
-port_label G metal3 [expr {$ring_left + 0.2}] [lindex $g_bus 0] \
-    [expr {$ring_left + 1.2}] [lindex $g_bus 1] 9
-port_label S metal3 [expr {($s_x1 + $s_x2) / 2.0 - 1.0}] [lindex $s_bus 0] \
-    [expr {($s_x1 + $s_x2) / 2.0 + 1.0}] [lindex $s_bus 1] 10
-port_label D metal3 [expr {$ring_left + 0.2}] [lindex $d_bus 0] \
-    [expr {$ring_left + 1.2}] [lindex $d_bus 1] 11
+port_label G metal4 [expr {$middle - 1.0}] [lindex $g_bus 0] \
+    [expr {$middle + 1.0}] [lindex $g_bus 1] 9
+port_label S metal4 [expr {$middle - 1.0}] [lindex $s_bus 0] \
+    [expr {$middle + 1.0}] [lindex $s_bus 1] 10
+port_label D metal3 [expr {$middle + 1.0}] [lindex $d_bus 0] \
+    [expr {$middle + 3.0}] [lindex $d_bus 1] 11
 track_port VCAS upper 12
 
 # ------------------------------------------------------------------

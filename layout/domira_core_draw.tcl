@@ -166,6 +166,12 @@ proc gate_bars {dev x1 x2} {
     }
 }
 
+# Span of the strips, for the metal 2 sheet over them
+proc sheet_x {dev} {
+    set strips [dict get $dev strips]
+    return [list [expr {[lindex $strips 0] - 0.13}] [expr {[lindex $strips end] + 0.13}]]
+}
+
 # Dummy: every strip joined to both gate bars
 proc dummy_ties {dev} {
     lassign [dict get $dev diff] x1 y1 x2 y2
