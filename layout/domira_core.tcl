@@ -52,14 +52,14 @@ foreach name {M1A M3 M1B M2A M4 M2B} {
 }
 
 # dummies, strapped out to the ring
-foreach name {DA1 DB1} {
+foreach {name rows} {DA1 2 DB1 1} {
     lassign [dict get $dev($name) diff] x1 y1 x2 y2
-    gate_bars $dev($name) [expr {$ring_left + 0.5}] $x2
+    gate_bars $dev($name) [expr {$ring_left + 0.5}] $x2 $rows
     dummy_ties $dev($name)
 }
-foreach name {DA2 DB2} {
+foreach {name rows} {DA2 2 DB2 1} {
     lassign [dict get $dev($name) diff] x1 y1 x2 y2
-    gate_bars $dev($name) $x1 [expr {$ring_right - 0.5}]
+    gate_bars $dev($name) $x1 [expr {$ring_right - 0.5}] $rows
     dummy_ties $dev($name)
 }
 
@@ -72,7 +72,7 @@ set g_bus {-3.6 -2.4}
 set g_strips {}
 foreach name {M1A M1B} {
     lassign [dict get $dev($name) diff] x1 y1 x2 y2
-    gate_bars $dev($name) [expr {$x1 - 0.8}] [expr {$x2 + 0.8}]
+    gate_bars $dev($name) [expr {$x1 - 0.8}] [expr {$x2 + 0.8}] 2
     foreach sx [list [expr {$x1 - 0.8}] [expr {$x2 + 0.3}]] {
         rect metal1 $sx -3.5 [expr {$sx + 0.5}] 2.7
         stack [expr {$sx + 0.1}] -3.4 [expr {$sx + 0.4}] -2.8 1 3
@@ -82,7 +82,7 @@ foreach name {M1A M1B} {
 
 # M3 (IREF): side strips, the left one taken up to metal 4
 lassign [dict get $dev(M3) diff] x1 y1 x2 y2
-gate_bars $dev(M3) [expr {$x1 - 0.9}] [expr {$x2 + 0.9}]
+gate_bars $dev(M3) [expr {$x1 - 0.9}] [expr {$x2 + 0.9}] 2
 set iref_x [expr {$x1 - 0.9}]
 rect metal1 $iref_x -2.7 [expr {$iref_x + 0.6}] 2.7
 rect metal1 [expr {$x2 + 0.3}] -2.7 [expr {$x2 + 0.9}] 2.7

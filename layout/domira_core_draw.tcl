@@ -146,22 +146,29 @@ proc split_vias {dev} {
 }
 
 # The generator contacts each gate at one end only, alternating. A poly
-# bar with a contact on every finger at both ends halves the gate
-# resistance, and a metal 1 bar from x1 to x2 runs over it.
-proc gate_bars {dev x1 x2} {
+# bar with contacts over every finger at both ends halves the gate
+# resistance, and a metal 1 bar from x1 to x2 runs over it. A poly contact
+# is 152 ohm, so the RF device takes two rows of them.
+proc gate_bars {dev x1 x2 {rows 1}} {
     lassign [dict get $dev diff] dx1 dy1 dx2 dy2
     set gates [dict get $dev gates]
     set g1 [expr {[lindex $gates 0] - 0.165}]
     set g2 [expr {[lindex $gates end] + 0.165}]
+    set depth [expr {$rows == 1 ? 0.36 : 0.72}]
     foreach {edge sign} [list $dy2 1 $dy1 -1] {
-        rect poly   $g1 [expr {$edge + $sign * 0.11}] $g2 [expr {$edge + $sign * 0.44}]
-        rect locali $g1 [expr {$edge + $sign * 0.19}] $g2 [expr {$edge + $sign * 0.36}]
-        rect metal1 $x1 [expr {$edge + $sign * 0.16}] $x2 [expr {$edge + $sign * 0.57}]
-        foreach gate $gates {
-            rect polycont [expr {$gate - 0.085}] [expr {$edge + $sign * 0.19}] \
-                [expr {$gate + 0.085}] [expr {$edge + $sign * 0.36}]
-            rect mcon [expr {$gate - 0.085}] [expr {$edge + $sign * 0.19}] \
-                [expr {$gate + 0.085}] [expr {$edge + $sign * 0.36}]
+        rect poly $g1 [expr {$edge + $sign * 0.11}] $g2 \
+            [expr {$edge + $sign * ($depth + 0.08)}]
+        rect locali $g1 [expr {$edge + $sign * 0.19}] $g2 \
+            [expr {$edge + $sign * $depth}]
+        rect metal1 $x1 [expr {$edge + $sign * 0.16}] $x2 \
+            [expr {$edge + $sign * ($depth + 0.21)}]
+        for {set row 0} {$row < $rows} {incr row} {
+            set near [expr {$edge + $sign * (0.19 + 0.36 * $row)}]
+            set far  [expr {$edge + $sign * (0.36 + 0.36 * $row)}]
+            foreach gate $gates {
+                rect polycont [expr {$gate - 0.085}] $near [expr {$gate + 0.085}] $far
+                rect mcon [expr {$gate - 0.085}] $near [expr {$gate + 0.085}] $far
+            }
         }
     }
 }
