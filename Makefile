@@ -78,24 +78,22 @@ pcno: venv netlist
 # Core layout
 # ------------------------------------------------------------------
 
-MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON_EXE ?= python3
-
 layout: build/layout/domira_core.gds
 
-# Magic reads stdin after a script error, so stdin is closed and the GDS
-# written last is the proof of a finished run.
+# Magic reads stdin after a script error, so stdin is closed and the GDS,
+# written last, shows a finished run.
 build/layout/domira_core.gds: layout/domira_core.tcl layout/domira_core_draw.tcl
 	mkdir -p build/layout
 	rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	cd build/layout && magic -dnull -noconsole \
+	    -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    $(CURDIR)/layout/domira_core.tcl < /dev/null > domira_core.log 2>&1
 	test -s $@
 
 # picture for the datasheet, drawn with KLayout's Python module
 layout-plot: layout
 	mkdir -p doc/plots
-	$(PYTHON_EXE) scripts/plot_layout.py build/layout/domira_core.gds \
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py build/layout/domira_core.gds \
 	    doc/plots/domira_core_layout.png
 
 # ------------------------------------------------------------------
