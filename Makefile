@@ -15,7 +15,7 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlist sequencer typical plots pcno layout layout-plot test check clean
+.PHONY: all venv netlist sequencer typical plots pcno tune layout layout-plot test check clean
 
 all: netlist sequencer
 
@@ -73,6 +73,11 @@ plots:
 # noise figure against M1 width, writes doc/noise_optimisation_table.rst
 pcno: venv netlist
 	$(PYTHON) scripts/pcno.py
+
+# Lg and Ls for a 50 ohm input on the extracted core, printed for freezing
+tune: venv netlist layout
+	signoff extract signoff/domira_core.toml domira_core
+	$(PYTHON) scripts/tune_extracted.py
 
 # ------------------------------------------------------------------
 # Core layout

@@ -38,7 +38,8 @@ together, from 0.56 to 1.12 times W_opt, on the schematic at tt, 1.8 V and
 at 2.44 GHz is 50 ohm within 0.3 ohm in both parts, and the current is trimmed
 once more. M1's gate resistance, which the kit's model leaves out, is scaled
 with the finger width (poly at 48 ohm/sq, fingers contacted at both ends, and
-0.24 ohm of contacts), so that long fingers carry their noise penalty. The
+1.16 ohm of finger ends, contacts and metal taken from the drawn core), so that
+long fingers carry their noise penalty. The
 noise figure is taken from .noise with a noiseless source, whose 290 K share is
 added afterwards.
 

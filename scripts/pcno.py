@@ -53,8 +53,9 @@ def core_variant(finger_um):
 
 
 def gate_resistance(finger_um):
-    # poly at 48 ohm/sq, fingers contacted at both ends, 0.24 ohm of contacts
-    return 48 * finger_um / (12 * LENGTH_UM * FINGERS_M1) + 0.24
+    # poly at 48 ohm/sq, fingers contacted at both ends, then the drawn finger
+    # ends (0.86 ohm) and metal (0.30 ohm), which do not scale with the finger
+    return 48 * finger_um / (12 * LENGTH_UM * FINGERS_M1) + 1.16
 
 
 def analog_variant(lg_nh, ls_nh, finger_um):

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* domira_analog.spice : amplifier with bias, passives and wire loads
+* domira_analog.spice : amplifier with bias, passives and bus parasitics
 * ------------------------------------------------------------------
 
 * ------------------------------------------------------------------
@@ -13,21 +13,6 @@ R1 M B {rloss}
 .ends domira_inductor
 
 * ------------------------------------------------------------------
-* Estimated wire loads of the core
-* ------------------------------------------------------------------
-
-* Ideal capacitors stand in for the core's routing until it is drawn and
-* extracted. This subcircuit is then removed.
-.subckt domira_core_wires VSS VB X G S D VCAS
-CG    G    VSS  30f
-CS    S    VSS  30f
-CD    D    VSS  30f
-CX    X    VSS  10f
-CVB   VB   VSS  5f
-CVCAS VCAS VSS  10f
-.ends domira_core_wires
-
-* ------------------------------------------------------------------
 * Analog level
 * ------------------------------------------------------------------
 
@@ -36,20 +21,32 @@ CVCAS VCAS VSS  10f
 * bias and core
 xbias VDD VSS EN iref icas domira_bias
 xcore VDD VSS EN BYPASS iref icas vb x g s d vcas domira_core
-xwires VSS vb x g s d vcas domira_core_wires
 
 * gate bias, 20 kohm at X adds about Rs/RB to the noise factor
 xrb   vb x VSS sky130_fd_pr__res_high_po w=0.35 l=20.5
 xcb   RF_IN x  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
 
-* input match
-xlg   x lg domira_inductor lval=9.98n
-xls   s VSS domira_inductor lval=0.43n
+* Input match, tuned once for 50 ohm at tt on the extracted core by
+* make tune (Newton steps of make pcno), then frozen.
+xlg   x lg domira_inductor lval=8.946n
+xls   s_coil VSS domira_inductor lval=0.463n
+
+* Drawn buses of the core, which Magic does not extract. Partial
+* inductance of each bar from 2e-7 l (ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l),
+* with metal 3 and 4 stacked (t = 2.1 um), the two halves of M1 in parallel:
+*   S, bus 15.9 x 1.6 um a half (8.6 pH), plus the metal 2 sheets   5 pH
+*   G, bus 15.9 x 1.2 um a half (9.0 pH), side strips and bars      6 pH
+*   VSS, 2.3 um from the S port to the VSS port on the ring band   1 pH
+* They are taken out of the lumped Lg and Ls, which are the coils alone.
+lsbus s s_coil 6p
+lgbus lg lg_bus 6p
 
 * Gate resistance of M1, which the kit's model leaves out (rgatemod = 0).
-* 72 fingers of 4.26 um contacted at both ends, 48 ohm/sq poly:
-* 48 * 4.26 / (12 * 0.15 * 72) = 1.58 ohm, plus 0.24 ohm of contacts.
-rgate lg g 1.82
+* 72 fingers of 4.26 um with a two-row poly contact bar at each end:
+*   poly         48 * 4.26 / (12 * 0.15 * 72)                       1.58 ohm
+*   finger ends  (35 + (152 + 9) || (152 + 36 + 9)) / 144           0.86 ohm
+*   bars, strips and the metal 3 and 4 bus                          0.30 ohm
+rgate lg_bus g 2.74
 
 * output tank and match
 xld   VDD d domira_inductor lval=1.5n
