@@ -15,7 +15,7 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlist sequencer typical plots pcno test check clean
+.PHONY: all venv netlist sequencer typical plots pcno crossings test check clean
 
 all: netlist sequencer
 
@@ -73,6 +73,10 @@ plots:
 # noise figure against M1 width, writes doc/noise_optimisation_table.rst
 pcno: venv netlist
 	$(PYTHON) scripts/pcno.py
+
+# short benches at the crossing corners, outside CI, writes doc/crossings_table.rst
+crossings: venv netlist sequencer
+	$(PYTHON) scripts/crossings.py
 
 # ------------------------------------------------------------------
 # Tests and sign-off

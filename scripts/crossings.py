@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# crossings.py : short benches at the crossing corners
+# ------------------------------------------------------------------
+
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "crossings/domira_crossings.toml"
+OUT = ROOT / "build" / "crossings"
+TABLE = ROOT / "doc" / "crossings_table.rst"
+BENCHES = ["sparam", "noise", "compression", "powerdown", "startup", "wakeup"]
+REFERENCE = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}
+
+# row, heading, unit, format, binding at every corner
+ROWS = [
+    ("s21_db",       "S21",      "dB",  "{:.2f}", True),
+    ("s11_db",       "S11",      "dB",  "{:.1f}", True),
+    ("nf_db",        "NF",       "dB",  "{:.2f}", True),
+    ("p1db_dbm",     "P1dB",     "dBm", "{:.1f}", True),
+    ("wakeup_us",    "Settle",   "us",  "{:.2f}", True),
+    ("startup_ma",   "Startup",  "mA",  "{:.2f}", True),
+    ("power_mw",     "Power",    "mW",  "{:.2f}", False),
+    ("powerdown_ua", "EN low",   "uA",  "{:.2g}", False),
+]
+
+# bench, figure, heading, unit, format
+SUPPORT = [
+    ("sparam",      "idd_op_ma",     "IDD",       "mA", "{:.2f}"),
+    ("sparam",      "k_min",         "K min",     "",   "{:.1f}"),
+    ("startup",     "mirror_ratio",  "Ratio",     "",   "{:.3f}"),
+    ("startup",     "vds1_v",        "VDS1",      "V",  "{:.3f}"),
+    ("compression", "gain_small_db", "Gain",      "dB", "{:.2f}"),
+    ("compression", "v_xdut_d_swing_v", "D swing", "V", "{:.3f}"),
+    ("wakeup",      "ready_ns",      "READY",     "ns", "{:.0f}"),
+    ("wakeup",      "vb_minus_x_mv", "VB - X",    "mV", "{:.2f}"),
+]
+
+ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (\S+) .* at (\S+?)(;|$)")
+BENCH_LINE = re.compile(r"^(\w+) (\S+): (\w+=\S+(, \w+=\S+)*)$")
+
+
+# ------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------
+
+def crossing_corners():
+    with open(ROOT / CONFIG, "rb") as handle:
+        config = tomllib.load(handle)
+    corners = config.get("corner", [])
+    if not corners:
+        sys.exit(f"crossings: {CONFIG} holds no corner")
+    return [REFERENCE] + corners
+
+
+def run_corner(name):
+    command = ["signoff", "sim", "-j", "2", "--out", str(OUT / name), CONFIG,
+               *BENCHES, "--corner", name]
+    start = time.monotonic()
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    wall = time.monotonic() - start
+    sys.stdout.write(run.stdout)
+    sys.stderr.write(run.stderr)
+
+    rows, figures = {}, {}
+    for line in run.stdout.splitlines():
+        match = ROW_LINE.match(line)
+        if match and match.group(4) == name:
+            rows[match.group(1)] = (match.group(2), float(match.group(3)))
+            continue
+        match = BENCH_LINE.match(line)
+        if match and match.group(2) == name:
+            for pair in match.group(3).split(", "):
+                key, value = pair.split("=")
+                figures[f"{match.group(1)}.{key}"] = float(value)
+    return rows, figures, run.returncode, wall
+
+
+# ------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------
+
+def verdict(status):
+    if status.startswith("met"):
+        return "met"
+    if status.startswith("missed"):
+        return "MISSED"
+    return None
+
+
+def rst_table(caption, headings, units, lines):
+    columns = [headings] + [units] + lines
+    widths = [max(len(line[i]) for line in columns) for i in range(len(headings))]
+    rule = "  ".join("=" * width for width in widths)
+    text = [f".. table:: {caption}", ""]
+
+    def row(cells):
+        return "   " + "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    text += ["   " + rule, row(headings), row(units), "   " + rule]
+    text += [row(line) for line in lines]
+    text += ["   " + rule, ""]
+    return text
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short=10", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True, check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                             cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    changed = [line for line in changed.splitlines()
+               if not line.endswith(str(TABLE.relative_to(ROOT)))]
+    return head + (" with uncommitted changes" if changed else "")
+
+
+def main():
+    corners = crossing_corners()
+    revision = commit()
+    results, faults, misses, total = [], [], [], 0.0
+
+    for corner in corners:
+        name = corner["name"]
+        print(f"crossings: {name}", flush=True)
+        rows, figures, status, wall = run_corner(name)
+        total += wall
+        results.append((corner, rows, figures, wall))
+
+        for row, *_ in ROWS:
+            if row not in rows or verdict(rows[row][0]) is None:
+                faults.append(f"{name}: row {row} was not judged")
+        for bench, figure, *_ in SUPPORT:
+            if f"{bench}.{figure}" not in figures:
+                faults.append(f"{name}: bench {bench} printed no {figure}")
+        for row, heading, _, _, binding in ROWS:
+            if row in rows and verdict(rows[row][0]) == "MISSED":
+                if binding:
+                    misses.append(f"{name}: {heading} {rows[row][1]:g}")
+                else:
+                    print(f"crossings: note, {name}: {heading} {rows[row][1]:g} is over the "
+                          "limit that binds at another corner")
+        if status != 0 and not any(verdict(value[0]) == "MISSED" for value in rows.values()):
+            faults.append(f"{name}: signoff sim exited with {status} and missed no row")
+
+    # main table
+    headings = ["Corner", "Process", "VDD", "Temp", "R/C"] + [row[1] for row in ROWS]
+    units = ["", "", "(V)", "(C)", ""] + [f"({row[2]})" for row in ROWS]
+    lines = []
+    for corner, rows, _, _ in results:
+        cells = [corner["name"], corner["process"], f"{corner['vdd']:.1f}",
+                 f"{corner['temp']:g}", corner.get("res", "typ")]
+        for row, _, _, form, binding in ROWS:
+            if row not in rows or verdict(rows[row][0]) is None:
+                cells.append("not run")
+                continue
+            word = verdict(rows[row][0])
+            value = form.format(rows[row][1])
+            cells.append(f"{value} {word}" if binding else f"{value} ({word})")
+        lines.append(cells)
+
+    # supporting figures
+    support_headings = ["Corner"] + [item[2] for item in SUPPORT] + ["Wall"]
+    support_units = [""] + [f"({item[3]})" if item[3] else "" for item in SUPPORT] + ["(s)"]
+    support_lines = []
+    for corner, _, figures, wall in results:
+        cells = [corner["name"]]
+        for bench, figure, _, _, form in SUPPORT:
+            key = f"{bench}.{figure}"
+            cells.append(form.format(figures[key]) if key in figures else "none")
+        support_lines.append(cells + [f"{wall:.0f}"])
+
+    command = (f"signoff sim -j 2 --out build/crossings/CORNER {CONFIG} "
+               f"{' '.join(BENCHES)} --corner CORNER")
+    text = [f".. Generated by scripts/crossings.py (make crossings); do not edit.", "",
+            f"Each line is one run of ``{command}`` on the schematic at commit {revision}, "
+            f"one corner after another, {total:.0f} s of wall time in all.", ""]
+    text += rst_table("Binding rows at each crossing, schematic", headings, units, lines)
+    text += rst_table("Supporting figures at each crossing, schematic",
+                      support_headings, support_units, support_lines)
+    TABLE.write_text("\n".join(text))
+    print(f"crossings: wrote {TABLE.relative_to(ROOT)}, {total:.0f} s of wall time")
+
+    for miss in misses:
+        print(f"crossings: missed {miss}")
+    for fault in faults:
+        print(f"crossings: {fault}")
+    if faults or misses:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
