@@ -1,0 +1,151 @@
+.. ------------------------------------------------------------------
+.. crossings.rst : short benches at the crossing corners
+.. ------------------------------------------------------------------
+
+==========================
+Domira crossing corners
+==========================
+
+1. Corners
+==========
+
+Domira is signed off at tt (1.8 V, 27 C), at ss with resistors and capacitors
+high at 1.7 V and both ends of the temperature range (ss_hot, ss_cold), and at
+ff with resistors and capacitors low at 1.9 V and 125 C (ff_hot). These four
+corners pair each process corner with the supply, temperature and passives that
+usually make it worst. The specification's ranges (1.7 to 1.9 V, -40 to 125 C,
+every process corner of the kit, resistors and capacitors high or low) also
+allow the crossings between them, and the short benches are run once at eleven
+of these, outside CI.
+
+The choice follows from how the bias sets the current. The beta multiplier in
+domira_bias degenerates its PMOS side with a res_high_po and a res_generic_nd
+resistor in series, so IREF, and with it the drain current of M1 (four times
+IREF), falls as the resistor corner rises and as the temperature falls. The
+signal path is NMOS only (M1, M2), while the loop's mirror and start-up
+pull-up are PMOS. The MIM capacitors set the output resonance with Ld and the
+DC block ahead of Lg.
+
+The crossings and the reason for each are listed below.
+
+.. table:: Crossing corners
+
+   ==============  =======  =====  ======  =====  ==========================================================
+   Corner          Process  VDD    Temp    R/C    Reason
+                            (V)    (C)
+   ==============  =======  =====  ======  =====  ==========================================================
+   ss_cold_hv      ss       1.9    -40     high   Slow and cold at the high supply, which the ss sign-off
+                                                  corners never reach. Least bias current with the most
+                                                  voltage across M2 and the power-down switches.
+   ff_hot_lv       ff       1.7    125     low    Fast and hot at the low supply. Most bias current with
+                                                  the least headroom for the drain swing (compression).
+   ff_cold         ff       1.9    -40     low    Fast and cold. Highest fT and gain, which tests the
+                                                  stability factor and the real part of the input
+                                                  impedance (wT Ls).
+   sf_hot          sf       1.7    125     high   Slow NMOS in the signal path at its lowest mobility, with
+                                                  the low supply and high resistors. Least gain and most
+                                                  noise expected.
+   sf_cold         sf       1.7    -40     high   Slow NMOS at its highest threshold with a fast PMOS loop,
+                                                  high resistors and the low supply. Least bias current,
+                                                  so the hardest start-up and the slowest wake-up.
+   fs_hot          fs       1.9    125     low    Fast NMOS with a slow PMOS loop, hot, at the high supply.
+                                                  Most current and power, and the leakiest NMOS switches
+                                                  with EN low.
+   fs_cold         fs       1.7    -40     low    Slow PMOS at cold and the low supply, where the loop's
+                                                  PMOS mirror and start-up pull-up are weakest.
+   ss_hot_rclow    ss       1.7    125     low    Passives low against slow transistors, hot. The output
+                                                  resonance moves up while gm is least.
+   ss_cold_rclow   ss       1.7    -40     low    The same at cold, where the ss threshold is highest.
+   ff_hot_rchigh   ff       1.9    125     high   Passives high against fast transistors, hot. The output
+                                                  resonance moves down and the high resistors cut the
+                                                  bias current, while fast devices leak most.
+   ff_cold_rchigh  ff       1.9    -40     high   The same at cold, where fast transistors give the most
+                                                  gain against a detuned output.
+   ==============  =======  =====  ======  =====  ==========================================================
+
+The corners are defined in crossings/domira_crossings.toml. It includes
+signoff/domira.toml, so the benches and rows are those of sign-off, and it adds
+only corners. It lies outside signoff/ so that CI never runs it.
+
+2. Benches
+==========
+
+Each crossing runs the shortest bench of each block, as listed below. Every
+figure comes from the schematic, with estimated wire loads and M1's gate
+resistance.
+
+.. table:: Benches run at each crossing
+
+   ===========  ==========================  ============================================
+   Bench        Block                       Rows read
+   ===========  ==========================  ============================================
+   sparam       amplifier                   S21, S11 (and K, IDD as supporting figures)
+   noise        amplifier                   noise figure
+   compression  amplifier                   input P1dB
+   powerdown    bias and core, EN low       supply current with EN low
+   startup      bias, slow supply ramp      drain current after the ramp
+   wakeup       whole circuit, sequencer    settling after EN, supply power
+   ===========  ==========================  ============================================
+
+The function and mismatch benches are not run at the crossings. The function
+bench is the longest of all (a sequenced wake-up followed by a 2.44 GHz tone),
+and its gain is covered at each crossing by S21 and by the wakeup bench, which
+runs the same sequenced wake-up. The mismatch row is a 30-sample statistic that
+the specification gives at typical.
+
+The supply power row binds only at tt and the power-down row only at ff_hot.
+At the crossings both are printed for information, with signoff's verdict
+against the same limit in parentheses.
+
+3. Results
+==========
+
+The table is written by ``make crossings`` (scripts/crossings.py), which runs
+``signoff sim`` once for each corner with all six benches on two cores, reads
+the figures and row verdicts that it prints, and rewrites the file below. The
+tt line repeats the reference corner in the same run. The command, the commit
+and the wall time are given in the generated text.
+
+.. include:: crossings_table.rst
+
+4. Reading
+==========
+
+Every binding row is met at every crossing, and no block stops working. The
+notes below give the figures nearest their limits and what sets them, all from
+the run in section 3 at commit e0dbb66683 (schematic).
+
+The drain current after the supply ramp is least at sf_cold (2.87 mA),
+ff_cold_rchigh (2.95 mA) and ss_cold_hv (2.98 mA), against the 2 mA row. All
+three are cold corners with high resistors, and the process letter hardly
+matters, so the low current is the beta multiplier's own dependence on R and
+temperature and not a partial start-up. The mirror ratio ID1 / (4 IREF) stays
+between 0.966 and 0.994 at every crossing, and the ratio of drain current to
+total supply current is the same at sf_cold as at tt (0.76).
+
+The cap corner shifts the output resonance. With capacitors low the S21 peak
+moves from 2.44 GHz to 2.53 or 2.54 GHz (ff_hot_lv, fs_hot, ss_hot_rclow,
+ss_cold_rclow), and with capacitors high it moves to 2.36 GHz (ff_hot_rchigh,
+sf_hot). Read from each run's sparam.s2p, the S11 minimum stays between
+2.44 and 2.46 GHz, because the input match is set by Lg, Ls and Cgs. The lowest
+S21 (14.28 dB at ff_hot_rchigh) combines the downward shift with a hot device
+at reduced current. S22 at 2.44 GHz reaches -6.4 dB at ff_hot_lv, which is a
+further reason for the output retune already planned (no row judges S22).
+
+The noise figure is highest at the hot corners (2.74 dB at ff_hot_rchigh and
+2.73 dB at sf_hot) and the stability factor K is least at ff_cold (7.4), as the
+choice of those corners expected. P1dB is no closer than -12.3 dBm to its
+-22 dBm row, and settling no later than 0.49 us (sf_hot) against 1 us.
+
+The supply power reaches 13.46 mW at fs_hot, against the 15 mW limit that binds
+at tt only, and the current with EN low reaches 0.019 uA at sf_hot, against the
+5 uA limit that binds at ff_hot only.
+
+5. Not covered
+==============
+
+The wakeup bench measures a wake-up from power-down after the supply has
+settled. It does not yet include a re-enable after a short power-down, so that
+case is not covered at the crossings. The powerdown bench runs the analog part
+only, without the sequencer's kit cells or a running clock, as at the sign-off
+corners. No crossing has been run on an extracted layout, since none exists.
