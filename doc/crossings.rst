@@ -70,27 +70,27 @@ only corners. It lies outside signoff/ so that CI never runs it.
 2. Benches
 ==========
 
-Each crossing runs the shortest bench of each block, as listed below. Every
+Each crossing runs the short benches of each block, as listed below. Every
 figure comes from the schematic, with estimated wire loads and M1's gate
 resistance.
 
 .. table:: Benches run at each crossing
 
-   ===========  ==========================  ============================================
-   Bench        Block                       Rows read
-   ===========  ==========================  ============================================
-   sparam       amplifier                   S21, S11 (and K, IDD as supporting figures)
-   noise        amplifier                   noise figure
-   compression  amplifier                   input P1dB
-   powerdown    bias and core, EN low       supply current with EN low
-   startup      bias, slow supply ramp      drain current after the ramp
-   wakeup       whole circuit, sequencer    settling after EN, supply power
-   ===========  ==========================  ============================================
+   ===========  ===============================  ===========================================
+   Bench        Circuit                          Rows read
+   ===========  ===============================  ===========================================
+   sparam       domira_analog                    S21, S11 (K and IDD as supporting figures)
+   noise        domira_analog                    noise figure
+   compression  domira_analog                    input P1dB
+   powerdown    domira_analog, EN low            supply current with EN low
+   startup      domira_analog, slow supply ramp  drain current after the ramp (bias start-up)
+   wakeup       domira, sequencer acting         settling after EN, supply power
+   ===========  ===============================  ===========================================
 
 The function and mismatch benches are not run at the crossings. The function
-bench is the longest of all (a sequenced wake-up followed by a 2.44 GHz tone),
-and its gain is covered at each crossing by S21 and by the wakeup bench, which
-runs the same sequenced wake-up. The mismatch row is a 30-sample statistic that
+bench is one of the two longest runs (a sequenced wake-up followed by a
+2.44 GHz tone), and its gain is covered at each crossing by S21 and by the
+wakeup bench, which runs the same sequenced wake-up. The mismatch row is a 30-sample statistic that
 the specification gives at typical.
 
 The supply power row binds only at tt and the power-down row only at ff_hot.
@@ -113,29 +113,32 @@ and the wall time are given in the generated text.
 
 Every binding row is met at every crossing, and no block stops working. The
 notes below give the figures nearest their limits and what sets them, all from
-the run in section 3 at commit e0dbb66683 (schematic).
+the run in section 3 at commit 29cb8e6131 (schematic).
 
 The drain current after the supply ramp is least at sf_cold (2.87 mA),
 ff_cold_rchigh (2.95 mA) and ss_cold_hv (2.98 mA), against the 2 mA row. All
 three are cold corners with high resistors, and the process letter hardly
 matters, so the low current is the beta multiplier's own dependence on R and
 temperature and not a partial start-up. The mirror ratio ID1 / (4 IREF) stays
-between 0.966 and 0.994 at every crossing, and the ratio of drain current to
-total supply current is the same at sf_cold as at tt (0.76).
+between 0.966 and 0.994 at every crossing, and the drain current after the ramp
+is the same share of the sparam bench's supply current at sf_cold as at tt
+(0.76).
 
-The cap corner shifts the output resonance. With capacitors low the S21 peak
-moves from 2.44 GHz to 2.53 or 2.54 GHz (ff_hot_lv, fs_hot, ss_hot_rclow,
-ss_cold_rclow), and with capacitors high it moves to 2.36 GHz (ff_hot_rchigh,
-sf_hot). Read from each run's sparam.s2p, the S11 minimum stays between
-2.44 and 2.46 GHz, because the input match is set by Lg, Ls and Cgs. The lowest
-S21 (14.28 dB at ff_hot_rchigh) combines the downward shift with a hot device
-at reduced current. S22 at 2.44 GHz reaches -6.4 dB at ff_hot_lv, which is a
-further reason for the output retune already planned (no row judges S22).
+The capacitor corner moves the output resonance. The S21 peak lies at 2.53 or
+2.54 GHz at every crossing with capacitors low and at 2.35 or 2.36 GHz at every
+crossing with capacitors high, against 2.44 GHz at tt. The S11 minimum stays
+between 2.43 and 2.46 GHz, because the input match is set by Lg, Ls and Cgs.
+Both were read from each run's sparam.s2p on a 10 MHz grid. The lowest S21
+(14.28 dB at ff_hot_rchigh) combines the downward shift with hot devices at
+reduced current. S22, which no row judges, is no better than -5.8 dB somewhere
+in band at ff_cold and ff_hot_lv (same reading), which a retune of C1, C2 and
+CD should take into account.
 
 The noise figure is highest at the hot corners (2.74 dB at ff_hot_rchigh and
 2.73 dB at sf_hot) and the stability factor K is least at ff_cold (7.4), as the
-choice of those corners expected. P1dB is no closer than -12.3 dBm to its
--22 dBm row, and settling no later than 0.49 us (sf_hot) against 1 us.
+choice of those corners expected. The lowest P1dB is -12.3 dBm
+(ss_cold_rclow), nearly 10 dB above the -22 dBm row, and the latest settling
+is 0.49 us (sf_hot) against the 1 us row.
 
 The supply power reaches 13.46 mW at fs_hot, against the 15 mW limit that binds
 at tt only, and the current with EN low reaches 0.019 uA at sf_hot, against the
