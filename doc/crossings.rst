@@ -12,8 +12,8 @@ Domira crossing corners
 Domira is signed off at tt (1.8 V, 27 C), at ss with resistors and capacitors
 high at 1.7 V and both ends of the temperature range (ss_hot, ss_cold), and at
 ff with resistors and capacitors low at 1.9 V and 125 C (ff_hot). These four
-corners pair each process corner with the supply, temperature and passives that
-usually make it worst. The specification's ranges (1.7 to 1.9 V, -40 to 125 C,
+corners pair the slow and fast process corners with the supply and passives
+that usually make each worst. The specification's ranges (1.7 to 1.9 V, -40 to 125 C,
 every process corner of the kit, resistors and capacitors high or low) also
 allow the crossings between them, and the short benches are run once at eleven
 of these, outside CI.
@@ -35,7 +35,7 @@ The crossings and the reason for each are listed below.
                             (V)    (C)
    ==============  =======  =====  ======  =====  ==========================================================
    ss_cold_hv      ss       1.9    -40     high   Slow and cold at the high supply, which the ss sign-off
-                                                  corners never reach. Least bias current with the most
+                                                  corners never reach. Low bias current with the most
                                                   voltage across M2 and the power-down switches.
    ff_hot_lv       ff       1.7    125     low    Fast and hot at the low supply. Most bias current with
                                                   the least headroom for the drain swing (compression).
