@@ -15,7 +15,7 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlist sequencer typical plots pcno tune layout layout-plot test check clean
+.PHONY: all venv netlist sequencer typical plots pcno tune crossings layout layout-plot test check clean
 
 all: netlist sequencer
 
@@ -61,7 +61,7 @@ build/sim/domira_sequencer.vvp: rtl/domira_sequencer.sv
 # ------------------------------------------------------------------
 
 # typical-corner benches, results table, Touchstone file and plots
-typical: venv netlist sequencer
+typical: venv netlist sequencer layout
 	$(PYTHON) scripts/typical.py
 
 # datasheet plots, copied from the last typical run
@@ -78,6 +78,10 @@ pcno: venv netlist
 tune: venv netlist layout
 	signoff extract signoff/domira_core.toml domira_core
 	$(PYTHON) scripts/tune_extracted.py
+
+# short benches at the crossing corners, outside CI, writes doc/crossings_table.rst
+crossings: venv netlist sequencer layout
+	$(PYTHON) scripts/crossings.py
 
 # ------------------------------------------------------------------
 # Core layout
@@ -108,7 +112,7 @@ layout-plot: layout
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: venv netlist sequencer test
+check: venv netlist sequencer layout test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \

@@ -1,0 +1,154 @@
+.. ------------------------------------------------------------------
+.. crossings.rst : short benches at the crossing corners
+.. ------------------------------------------------------------------
+
+==========================
+Domira crossing corners
+==========================
+
+1. Corners
+==========
+
+Domira is signed off at tt (1.8 V, 27 C), at ss with resistors and capacitors
+high at 1.7 V and both ends of the temperature range (ss_hot, ss_cold), and at
+ff with resistors and capacitors low at 1.9 V and 125 C (ff_hot). These four
+corners pair the slow and fast process corners with the supply and passives
+that usually make each worst. The specification's ranges (1.7 to 1.9 V, -40 to 125 C,
+every process corner of the kit, resistors and capacitors high or low) also
+allow the crossings between them, and the short benches are run once at eleven
+of these, outside CI.
+
+The choice follows from how the bias sets the current. The beta multiplier in
+domira_bias degenerates its PMOS side with a res_high_po and a res_generic_nd
+resistor in series, so IREF, and with it the drain current of M1 (four times
+IREF), falls as the resistor corner rises and as the temperature falls. The
+signal path is NMOS only (M1, M2), while the loop's mirror and start-up
+pull-up are PMOS. The MIM capacitors set the output resonance with Ld and the
+DC block ahead of Lg.
+
+The crossings and the reason for each are listed below.
+
+.. table:: Crossing corners
+
+   ==============  =======  =====  ======  =====  ==========================================================
+   Corner          Process  VDD    Temp    R/C    Reason
+                            (V)    (C)
+   ==============  =======  =====  ======  =====  ==========================================================
+   ss_cold_hv      ss       1.9    -40     high   Slow and cold at the high supply, which the ss sign-off
+                                                  corners never reach. Low bias current with the most
+                                                  voltage across M2 and the power-down switches.
+   ff_hot_lv       ff       1.7    125     low    Fast and hot at the low supply. Most bias current with
+                                                  the least headroom for the drain swing (compression).
+   ff_cold         ff       1.9    -40     low    Fast and cold. Highest fT and gain, which tests the
+                                                  stability factor and the real part of the input
+                                                  impedance (wT Ls).
+   sf_hot          sf       1.7    125     high   Slow NMOS in the signal path at its lowest mobility, with
+                                                  the low supply and high resistors. Least gain and most
+                                                  noise expected.
+   sf_cold         sf       1.7    -40     high   Slow NMOS at its highest threshold with a fast PMOS loop,
+                                                  high resistors and the low supply. Least bias current,
+                                                  so the hardest start-up and the slowest wake-up.
+   fs_hot          fs       1.9    125     low    Fast NMOS with a slow PMOS loop, hot, at the high supply.
+                                                  Most current and power, and the leakiest NMOS switches
+                                                  with EN low.
+   fs_cold         fs       1.7    -40     low    Slow PMOS at cold and the low supply, where the loop's
+                                                  PMOS mirror and start-up pull-up are weakest.
+   ss_hot_rclow    ss       1.7    125     low    Passives low against slow transistors, hot. The output
+                                                  resonance moves up while gm is least.
+   ss_cold_rclow   ss       1.7    -40     low    The same at cold, where the ss threshold is highest.
+   ff_hot_rchigh   ff       1.9    125     high   Passives high against fast transistors, hot. The output
+                                                  resonance moves down and the high resistors cut the
+                                                  bias current, while fast devices leak most.
+   ff_cold_rchigh  ff       1.9    -40     high   The same at cold, where fast transistors give the most
+                                                  gain against a detuned output.
+   ==============  =======  =====  ======  =====  ==========================================================
+
+The corners are defined in crossings/domira_crossings.toml. It includes
+signoff/domira.toml, so the benches and rows are those of sign-off, and it adds
+only corners. It lies outside signoff/ so that CI never runs it.
+
+2. Benches
+==========
+
+Each crossing runs the short benches of each block, as listed below. Every
+figure comes from the schematic, with estimated wire loads and M1's gate
+resistance.
+
+.. table:: Benches run at each crossing
+
+   ===========  ===============================  ===========================================
+   Bench        Circuit                          Rows read
+   ===========  ===============================  ===========================================
+   sparam       domira_analog                    S21, S11 (K and IDD as supporting figures)
+   noise        domira_analog                    noise figure
+   compression  domira_analog                    input P1dB
+   powerdown    domira_analog, EN low            supply current with EN low
+   startup      domira_analog, slow supply ramp  drain current after the ramp (bias start-up)
+   wakeup       domira, sequencer acting         settling after EN, supply power
+   ===========  ===============================  ===========================================
+
+The function and mismatch benches are not run at the crossings. The function
+bench is one of the two longest runs (a sequenced wake-up followed by a
+2.44 GHz tone), and its gain is covered at each crossing by S21 and by the
+wakeup bench, which runs the same sequenced wake-up. The mismatch row is a 30-sample statistic that
+the specification gives at typical.
+
+The supply power row binds only at tt and the power-down row only at ff_hot.
+At the crossings both are printed for information, with signoff's verdict
+against the same limit in parentheses.
+
+3. Results
+==========
+
+The table is written by ``make crossings`` (scripts/crossings.py), which runs
+``signoff sim`` once for each corner with all six benches on two cores, reads
+the figures and row verdicts that it prints, and rewrites the file below. The
+tt line repeats the reference corner in the same run. The command, the commit
+and the wall time are given in the generated text.
+
+.. include:: crossings_table.rst
+
+4. Reading
+==========
+
+Every binding row is met at every crossing, and no block stops working. The
+notes below give the figures nearest their limits and what sets them, all from
+the run in section 3 at commit 29cb8e6131 (schematic).
+
+The drain current after the supply ramp is least at sf_cold (2.87 mA),
+ff_cold_rchigh (2.95 mA) and ss_cold_hv (2.98 mA), against the 2 mA row. All
+three are cold corners with high resistors, and the process letter hardly
+matters, so the low current is the beta multiplier's own dependence on R and
+temperature and not a partial start-up. The mirror ratio ID1 / (4 IREF) stays
+between 0.966 and 0.994 at every crossing, and the drain current after the ramp
+is the same share of the sparam bench's supply current at sf_cold as at tt
+(0.76).
+
+The capacitor corner moves the output resonance. The S21 peak lies at 2.53 or
+2.54 GHz at every crossing with capacitors low and at 2.35 or 2.36 GHz at every
+crossing with capacitors high, against 2.44 GHz at tt. The S11 minimum stays
+between 2.43 and 2.46 GHz, because the input match is set by Lg, Ls and Cgs.
+Both were read from each run's sparam.s2p on a 10 MHz grid. The lowest S21
+(14.28 dB at ff_hot_rchigh) combines the downward shift with hot devices at
+reduced current. S22, which no row judges, is no better than -5.8 dB somewhere
+in band at ff_cold and ff_hot_lv (same reading), which a retune of C1, C2 and
+CD should take into account.
+
+The noise figure is highest at the hot corners (2.74 dB at ff_hot_rchigh and
+2.73 dB at sf_hot) and the stability factor K is least at ff_cold (7.4), as the
+choice of those corners expected. The lowest P1dB is -12.3 dBm
+(ss_cold_rclow), nearly 10 dB above the -22 dBm row, and the latest settling
+is 0.49 us (sf_hot) against the 1 us row.
+
+The supply power reaches 13.46 mW at fs_hot, against the 15 mW limit that binds
+at tt only, and the current with EN low reaches 0.019 uA at sf_hot, against the
+5 uA limit that binds at ff_hot only.
+
+5. Not covered
+==============
+
+The wakeup bench measures a wake-up from power-down after the supply has
+settled. It does not yet include a re-enable after a short power-down, so that
+case is not covered at the crossings. The powerdown bench runs the analog part
+only, without the sequencer's kit cells or a running clock, as at the sign-off
+corners. No crossing has been run on an extracted layout, since none exists.
