@@ -97,7 +97,13 @@ def read_wrdata(path, scale):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: holds a value that is not finite")
     steps = np.diff(data[:, 0])
-    if np.any(steps <= 0):
-        row = int(np.argmax(steps <= 0)) + 3
+    if np.any(steps < 0):
+        row = int(np.argmax(steps < 0)) + 3
         raise MeasurementError(f"{path} line {row}: {scale} does not increase")
-    return names[1:], data
+
+    # ngspice can end a run with a step far below the printed precision, which repeats the
+    # last time. The earlier of two rows at one scale value is dropped.
+    keep = np.append(steps > 0, True)
+    if np.count_nonzero(keep) < 2:
+        raise MeasurementError(f"{path}: fewer than two distinct {scale} values")
+    return names[1:], data[keep]

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# settle.py : wake-up settling time and settled supply power
+# settle.py : settling after cold wake-up and re-enable
 # ------------------------------------------------------------------
 
 import numpy as np
@@ -7,7 +7,7 @@ import numpy as np
 from domira_meas import MeasurementError
 from domira_meas.readers import read_config, read_wrdata, require
 
-CONFIG_KEYS       = ("vdd_v", "clock_period_s", "tolerance", "final_window_s")
+CONFIG_KEYS       = ("vdd_v", "clock_period_s", "tolerance", "final_window_s", "enable_edges")
 POINTS_PER_PERIOD = 32
 
 
@@ -18,16 +18,79 @@ def read_setup(path):
     require(0 < setup["tolerance"] < 1, path, "tolerance must lie between 0 and 1")
     require(setup["final_window_s"] >= setup["clock_period_s"], path,
             "final_window_s must be at least one clock_period_s")
+    require(setup["enable_edges"] >= 2 and setup["enable_edges"] == int(setup["enable_edges"]),
+            path, "enable_edges must be a whole number of at least 2")
+    setup["enable_edges"] = int(setup["enable_edges"])
     return setup
 
 
-def rising_crossing(time, voltage, threshold, path):
+def crossings(time, voltage, threshold):
+    """Interpolated times at which voltage rises and falls through threshold."""
     above = voltage >= threshold
-    edges = np.nonzero(~above[:-1] & above[1:])[0]
-    if edges.size == 0:
-        raise MeasurementError(f"{path}: EN never rises through vdd/2 = {threshold:.4g} V")
-    i = edges[0]
-    return time[i] + (threshold - voltage[i]) * (time[i + 1] - time[i]) / (voltage[i + 1] - voltage[i])
+
+    def at(edges):
+        return time[edges] + ((threshold - voltage[edges]) * (time[edges + 1] - time[edges])
+                              / (voltage[edges + 1] - voltage[edges]))
+
+    rising = at(np.nonzero(~above[:-1] & above[1:])[0])
+    falling = at(np.nonzero(above[:-1] & ~above[1:])[0])
+    return rising, falling
+
+
+def enabled_spans(time, enable, setup, path):
+    """(rise, end) of every span with EN high, the last one running to the end of the run."""
+    threshold = setup["vdd_v"] / 2
+    if enable[0] >= threshold:
+        raise MeasurementError(f"{path}: EN starts high, so the first edge is not a cold wake-up")
+    rising, falling = crossings(time, enable, threshold)
+    if rising.size != setup["enable_edges"]:
+        raise MeasurementError(f"{path}: EN rises through vdd/2 = {threshold:.4g} V "
+                               f"{rising.size} times, enable_edges is {setup['enable_edges']}")
+    if falling.size != rising.size - 1:
+        raise MeasurementError(f"{path}: EN falls {falling.size} times between "
+                               f"{rising.size} rising edges, expected {rising.size - 1}")
+    return list(zip(rising, np.append(falling, time[-1])))
+
+
+# ------------------------------------------------------------------
+# one enabled span
+# ------------------------------------------------------------------
+
+def settling(charge, time, rise, end, setup, label, path):
+    """Settling time after rise and the settled current, both from the span up to end."""
+    period = setup["clock_period_s"]
+    window = setup["final_window_s"]
+    if end - rise < window + period:
+        raise MeasurementError(f"{path}: {label} span lasts {end - rise:.4g} s after EN, "
+                               "too short for final_window_s and one clock period")
+
+    # Average over one clock period as the difference of the running charge, which is exact
+    # for the piecewise-linear transient and does not alias the narrow clock-edge spikes.
+    # The grid stays inside the span, so a falling EN never enters an average.
+    step = period / POINTS_PER_PERIOD
+    grid = np.arange(rise, end - period / 2, step)
+    grid = grid[grid - period / 2 >= time[0]]
+    average = (np.interp(grid + period / 2, time, charge)
+               - np.interp(grid - period / 2, time, charge)) / period
+
+    # settled value
+    final = (np.interp(end, time, charge) - np.interp(end - window, time, charge)) / window
+    if final <= 0:
+        raise MeasurementError(f"{path}: {label} settled supply current {final:.4g} A is not "
+                               "positive (write it as a positive number)")
+
+    # last excursion after EN
+    error = np.abs(average - final) - setup["tolerance"] * final
+    outside = np.nonzero(error > 0)[0]
+    if outside.size == 0:
+        raise MeasurementError(f"{path}: {label} supply current is never outside the band "
+                               "after EN rises, but it must start from zero")
+    last = outside[-1]
+    if grid[last] > end - window or last + 1 >= grid.size:
+        raise MeasurementError(f"{path}: {label} supply current is still outside the band "
+                               "inside the final window, so the span is too short to settle")
+    settled = grid[last] + step * error[last] / (error[last] - error[last + 1])
+    return settled - rise, final
 
 
 def measure(config_path, data_path):
@@ -37,41 +100,25 @@ def measure(config_path, data_path):
         raise MeasurementError(f"{data_path} line 1: expected time, EN and supply current, "
                                f"found {len(vectors) + 1} columns")
     time, enable, current = data.T
-    period = setup["clock_period_s"]
-    window = setup["final_window_s"]
-    t_en = rising_crossing(time, enable, setup["vdd_v"] / 2, data_path)
-    if time[-1] - t_en < window + period:
-        raise MeasurementError(f"{data_path}: run ends {time[-1] - t_en:.4g} s after EN, "
-                               "too short for final_window_s and one clock period")
-
-    # Average over one clock period as the difference of the running charge, which is exact
-    # for the piecewise-linear transient and does not alias the narrow clock-edge spikes.
+    spans = enabled_spans(time, enable, setup, data_path)
     charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
-    step = period / POINTS_PER_PERIOD
-    grid = np.arange(time[0] + period / 2, time[-1] - period / 2, step)
-    average = (np.interp(grid + period / 2, time, charge)
-               - np.interp(grid - period / 2, time, charge)) / period
 
-    # settled value
-    final = (charge[-1] - np.interp(time[-1] - window, time, charge)) / window
-    if final <= 0:
-        raise MeasurementError(f"{data_path}: settled supply current {final:.4g} A is not "
-                               "positive (write it as a positive number)")
+    # The first edge is the cold wake-up and the last one the re-enable. An edge between
+    # them is cut short on purpose (EN falls just after READY), so it gives a peak only.
+    cold, cold_final = settling(charge, time, *spans[0], setup, "cold wake-up", data_path)
+    again, again_final = settling(charge, time, *spans[-1], setup, "re-enable", data_path)
+    if abs(again_final - cold_final) > setup["tolerance"] * cold_final:
+        raise MeasurementError(f"{data_path}: the re-enable settles at {again_final * 1e3:.4g} mA "
+                               f"and the cold wake-up at {cold_final * 1e3:.4g} mA, further apart "
+                               "than the tolerance")
 
-    # last excursion after EN
-    band = setup["tolerance"] * final
-    error = np.abs(average - final) - band
-    after = grid >= t_en
-    outside = np.nonzero(after & (error > 0))[0]
-    if outside.size == 0:
-        raise MeasurementError(f"{data_path}: supply current is never outside the band after "
-                               "EN rises, but it must start from zero")
-    last = outside[-1]
-    if grid[last] > time[-1] - window:
-        raise MeasurementError(f"{data_path}: supply current is still outside the band inside "
-                               "the final window, so the run is too short to settle")
-    settled = grid[last] + step * error[last] / (error[last] - error[last + 1])
+    peaks = [np.max(current[(time >= rise) & (time <= end)], initial=-np.inf)
+             for rise, end in spans]
 
-    return [("settle_us", (settled - t_en) * 1e6),
-            ("supply_power_mw", setup["vdd_v"] * final * 1e3),
-            ("final_ma", final * 1e3)]
+    results = [("settle_us", max(cold, again) * 1e6),
+               ("settle_cold_us", cold * 1e6),
+               ("settle_reenable_us", again * 1e6),
+               ("supply_power_mw", setup["vdd_v"] * cold_final * 1e3),
+               ("final_ma", cold_final * 1e3)]
+    results += [(f"peak_edge{number}_ma", peak * 1e3) for number, peak in enumerate(peaks, start=1)]
+    return results
