@@ -38,14 +38,15 @@ xdut    vdd 0 rf_in rf_out en byp domira_analog
 cpadout rf_out 0  100f
 rldout  rf_out 0  {rload}
 
-.save v(rf_out) v(xdut.g) v(xdut.d) l.xdut.xld.l1#branch
+.save v(rf_out) v(xdut.g) v(xdut.d) v(xdut.xcore.cas) l.xdut.xld.l1#branch
 
 .control
 tran 4p 900n 0 4p
 let i_drain = l.xdut.xld.l1#branch
+let vds_m2_peak = v(xdut.d) - v(xdut.xcore.cas)
 set wr_singlescale
 set wr_vecnames
-wrdata compression.dat v(rf_out) v(xdut.g) v(xdut.d) i_drain
+wrdata compression.dat v(rf_out) v(xdut.g) v(xdut.d) vds_m2_peak i_drain
 echo "f0_hz 2.44e9" > compression.cfg
 echo "p_start_dbm -30" >> compression.cfg
 echo "p_step_db 2" >> compression.cfg

@@ -16,6 +16,7 @@ CONFIG_KEYS            = ("f0_hz", "p_start_dbm", "p_step_db", "steps", "t_step_
 POINTS_PER_CYCLE       = 64
 MIN_CYCLES             = 4
 MIN_RAW_POINTS         = 20
+PEAK_FACTOR            = 4
 SMALL_SIGNAL_SPREAD_DB = 0.5
 
 
@@ -43,6 +44,18 @@ def is_current(vector):
     return vector.lower().startswith(("i(", "i_"))
 
 
+def is_peak(vector):
+    return vector.lower().endswith("_peak")
+
+
+def figure_for(vector, name):
+    if is_peak(vector):
+        return f"{name}_v"
+    if is_current(vector):
+        return f"{name}_mean"
+    return f"{name}_swing_v"
+
+
 # ------------------------------------------------------------------
 # fundamental of each step
 # ------------------------------------------------------------------
@@ -58,7 +71,7 @@ def step_windows(setup, path):
 
 
 def fundamentals(time, columns, setup, path):
-    """Amplitude and mean of every column in every step, as (steps, columns) arrays."""
+    """Amplitude, mean and peak of every column in every step, as (steps, columns) arrays."""
     f0 = setup["f0_hz"]
     starts, cycles = step_windows(setup, path)
     length = cycles / f0
@@ -74,6 +87,7 @@ def fundamentals(time, columns, setup, path):
     phase = np.exp(-2j * np.pi * np.arange(count) / POINTS_PER_CYCLE)
     amplitude = np.empty((len(starts), columns.shape[1]))
     mean = np.empty_like(amplitude)
+    peak = np.empty_like(amplitude)
     for step, start in enumerate(starts):
         # raw sampling of the transient
         inside = (time >= start) & (time <= start + length)
@@ -84,11 +98,13 @@ def fundamentals(time, columns, setup, path):
                                    "(set the transient's maximum step)")
 
         grid = start + np.arange(count) / (POINTS_PER_CYCLE * f0)
+        fine = start + np.arange(PEAK_FACTOR * count + 1) / (PEAK_FACTOR * POINTS_PER_CYCLE * f0)
         for column, curve in enumerate(curves):
             samples = curve(grid)
             amplitude[step, column] = 2 * abs(np.dot(samples, phase)) / count
             mean[step, column] = np.mean(samples)
-    return amplitude, mean
+            peak[step, column] = np.max(curve(fine))
+    return amplitude, mean, peak
 
 
 # ------------------------------------------------------------------
@@ -100,8 +116,7 @@ def measure(config_path, data_path):
     vectors, data = read_wrdata(data_path, "time")
     extra = vectors[1:]
     names = [figure_name(vector) for vector in extra]
-    figures = [f"{name}_mean" if is_current(vector) else f"{name}_swing_v"
-               for name, vector in zip(names, extra)]
+    figures = [figure_for(vector, name) for vector, name in zip(extra, names)]
     for vector, name in zip(extra, names):
         if not name:
             raise MeasurementError(f"{data_path} line 1: vector '{vector}' gives no figure name")
@@ -109,7 +124,7 @@ def measure(config_path, data_path):
         raise MeasurementError(f"{data_path} line 1: vector names {' '.join(extra)} "
                                "give the same figure name twice")
 
-    amplitude, mean = fundamentals(data[:, 0], data[:, 1:], setup, data_path)
+    amplitude, mean, peak = fundamentals(data[:, 0], data[:, 1:], setup, data_path)
     output = amplitude[:, 0]
     if np.any(output <= 0):
         raise MeasurementError(f"{data_path}: no output at f0_hz in step {int(np.argmin(output))}")
@@ -136,6 +151,6 @@ def measure(config_path, data_path):
 
     results = [("p1db_in_dbm", at_point(p_in)), ("gain_small_db", gain_small)]
     for column, (vector, figure) in enumerate(zip(extra, figures), start=1):
-        source = mean if is_current(vector) else amplitude
+        source = peak if is_peak(vector) else mean if is_current(vector) else amplitude
         results.append((figure, at_point(source[:, column])))
     return results

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# sparam.py : gain, input match and stability from Touchstone
+# sparam.py : gain, match and stability from Touchstone
 # ------------------------------------------------------------------
 
 import warnings
@@ -88,15 +88,29 @@ def measure(path):
     # forward gain at the centre
     s21_db = np.interp(F_CENTRE_HZ, frequency, magnitude_db[:, 1, 0])
 
-    # worst input match, band edges included
-    s11_db = magnitude_db[:, 0, 0]
-    edges = np.interp([BAND_LOW_HZ, BAND_HIGH_HZ], frequency, s11_db)
-    s11_max_db = max(np.max(s11_db[inside]), np.max(edges))
+    # worst input and output match, band edges included
+    def band_max(values):
+        edges = np.interp([BAND_LOW_HZ, BAND_HIGH_HZ], frequency, values)
+        return max(np.max(values[inside]), np.max(edges))
 
-    # least stability factor
+    s11_max_db = band_max(magnitude_db[:, 0, 0])
+    s22_max_db = band_max(magnitude_db[:, 1, 1])
+
+    # least stability factors
     k = network.stability
     if not np.all(np.isfinite(k)):
         raise MeasurementError(f"{path}: Rollett K is undefined where S12 or S21 is zero")
     k_min = np.min(k)
+    mu_min = np.min(edwards_sinsky_mu(network.s))
 
-    return [("s21_db", s21_db), ("s11_max_db", s11_max_db), ("k_min", k_min)]
+    return [("s21_db", s21_db), ("s11_max_db", s11_max_db), ("s22_max_db", s22_max_db),
+            ("k_min", k_min), ("mu_min", mu_min)]
+
+
+def edwards_sinsky_mu(s):
+    """Distance from the centre of the Smith chart to the nearest unstable load."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+
+    # S12 S21 is not zero here, since K is checked first
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))

@@ -100,6 +100,45 @@ def test_let_vector_current(tmp_path, writers):
     assert values["i_drain_mean"] == pytest.approx(-(4e-3 + 1e-4 * 30), rel=0.005)
 
 
+def lopsided(setup, columns, scale=0.01):
+    """A column that rises A = scale * step above 1 V and falls 3 A below it in every cycle,
+    with a 5 V burst in each settling time that must be skipped."""
+    time = columns[0]
+    step = np.minimum((time // setup["t_step_s"]).astype(int), setup["steps"] - 1)
+    height = scale * step
+    wave = np.sin(2 * np.pi * setup["f0_hz"] * time + 1.1)
+    value = 1.0 + np.where(wave > 0, height * wave, 3 * height * wave)
+    remaining = np.clip(1 - (time - step * setup["t_step_s"]) / setup["t_skip_s"], 0, 1)
+    return value + 5.0 * remaining**3 * (time >= setup["t_step_s"])
+
+
+def test_peak_known_answer(tmp_path, writers, run_meas):
+    # the 1 dB point falls on step 60, where the column peaks at 1.6 V and dips to 0.2 V
+    columns = stepped_tone(SETUP, cubic())
+    columns.insert(4, lopsided(SETUP, columns))
+    names = ["time", "v(out)", "v(xdut.g)", "v(xdut.d)", "vds_m2_peak", "i(vdd)"]
+    write_run(tmp_path, writers, columns, names=names)
+    result = run_meas("compression", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = result.figures
+    assert list(values) == ["p1db_in_dbm", "gain_small_db", "v_xdut_g_swing_v",
+                            "v_xdut_d_swing_v", "vds_m2_peak_v", "i_vdd_mean"]
+    step = (values["p1db_in_dbm"] - SETUP["p_start_dbm"]) / SETUP["p_step_db"]
+    assert step == pytest.approx(60.0, abs=0.1)
+    assert values["vds_m2_peak_v"] == pytest.approx(1.0 + 0.01 * step, abs=0.002)
+
+
+def test_peak_follows_the_point(tmp_path, writers):
+    # doubling the drive moves the 1 dB point 12 steps down and the peak with it
+    columns = stepped_tone(SETUP, cubic(), drive=2.0)
+    columns.insert(4, lopsided(SETUP, columns))
+    names = ["time", "v(out)", "v(xdut.g)", "v(xdut.d)", "vds_m2_peak", "i(vdd)"]
+    values = dict(measure(*write_run(tmp_path, writers, columns, names=names)))
+    step = (values["p1db_in_dbm"] - SETUP["p_start_dbm"]) / SETUP["p_step_db"]
+    assert step == pytest.approx(60.0 - 12.04, abs=0.1)
+    assert values["vds_m2_peak_v"] == pytest.approx(1.0 + 0.01 * step, abs=0.002)
+
+
 def test_cubic_in_ngspice(run_ngspice, run_meas):
     # 1 dB steps from -40 dBm, so the interpolated point and the first two steps'
     # own 0.01 dB of compression sit within these bounds

@@ -120,7 +120,7 @@ def test_worst_edge(tmp_path, writers, cold_tau, again_tau, worst):
 
 
 def test_in_ngspice(run_ngspice, run_meas):
-    folder = run_ngspice("wakeup_settle_tran.sp")
+    folder = run_ngspice("wakeup_reenable_tran.sp")
     result = run_meas("settle", folder=folder)
     assert result.returncode == 0, result.stderr
     values = result.figures
@@ -322,6 +322,12 @@ def test_short_cold_span(tmp_path, writers):
 def test_bad_setup(tmp_path, writers, change, pattern):
     with pytest.raises(MeasurementError, match=pattern):
         measure(*good_run(tmp_path, writers, **change))
+
+
+def test_cold_wake_up_alone(run_ngspice, run_meas, expect_failure):
+    # a run with one EN edge and no enable_edges, as the bench was before the re-enable
+    folder = run_ngspice("wakeup_settle_tran.sp")
+    expect_failure(run_meas("settle", folder=folder), r"settle\.cfg: missing key enable_edges")
 
 
 def test_missing_key(tmp_path, writers):

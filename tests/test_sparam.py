@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_sparam.py : S21, worst S11 and least K from Touchstone
+# test_sparam.py : gain, match and stability from Touchstone
 # ------------------------------------------------------------------
 
 import numpy as np
@@ -15,10 +15,10 @@ def sweep():
     return np.unique(np.round(frequency))
 
 
-def network(frequency, s11_db=-20.0, s21_db=10.0, s12=0.01):
+def network(frequency, s11_db=-20.0, s21_db=10.0, s12=0.01, s22_db=-26.0):
     s = np.zeros((len(frequency), 2, 2), complex)
     s[:, 0, 0] = 10 ** (np.broadcast_to(s11_db, frequency.shape) / 20) * np.exp(0.4j)
-    s[:, 1, 1] = 0.05
+    s[:, 1, 1] = 10 ** (np.broadcast_to(s22_db, frequency.shape) / 20) * np.exp(-1.1j)
     s[:, 1, 0] = 10 ** (np.broadcast_to(s21_db, frequency.shape) / 20) * np.exp(-2.0j)
     s[:, 0, 1] = s12
     return s
@@ -37,11 +37,14 @@ def test_pad_6db(run_ngspice, run_meas):
     result = run_meas("sparam", folder=folder)
     assert result.returncode == 0, result.stderr
     values = result.figures
-    assert set(values) == {"s21_db", "s11_max_db", "k_min"}
+    assert list(values) == ["s21_db", "s11_max_db", "s22_max_db", "k_min", "mu_min"]
     assert values["s21_db"] == pytest.approx(-6.02, abs=0.05)
     assert values["s11_max_db"] < -30
+    assert values["s22_max_db"] < -30
     assert values["k_min"] > 1
     assert values["k_min"] == pytest.approx(2.125, abs=0.01)
+    # matched and reciprocal, so mu = 1 / |S21|^2
+    assert values["mu_min"] == pytest.approx(4.0, abs=0.01)
 
 
 # ------------------------------------------------------------------
@@ -72,6 +75,64 @@ def test_s11_peak_inside_band(tmp_path, writers):
     s11_db = np.where(np.isclose(frequency, 2.445e9), -8.0, -12.0)
     path = writers.touchstone(tmp_path / "sparam.s2p", frequency, network(frequency, s11_db=s11_db))
     assert figures(measure(path))["s11_max_db"] == pytest.approx(-8.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("slope", [-1, 1], ids=["worst_low_edge", "worst_high_edge"])
+def test_s22_worst_at_either_edge(tmp_path, writers, slope):
+    # S22 is -9 dB at one edge and -14 dB at the other, and rises further outside the band,
+    # while S11 stays at -20 dB
+    frequency = sweep()
+    position = (frequency - 2.40e9) / 0.08e9
+    s22_db = np.where(slope < 0, -9 - 5 * position, -14 + 5 * position)
+    s22_db = np.where((frequency > 2.3e9) & (frequency < 2.6e9), s22_db, -3)
+    path = writers.touchstone(tmp_path / "sparam.s2p", frequency, network(frequency, s22_db=s22_db))
+    values = figures(measure(path))
+    assert values["s22_max_db"] == pytest.approx(-9.0, abs=1e-6)
+    assert values["s11_max_db"] == pytest.approx(-20.0, abs=1e-6)
+
+
+def test_s22_peak_inside_band(tmp_path, writers):
+    frequency = sweep()
+    s22_db = np.where(np.isclose(frequency, 2.445e9), -8.0, -12.0)
+    path = writers.touchstone(tmp_path / "sparam.s2p", frequency, network(frequency, s22_db=s22_db))
+    assert figures(measure(path))["s22_max_db"] == pytest.approx(-8.0, abs=1e-6)
+
+
+def test_ports_not_swapped(tmp_path, writers):
+    # S11 worse than S22 and S21 larger than S12, so a swapped index shows
+    frequency = sweep()
+    path = writers.touchstone(tmp_path / "sparam.s2p", frequency,
+                              network(frequency, s11_db=-7.5, s22_db=-15.0, s21_db=12.0, s12=0.02))
+    values = figures(measure(path))
+    assert values["s11_max_db"] == pytest.approx(-7.5, abs=1e-6)
+    assert values["s22_max_db"] == pytest.approx(-15.0, abs=1e-6)
+    assert values["s21_db"] == pytest.approx(12.0, abs=1e-6)
+
+
+def test_mu_known_answer(tmp_path, writers):
+    # S11 = a, S22 = 0 and S12 S21 = p give mu = (1 - a) / p, while the source-side
+    # mu' = 1 / (a + p) and K = (1 - a^2 + p^2) / 2p would read otherwise
+    frequency = sweep()
+    s = np.zeros((len(frequency), 2, 2), complex)
+    s[:, 0, 0] = 0.5 * np.exp(0.7j)
+    s[:, 1, 0] = 2.0 * np.exp(-1.9j)
+    s[:, 0, 1] = 0.05 * np.exp(0.3j)
+    values = figures(measure(writers.touchstone(tmp_path / "sparam.s2p", frequency, s)))
+    assert values["mu_min"] == pytest.approx(0.5 / 0.1, rel=1e-6)
+    assert values["k_min"] == pytest.approx((1 - 0.25 + 0.01) / 0.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_mu_least_at_either_end(tmp_path, writers, end):
+    # with S11 = S22 = 0, mu = 1 / p for p = |S12 S21|, least where p is largest
+    frequency = sweep()
+    ramp = np.log(frequency / frequency[0]) / np.log(frequency[-1] / frequency[0])
+    p = 0.8 - 0.6 * ramp if end == "low" else 0.2 + 0.6 * ramp
+    s = np.zeros((len(frequency), 2, 2), complex)
+    s[:, 1, 0] = 3.0
+    s[:, 0, 1] = p / 3.0
+    path = writers.touchstone(tmp_path / "sparam.s2p", frequency, s)
+    assert figures(measure(path))["mu_min"] == pytest.approx(1 / 0.8, rel=1e-6)
 
 
 @pytest.mark.parametrize("end", ["low", "high"])
