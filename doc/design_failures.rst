@@ -70,3 +70,82 @@ because the bias loop settles slowly after its start-up overshoot, and once the
 bypass opens X can follow VB only through RB and CB (200 ns). The bypass was
 lengthened to 16 clocks, so READY now rises 590 ns after EN, and the same bench
 gives 0.56 us at ss_hot.
+
+6. Late settling after a short power-down
+=========================================
+
+With EN low only VB was pulled to VSS. X carries CB (about 10 pF) and is tied
+to VB through RB alone while the bypass is open, so in 100 ns of EN low it
+fell only from 0.845 V to 0.64 V at ss_cold (RB CB is about 220 ns there). On
+the next rising edge the bias start-up drove IREF to 1.67 V and VB to 1.13 V
+before the bypass closed, 90 ns after EN. Closing it joined VB to an X that
+still held 0.69 V, and the shared charge left X at 0.99 V, 0.14 V above its
+final value. M1 drew 11.4 mA. The excess charge on CB could then leave only
+through RB, because the bypass gate hardly conducts at ss_cold with both of
+its terminals near 0.9 V. X was still 13 mV high when the bypass opened, and
+the supply current entered the 2% band 1.21 us after the second edge.
+
+M16 (nfet, W = 1 um, L = 0.15 um, gate on ENB) now pulls X to VSS while EN is
+low. X falls below 30 mV within 50 ns, so a re-enable starts from the state of
+a cold wake-up. The wakeup bench was changed to cover this case. In one
+transient EN rises from cold and is held for 2 us, is low for 100 ns, rises,
+falls again 6.5 ns after READY, and rises after another 100 ns. settle_us is
+the worse of the first (cold) and the last (re-enable) edge, each judged
+against its own settled current, and the bench prints the peak supply current
+after every edge.
+
+The table below compares the re-enable before and after M16. The figures are
+from ``signoff sim signoff/domira.toml wakeup`` on the schematic, and the
+runs without M16 are the same decks with M16 removed from the netlisted core.
+
+.. table:: Re-enable with and without M16
+
+   ========  ==================  ================  ==================  ================
+   Corner    Settling, no M16    Settling, M16     Peak current,       Peak current,
+             (us)                (us)              no M16 (mA)         M16 (mA)
+   ========  ==================  ================  ==================  ================
+   tt        0.387               0.352             18.6                12.1
+   ss_hot    0.577               0.561             16.0                14.7
+   ss_cold   1.212               0.186             13.1                4.0
+   ff_hot    0.322               0.311             19.4                16.8
+   ========  ==================  ================  ==================  ================
+
+The cold wake-up is unchanged at 0.337, 0.562, 0.401 and 0.304 us, so
+settle_us is now 0.352, 0.562, 0.401 and 0.311 us at the four corners.
+
+7. Output match goal out of reach at the capacitor corners
+==========================================================
+
+S22 was -8.1 dB at tt and -5.7 dB at ff_hot over 2.40 to 2.48 GHz, against a
+goal of -10 dB at every corner. CD, C1 and C2 were swept on the sparam bench's
+netlist at the four corners (11,025 square sizes, CD from 0 to 50 um, C1 from
+16 to 90 um and C2 from 0 to 60 um, then finer steps about the best). The best
+worst-corner S22 was -6.7 dB (CD, C1 and C2 of 30, 29.5 and 16.5 um), with
+-10.4 dB at tt. The same network with the nominal MIM density gives -10.2 dB
+at ss_hot and -10.6 dB at ff_hot, so the cause is the MIM spread of about
+11.5% at the capacitor corners. Ld is fixed at 1.5 nH with a Q of 10, and every
+capacitor of the tank and the match is a MIM, so the whole output network moves
+by about 5.5% in frequency, more than its loaded Q near 5 leaves room for.
+
+A better match also loads the drain with a higher resistance. The table below
+gives the sparam and compression benches on the schematic with the old values
+and with the best retune.
+
+.. table:: Output network retune, old values and best retune
+
+   ========  =================  =================  ================  ================
+   Corner    S22 worst in band  S21 (dB)           Input P1dB (dBm)  M2 peak VDS at
+             (dB)                                                    the 1 dB point (V)
+   ========  =================  =================  ================  ================
+   tt        -8.14 / -10.41     15.76 / 16.07      -10.11 / -10.23   1.969 / 2.050
+   ss_hot    -6.73 / -6.69      14.54 / 14.61      -10.26 / -10.29   1.674 / 1.715
+   ss_cold   -6.75 / -6.71      15.01 / 15.07      -11.08 / -11.09   1.821 / 1.862
+   ff_hot    -5.73 / -6.74      15.31 / 15.67      -9.08 / -9.25     2.037 / 2.153
+   ========  =================  =================  ================  ================
+
+The retune gains 1 dB of worst-corner S22 and still misses the goal by 3.3 dB,
+while M2's peak VDS, already above the 1.95 V that the 1.8 V device tolerates,
+rises by 0.08 V at tt and 0.12 V at ff_hot. The old values (26.3, 41.7 and
+24.3 um) were kept, and the S22 goal stays unmet at every corner, worst at
+ff_hot with -5.73 dB. Meeting it needs an output network whose centre does not
+follow the MIM density, or a lower loaded Q, and not only new capacitor sizes.
