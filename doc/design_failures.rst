@@ -76,7 +76,7 @@ gives 0.56 us at ss_hot.
 
 With EN low only VB was pulled to VSS. X carries CB (about 10 pF) and is tied
 to VB through RB alone while the bypass is open, so in 100 ns of EN low it
-fell only from 0.845 V to 0.64 V at ss_cold (RB CB is about 220 ns there). On
+fell only from 0.845 V to 0.64 V at ss_cold (RB CB is over 200 ns). On
 the next rising edge the bias start-up drove IREF to 1.67 V and VB to 1.13 V
 before the bypass closed, 90 ns after EN. Closing it joined VB to an X that
 still held 0.69 V, and the shared charge left X at 0.99 V, 0.14 V above its
@@ -144,8 +144,8 @@ and with the best retune.
    ========  =================  =================  ================  ================
 
 The retune gains 1 dB of worst-corner S22 and still misses the goal by 3.3 dB,
-while M2's peak VDS, already above the 1.95 V that the 1.8 V device tolerates,
-rises by 0.08 V at tt and 0.12 V at ff_hot. The old values (26.3, 41.7 and
+while M2's peak VDS, already above the 1.95 V that the 1.8 V device tolerates at
+tt and ff_hot, rises by 0.08 V and 0.12 V there. The old values (26.3, 41.7 and
 24.3 um) were kept, and the S22 goal stays unmet at every corner, worst at
 ff_hot with -5.73 dB. Meeting it needs an output network whose centre does not
 follow the MIM density, or a lower loaded Q, and not only new capacitor sizes.
