@@ -48,11 +48,15 @@ lgbus lg lg_bus 6p
 *   bars, strips and the metal 3 and 4 bus                          0.30 ohm
 rgate lg_bus g 2.74
 
-* output tank and match
+* Output tank and match. RD (257 ohm at tt) lowers the tank's Q, so that
+* S22 stays under -10 dB while the MIMs move 11% at their corners, and it
+* outweighs the negative conductance that the drawn D to CAS coupling
+* (59 fF) gives the cascode's drain at 8 to 10 GHz, which took K below 1.
 xld   VDD d domira_inductor lval=1.5n
-xcd   d VSS sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
-xc1   d RF_OUT sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7
-xc2   RF_OUT VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+xrd   d VDD VSS sky130_fd_pr__res_high_po w=2.85 l=1.0
+xcd   d VSS sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc1   d RF_OUT sky130_fd_pr__cap_mim_m3_1 w=34.4 l=34.4
+xc2   RF_OUT VSS sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 
 * bias decoupling
 xcvb  vb VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
