@@ -5,12 +5,12 @@
 * Tone steps
 * ------------------------------------------------------------------
 
-* 18 steps of 2 dB from -30 dBm available, 50 ns each
+* 15 steps of 2 dB from -30 dBm available, 30 ns each
 .param f0      = 2.44e9
 .param pstart  = -30
 .param pstep   = 2
-.param tstep   = 50n
-.param tskip   = 12n
+.param tstep   = 30n
+.param tskip   = 10n
 .param tedge   = 1n
 .param rsource = 50
 .param rload   = 50
@@ -41,7 +41,7 @@ rldout  rf_out 0  {rload}
 .save v(rf_out) v(xdut.g) v(xdut.d) v(xdut.xcore.cas) l.xdut.xld.l1#branch
 
 .control
-tran 4p 900n 0 4p
+tran 4p 450n 0 4p
 let i_drain = l.xdut.xld.l1#branch
 let vds_m2_peak = v(xdut.d) - v(xdut.xcore.cas)
 set wr_singlescale
@@ -50,9 +50,9 @@ wrdata compression.dat v(rf_out) v(xdut.g) v(xdut.d) vds_m2_peak i_drain
 echo "f0_hz 2.44e9" > compression.cfg
 echo "p_start_dbm -30" >> compression.cfg
 echo "p_step_db 2" >> compression.cfg
-echo "steps 18" >> compression.cfg
-echo "t_step_s 50e-9" >> compression.cfg
-echo "t_skip_s 12e-9" >> compression.cfg
+echo "steps 15" >> compression.cfg
+echo "t_step_s 30e-9" >> compression.cfg
+echo "t_skip_s 10e-9" >> compression.cfg
 echo "r_source_ohm 50" >> compression.cfg
 echo "r_load_ohm 50" >> compression.cfg
 .endc
