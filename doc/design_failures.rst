@@ -6,8 +6,8 @@
 Domira design failures
 ========================
 
-Each failure below was met on the schematic while the first cut was built.
-The runs are ``signoff sim signoff/domira.toml BENCH`` at the corner named,
+Notes 1 to 5 were met on the schematic while the first cut was built, and
+notes 6 to 9 while the core was repaired, drawn and extracted. The runs are ``signoff sim signoff/domira.toml BENCH`` at the corner named,
 or a scratch copy of a bench with more nodes saved.
 
 1. Wake-up overshoot of VB and X
@@ -146,6 +146,48 @@ and with the best retune.
 The retune gains 1 dB of worst-corner S22 and still misses the goal by 3.3 dB,
 while M2's peak VDS, already above the 1.95 V that the 1.8 V device tolerates at
 tt and ff_hot, rises by 0.08 V and 0.12 V there. The old values (26.3, 41.7 and
-24.3 um) were kept, and the S22 goal stays unmet at every corner, worst at
-ff_hot with -5.73 dB. Meeting it needs an output network whose centre does not
-follow the MIM density, or a lower loaded Q, and not only new capacitor sizes.
+24.3 um) were kept at that point. Meeting the goal needs an output network
+whose centre does not follow the MIM density, or a lower loaded Q, and not only
+new capacitor sizes. Note 8 gives the lower-Q network that was then taken.
+
+8. Stability factor below 1 with the core extracted
+===================================================
+
+With the first extraction of the core, K fell below 1 above about 6.3 GHz at
+every corner, to -3.16 at tt and -4.25 at ss_hot at 10 GHz, where the magnitude of S22 was
+1.0009 (``signoff sim signoff/domira.toml sparam``, core extracted). The
+schematic had given K above 8. The cause is the 59 fF that the extraction finds
+between D and CAS, from M2's interleaved drain and source metal. Through M2's
+gm and the capacitance at CAS this coupling gives the drain a negative
+conductance of about 1.3 mS at 10 GHz, while the tank there is a nearly
+lossless MIM. A scratch deck with that one capacitor removed gave K of 7.8 at
+least.
+
+The tank's Q was lowered instead. A metal resistor in series with CD restored K,
+but it rises 31% at 125 C, and for S22 of -10 dB at every corner it left S21 at
+10.5 dB at ss_hot. A res_high_po across Ld (RD, w = 2.85 um, l = 1.0 um, 257 ohm
+at tt) does the same damping with a resistance that rises at the high-resistor
+corners, where the gain is least. With RD and CD, C1 and C2 of 29.3, 34.4 and
+16.9 um (retuned at the four corners on the extracted core), K is at least 10.0,
+S22 at most -10.58 dB and S21 at least 11.89 dB (ss_hot), so the S22 goal of
+note 7 is met. The cost is 1.8 to 2.6 dB of gain against the undamped network.
+
+9. First drawing of the core
+============================
+
+Three faults were met while the core was drawn, each found by the sign-off's
+DRC or LVS on ``signoff run signoff/domira_core.toml``.
+
+.. table:: Layout faults met on the first drawing
+
+   =========================================  ===========================================================
+   Fault                                      Fix
+   =========================================  ===========================================================
+   Latch-up distance (LU.2) among the small   Tap columns among the small devices and a p+ tap strip over
+   devices and over the M2 row                the M2 row
+   Metal 1 minimum area on M5's lone gate     Full gate bars drawn on M5
+   contact
+   A p+ tap inside the PMOS well, which LVS   The well is closed before any NMOS or tap is placed
+   read as VDD shorted to VSS
+   =========================================  ===========================================================
+

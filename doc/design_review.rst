@@ -42,21 +42,64 @@ run named in the last column shows the fix on the transistors.
          constants makes the run 11 to 15 us long.                     no DC current.                                               the datasheet.
    R9    VB charges only from IREF, so with a small IREF it  moderate  IREF is near 1 mA, the bypass gate is strong enough for X    ``wakeup`` bench prints vb_minus_x_mv at
          settles after the bypass opens.                               to follow VB within 20 ns, and the bypass lasts 16 clocks.   READY's rise, beside settle_us.
-   R10   M1's gate resistance is budgeted for noise but is   moderate  A series gate resistance of 1.82 ohm, from 72 fingers of     ``noise`` bench at all four corners, and the
+   R10   M1's gate resistance is budgeted for noise but is   moderate  A series gate resistance of 2.74 ohm, from 72 fingers of     ``noise`` bench at all four corners, and the
          in no simulated netlist, since the kit's model has            4.26 um contacted at both ends, sits at M1's gate in         width sweep of ``make pcno``, which scales it.
          rgatemod = 0.                                                 domira_analog and stays there with the extracted core.
    ====  ==================================================  ========  ===========================================================  ==============================================
 
 R10 came from a second reading of the plan after the first review.
 
-2. Open points
+2. Review of the first landing
+==============================
+
+The landed schematic was reviewed by runs of its own benches and of independent
+decks at the four corners, at crossing corners and through mode changes. The
+findings below were each shown with a failing case. R12, R14, R15 and R18
+belong to the sequencer and the datasheet, and stand in signoff/pending until
+those are built.
+
+.. table:: Findings on the first landing
+
+   ====  ==================================================  ========  ===========================================================  ==============================================
+   No.   Failing case                                        Severity  Fix                                                          Covering test or run
+   ====  ==================================================  ========  ===========================================================  ==============================================
+   R11   A re-enable 100 ns after READY settled 1.36 us      serious   M16 pulls X to VSS while EN is low, so a re-enable starts    ``wakeup`` bench at every corner. settle_us is
+         after the second EN edge at ss_cold, because X                from the state of a cold wake-up (design_failures.rst, note  the worse of a cold wake-up and a re-enable
+         kept its charge while only VB was pulled down.                6).                                                          100 ns after READY.
+   R12   No power-on clear. With EN high while VDD ramps,    serious   Open. A power-on clear from the bias comes with the          signoff/pending, power_on_clear.
+         the sequencer's registers start unknown.                      sequencer's own bench and reset test.
+   R13   The extracted core is simulated finger by finger,   moderate  Accepted. The compression sweep was cut to 15 steps of 30    CI wall time on eight cores, in the README.
+         so the transient benches take 4 to 5.5 times as               ns, which halves its run. No corner or sample was dropped.
+         long.
+   R14   The powerdown bench leaves out the macro's kit      moderate  Open, with the gate-level sequencer and the flow.            signoff/pending, kit_clock_gate_cell and
+         cells, and the RTL clock gate maps to a latch and                                                                          gate_level_powerdown.
+         an and2.
+   R15   The clock keeps running after READY, with 32 MHz    moderate  Open. The clock gate is to close on READY.                   signoff/pending, gated_clock_after_ready.
+         harmonics in band.
+   R16   M2's peak drain-source voltage at the 1 dB point    moderate  No design change. The damped output network of R17 lowers    ``compression`` bench at every corner prints
+         was 1.97 V at tt and 2.05 V at ff_hot, above the              the drain swing (1.93 V at ff_hot, core extracted).          vds_m2_peak_v. The absolute maximum RF input
+         1.8 V device's rating near 1.95 V.                                                                                         belongs to the datasheet (signoff/pending).
+   R17   S22 was -8.5 dB at 2.44 GHz at tt, and no row       moderate  RD (257 ohm res_high_po) across Ld, with CD, C1 and C2       ``sparam`` bench at every corner prints
+         judged it.                                                    retuned on the extracted core. S22 is at most -10.58 dB in   s22_max_db, held by the s22_db stretch row and
+                                                                       band at every corner (design_failures.rst, notes 7 and 8).   its [[goal]] of -10 dB.
+   R18   The Q = 10 inductors carry no temperature           moderate  Open. The caveats and a noise run with 0.3 %/K inductor      signoff/pending, datasheet_caveats.
+         coefficient, and the kit's noise model has no                 loss go in the datasheet.
+         induced gate noise.
+   R19   mu was only 1.001 at 0.1 GHz, where both ports are  minor     The sparam bench prints mu_min beside k_min. With the core   ``sparam`` bench at every corner on the
+         nearly lossless reflections.                                  extracted, mu is 1.0004 to 1.0006 at its least and K at      extracted core.
+                                                                       least 10.0.
+   ====  ==================================================  ========  ===========================================================  ==============================================
+
+3. Open points
 ==============
 
-R3 asked that ID1 / (N IREF) agree with 1 within 2%. The startup bench gives
-0.975 at tt, 0.978 at ss_hot, 0.976 at ss_cold and 0.987 at ff_hot
-(``signoff sim signoff/domira.toml startup``, schematic), with VDS1 and VDS3
-within 26 mV of each other. Most of the 2.5% offset is the series resistance
-of the Ls model (0.66 ohm for Q = 10, which the lumped model also carries at
-DC), whose 2.6 mV drop at 4 mA lowers M1's VGS. The offset is the same at every
-corner, and the drain current at tt is recentred on 4.0 mA through the bias
-resistor, so no row is affected. R5 stays open until the gate-level run exists.
+R3 asked that ID1 / (N IREF) agree with 1 within 2%. On the schematic the
+startup bench gave 0.975 at tt, 0.978 at ss_hot, 0.976 at ss_cold and 0.987 at
+ff_hot, with VDS1 and VDS3 within 26 mV of each other. Most of that 2.5% offset
+is the series resistance of the Ls model (0.66 ohm for Q = 10, which the lumped
+model also carries at DC), whose 2.6 mV drop at 4 mA lowers M1's VGS. With the
+core extracted the ratio is 0.963 at tt and 0.964 at ss_cold (``signoff sim
+signoff/domira.toml startup``), with VDS1 16 mV above VDS3 at tt. The cause of
+the further 1.2% was not isolated. No row is affected, since the startup and
+mismatch rows are met on the extracted core. R5 stays open until the gate-level
+run exists.

@@ -39,9 +39,10 @@ at 2.44 GHz is 50 ohm within 0.3 ohm in both parts, and the current is trimmed
 once more. M1's gate resistance, which the kit's model leaves out, is scaled
 with the finger width (poly at 48 ohm/sq, fingers contacted at both ends, and
 1.16 ohm of finger ends, contacts and metal taken from the drawn core), so that
-long fingers carry their noise penalty. The
-noise figure is taken from .noise with a noiseless source, whose 290 K share is
-added afterwards.
+long fingers carry their noise penalty. The sweep runs on the schematic of the
+core with no wire loads, and with the output network and damping resistor of
+the finished amplifier. The noise figure is taken from .noise with a noiseless
+source, whose 290 K share is added afterwards.
 
 The table below is written by `make pcno` (scripts/pcno.py) and is included
 here unchanged.
@@ -52,14 +53,18 @@ here unchanged.
 =========
 
 The simulated minimum lies at fingers of 4.26 um (W = 306.7 um, 0.88 W_opt),
-with Lg = 9.98 nH and Ls = 0.43 nH, and this width is kept. The curve is flat
-there: the noise figure moves by less than 0.01 dB between 0.80 and 0.96 W_opt.
-Note that the minimum falls below W_opt rather than a few percent above it, as
-the thesis's analysis predicts. The thesis's estimate rests on the long-channel
-noise model, and the kit's BSIM4 model uses its holistic channel-noise model
-(tnoimod = 1) at L = 0.15 um. The sweep gives the figures only and does not
-split them into their sources.
+and this width is kept. The curve is flat there: the noise figure is the same
+within 0.001 dB at 0.96 W_opt and moves by less than 0.02 dB between 0.80 and
+1.04 W_opt. Note that the minimum falls below W_opt rather than a few percent
+above it, as the thesis's analysis predicts. The thesis's estimate rests on the
+long-channel noise model, and the kit's BSIM4 model uses its holistic
+channel-noise model (tnoimod = 1) at L = 0.15 um. The sweep gives the figures
+only and does not split them into their sources.
 
-The noise figure of the finished amplifier, with its own bias and the power-down
-and bypass devices, is 2.06 dB at tt (noise bench, schematic), 0.01 dB above the
-sweep's figure for the same width.
+The sweep's Lg and Ls hold for the schematic alone. On the extracted core the
+gate sees more capacitance from its drawn bus, and ``make tune`` gives
+Lg = 8.946 nH and Ls = 0.463 nH at this width, which are frozen in
+spice/domira_analog.spice. The noise figure of the finished amplifier, with its
+own bias, the power-down and bypass devices and the core extracted, is 2.17 dB
+at tt (``signoff sim signoff/domira.toml noise --corner tt``), 0.02 dB above
+the sweep's figure for the same width.

@@ -27,7 +27,9 @@ BENCHES = ["sparam", "noise", "compression", "wakeup", "powerdown", "startup", "
 TABLE = [
     ("Forward gain S21 at 2.44 GHz",               "sparam.s21_db",           "dB",  "at least 9"),
     ("Input reflection S11, 2.40 to 2.48 GHz",     "sparam.s11_max_db",       "dB",  "at most -7"),
+    ("Output reflection S22, 2.40 to 2.48 GHz",    "sparam.s22_max_db",       "dB",  "at most -10 (goal)"),
     ("Stability factor K, least, 0.1 to 10 GHz",   "sparam.k_min",            "",    "above 1 (stretch)"),
+    ("Stability factor mu, least, 0.1 to 10 GHz",  "sparam.mu_min",           "",    "above 1 (printed)"),
     ("Noise figure at 2.44 GHz",                   "noise.nf_db",             "dB",  "at most 5, 3.5 stretch"),
     ("Input 1 dB compression point",               "compression.p1db_in_dbm", "dBm", "at least -22"),
     ("Supply power, enabled and settled",          "wakeup.supply_power_mw",  "mW",  "at most 15"),
@@ -69,7 +71,7 @@ def plot_sparam(folder):
     axis.set_ylabel("dB")
     axis.grid(True)
     axis.legend()
-    axis.set_title("S-parameters, tt, 1.8 V, 27 C, schematic")
+    axis.set_title("S-parameters, tt, 1.8 V, 27 C, core extracted")
     figure.tight_layout()
     figure.savefig(PLOTS / "sparam_tt.png", dpi=90)
 
@@ -83,7 +85,7 @@ def plot_noise(folder):
     axis.set_xlabel("Frequency (GHz)")
     axis.set_ylabel("Noise figure (dB)")
     axis.grid(True)
-    axis.set_title("Noise figure, tt, 1.8 V, 27 C, schematic")
+    axis.set_title("Noise figure, tt, 1.8 V, 27 C, core extracted")
     figure.tight_layout()
     figure.savefig(PLOTS / "noise_tt.png", dpi=90)
 
@@ -91,7 +93,7 @@ def plot_noise(folder):
 def plot_compression(folder):
     setup = compression.read_setup(folder / "compression.cfg")
     names, data = read_wrdata(folder / "compression.dat", "time")
-    amplitude, _ = compression.fundamentals(data[:, 0], data[:, 1:], setup, folder)
+    amplitude, _, _ = compression.fundamentals(data[:, 0], data[:, 1:], setup, folder)
     p_in = setup["p_start_dbm"] + setup["p_step_db"] * np.arange(setup["steps"])
     p_out = 10 * np.log10(amplitude[:, 0] ** 2 / (2 * setup["r_load_ohm"]) / 1e-3)
     figure, axis = plt.subplots(figsize=(6, 4))
@@ -99,7 +101,7 @@ def plot_compression(folder):
     axis.set_xlabel("Available input power (dBm)")
     axis.set_ylabel("Transducer gain (dB)")
     axis.grid(True)
-    axis.set_title("Gain compression at 2.44 GHz, tt, schematic")
+    axis.set_title("Gain compression at 2.44 GHz, tt, core extracted")
     figure.tight_layout()
     figure.savefig(PLOTS / "compression_tt.png", dpi=90)
 
@@ -114,7 +116,7 @@ def plot_wakeup(folder):
     axis[1].set_xlabel("Time (us)")
     for each in axis:
         each.grid(True)
-    axis[0].set_title("Wake-up with the sequencer, tt, schematic")
+    axis[0].set_title("Wake-up and re-enable with the sequencer, tt, core extracted")
     figure.tight_layout()
     figure.savefig(PLOTS / "wakeup_tt.png", dpi=90)
 
