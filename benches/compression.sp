@@ -38,11 +38,13 @@ xdut    vdd 0 rf_in rf_out en byp domira_analog
 cpadout rf_out 0  100f
 rldout  rf_out 0  {rload}
 
-.save v(rf_out) v(xdut.g) v(xdut.d) v(xdut.xcore.cas) l.xdut.xld.l1#branch
+* M1's current is read in Ls, because RD across Ld takes a share of the
+* drain's DC path.
+.save v(rf_out) v(xdut.g) v(xdut.d) v(xdut.xcore.cas) l.xdut.xls.l1#branch
 
 .control
 tran 4p 450n 0 4p
-let i_drain = l.xdut.xld.l1#branch
+let i_drain = l.xdut.xls.l1#branch
 let vds_m2_peak = v(xdut.d) - v(xdut.xcore.cas)
 set wr_singlescale
 set wr_vecnames

@@ -22,11 +22,13 @@ xdut    vdd 0 rf_in rf_out en byp domira_analog
 cpadout rf_out 0      100f
 rload   rf_out 0      50
 
-.save l.xdut.xld.l1#branch
+* M1's current is read in Ls, because RD across Ld takes a share of the
+* drain's DC path.
+.save l.xdut.xls.l1#branch
 
 .control
 tran 2n 1.2u 0 2n
-let idrain = l.xdut.xld.l1#branch
+let idrain = l.xdut.xls.l1#branch
 meas tran drain avg idrain from=1.1u to=1.2u
 let drain_ma = drain * 1e3
 echo "drain_ma = $&drain_ma"

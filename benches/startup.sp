@@ -22,14 +22,15 @@ xdut    vdd 0 rf_in rf_out en byp domira_analog
 cpadout rf_out 0      100f
 rload   rf_out 0      50
 
-* The mirror current is read at the bias's output leg, because the drawn
-* M3 is extracted finger by finger and has no single device to probe.
-.save l.xdut.xld.l1#branch v(xdut.s) v(xdut.xcore.cas) v(xdut.xcore.mir)
+* M1's current is read in Ls, because RD across Ld takes a share of the
+* drain's DC path. The mirror current is read at the bias's output leg,
+* because the drawn M3 is extracted finger by finger.
+.save l.xdut.xls.l1#branch v(xdut.s) v(xdut.xcore.cas) v(xdut.xcore.mir)
 + @m.xdut.xbias.xmpi.msky130_fd_pr__pfet_01v8[id]
 
 .control
 tran 5n 13u 0 5n
-let idrain = l.xdut.xld.l1#branch
+let idrain = l.xdut.xls.l1#branch
 let imirror = abs(@m.xdut.xbias.xmpi.msky130_fd_pr__pfet_01v8[id])
 let vds1 = v(xdut.xcore.cas) - v(xdut.s)
 let vds3 = v(xdut.xcore.mir)

@@ -63,7 +63,7 @@ only and does not split them into their sources.
 
 The sweep's Lg and Ls hold for the schematic alone. On the extracted core the
 gate sees more capacitance from its drawn bus, and ``make tune`` gives
-Lg = 8.946 nH and Ls = 0.463 nH at this width, which are frozen in
+Lg = 8.998 nH and Ls = 0.463 nH at this width, which are frozen in
 spice/domira_analog.spice. The noise figure of the finished amplifier, with its
 own bias, the power-down and bypass devices and the core extracted, is 2.17 dB
 at tt (``signoff sim signoff/domira.toml noise --corner tt``), 0.02 dB above

@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from domira_meas.noise import noise_factor
-from scripts.pcno import match_input
+from scripts.pcno import NOISE, match_input
 
 ROOT      = Path(__file__).resolve().parent.parent
 PDK_ROOT  = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -39,22 +39,10 @@ vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 .control
 set num_threads=1
 op
-print l.xdut.xld.l1#branch
+print l.xdut.xls.l1#branch
 sp lin 3 2.43e9 2.45e9
 let zin = 50 * (1 + s_1_1) / (1 - s_1_1)
 print real(zin)[1] imag(zin)[1] db(s_2_1)[1] db(s_1_1)[1]
-.endc
-.end
-"""
-
-NOISE = """vsrc src 0 dc 0 ac 1
-rsrc src rf_in 50 noisy=0
-rload rf_out 0 50 noisy=0
-.control
-set num_threads=1
-noise v(rf_out) vsrc lin 3 2.43e9 2.45e9
-setplot noise1
-print inoise_spectrum[1]
 .endc
 .end
 """

@@ -28,7 +28,7 @@ xcb   RF_IN x  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
 
 * Input match, tuned once for 50 ohm at tt on the extracted core by
 * make tune (Newton steps of make pcno), then frozen.
-xlg   x lg domira_inductor lval=8.946n
+xlg   x lg domira_inductor lval=8.998n
 xls   s_coil VSS domira_inductor lval=0.463n
 
 * Drawn buses of the core, which Magic does not extract. Partial
