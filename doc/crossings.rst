@@ -71,15 +71,15 @@ only corners. It lies outside signoff/ so that CI never runs it.
 ==========
 
 Each crossing runs the short benches of each block, as listed below. Every
-figure comes from the schematic, with estimated wire loads and M1's gate
-resistance.
+figure comes from the amplifier with domira_core extracted from its layout
+(capacitance only) and domira_bias as a schematic, as in sign-off.
 
 .. table:: Benches run at each crossing
 
    ===========  ===============================  ===========================================
    Bench        Circuit                          Rows read
    ===========  ===============================  ===========================================
-   sparam       domira_analog                    S21, S11 (K and IDD as supporting figures)
+   sparam       domira_analog                    S21, S11 (K, S22 and IDD as supporting figures)
    noise        domira_analog                    noise figure
    compression  domira_analog                    input P1dB
    powerdown    domira_analog, EN low            supply current with EN low
@@ -101,7 +101,8 @@ against the same limit in parentheses.
 ==========
 
 The table is written by ``make crossings`` (scripts/crossings.py), which runs
-``signoff sim`` once for each corner with all six benches on two cores, reads
+``signoff sim`` once for each corner with all six benches on two cores, four
+corners at a time, reads
 the figures and row verdicts that it prints, and rewrites the file below. The
 tt line repeats the reference corner in the same run. The command, the commit
 and the wall time are given in the generated text.
@@ -113,42 +114,32 @@ and the wall time are given in the generated text.
 
 Every binding row is met at every crossing, and no block stops working. The
 notes below give the figures nearest their limits and what sets them, all from
-the run in section 3 at commit 29cb8e6131 (schematic).
+the run in section 3 (core extracted).
 
 The drain current after the supply ramp is least at sf_cold (2.87 mA),
-ff_cold_rchigh (2.95 mA) and ss_cold_hv (2.98 mA), against the 2 mA row. All
+ff_cold_rchigh (2.95 mA) and ss_cold_hv (2.97 mA), against the 2 mA row. All
 three are cold corners with high resistors, and the process letter hardly
 matters, so the low current is the beta multiplier's own dependence on R and
 temperature and not a partial start-up. The mirror ratio ID1 / (4 IREF) stays
-between 0.966 and 0.994 at every crossing, and the drain current after the ramp
-is the same share of the sparam bench's supply current at sf_cold as at tt
-(0.76).
+between 0.961 and 0.993 at every crossing.
 
-The capacitor corner moves the output resonance. The S21 peak lies at 2.53 or
-2.54 GHz at every crossing with capacitors low and at 2.35 or 2.36 GHz at every
-crossing with capacitors high, against 2.44 GHz at tt. The S11 minimum stays
-between 2.43 and 2.46 GHz, because the input match is set by Lg, Ls and Cgs.
-Both were read from each run's sparam.s2p on a 10 MHz grid. The lowest S21
-(14.28 dB at ff_hot_rchigh) combines the downward shift with hot devices at
-reduced current. S22, which no row judges, is no better than -5.8 dB somewhere
-in band at ff_cold and ff_hot_lv (same reading), which a retune of C1, C2 and
-CD should take into account.
+The lowest S21 is 11.66 dB at ff_hot_rchigh and 11.96 dB at sf_hot, where the
+capacitors are high and the devices hot. The output network is damped by RD,
+so its resonance moves with the MIM corner without leaving the band, and S22 is
+no worse than -10.7 dB in band at any crossing. K is least at ff_hot_rchigh
+(8.7). The noise figure is highest at the hot corners (2.94 dB at
+ff_hot_rchigh and 2.92 dB at sf_hot). The lowest P1dB is -10.4 dBm
+(ss_cold_rclow), 11.6 dB above the -22 dBm row, and the latest settling is
+0.52 us (ss_cold_rclow) against the 1 us row, the worse of a cold wake-up and a
+re-enable 100 ns after READY.
 
-The noise figure is highest at the hot corners (2.74 dB at ff_hot_rchigh and
-2.73 dB at sf_hot) and the stability factor K is least at ff_cold (7.4), as the
-choice of those corners expected. The lowest P1dB is -12.3 dBm
-(ss_cold_rclow), nearly 10 dB above the -22 dBm row, and the latest settling
-is 0.49 us (sf_hot) against the 1 us row.
-
-The supply power reaches 13.46 mW at fs_hot, against the 15 mW limit that binds
-at tt only, and the current with EN low reaches 0.019 uA at sf_hot, against the
+The supply power reaches 13.40 mW at fs_hot, against the 15 mW limit that binds
+at tt only, and the current with EN low reaches 0.02 uA at sf_hot, against the
 5 uA limit that binds at ff_hot only.
 
 5. Not covered
 ==============
 
-The wakeup bench measures a wake-up from power-down after the supply has
-settled. It does not yet include a re-enable after a short power-down, so that
-case is not covered at the crossings. The powerdown bench runs the analog part
-only, without the sequencer's kit cells or a running clock, as at the sign-off
-corners. No crossing has been run on an extracted layout, since none exists.
+The powerdown bench runs the analog part only, without the sequencer's kit
+cells or a running clock, as at the sign-off corners. The function and mismatch
+benches are not run at the crossings (section 2).

@@ -98,8 +98,8 @@ startup bench gave 0.975 at tt, 0.978 at ss_hot, 0.976 at ss_cold and 0.987 at
 ff_hot, with VDS1 and VDS3 within 26 mV of each other. Most of that 2.5% offset
 is the series resistance of the Ls model (0.66 ohm for Q = 10, which the lumped
 model also carries at DC), whose 2.6 mV drop at 4 mA lowers M1's VGS. With the
-core extracted the ratio is 0.963 at tt and 0.964 at ss_cold (``signoff sim
-signoff/domira.toml startup``), with VDS1 16 mV above VDS3 at tt. The cause of
-the further 1.2% was not isolated. No row is affected, since the startup and
-mismatch rows are met on the extracted core. R5 stays open until the gate-level
-run exists.
+core extracted the ratio is 0.972 at tt and lies between 0.961 and 0.993 over
+the eleven crossing corners (``make crossings``), with the drain current read
+in Ls, since RD takes a share of Ld's DC path. No row is affected, since the
+startup and mismatch rows are met on the extracted core. R5 stays open until
+the gate-level run exists.
