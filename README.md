@@ -11,14 +11,15 @@ READY. The input device is sized by power-constrained noise optimisation
 
 The signal path and its bias are shown below. M1 (nfet_01v8, 72 fingers of
 4.26 um, L = 0.15 um) sits under the cascode M2. CB, Lg and Ls set a 50 ohm
-input, and Ld with its shunt MIM, C1 and C2 match the drain to 50 ohm. The gate
-is biased from VB through RB (20 kohm res_high_po), which joins the input at X,
-ahead of Lg, where it costs only about Rs/RB of noise factor.
+input, and Ld with its shunt MIM CD, its damping resistor RD, C1 and C2 match
+the drain to 50 ohm. The gate is biased from VB through RB (20 kohm
+res_high_po), which joins the input at X, ahead of Lg, where it costs only
+about Rs/RB of noise factor.
 
 ```
                                                           VDD
                                                            |
-                                                      Ld || CD
+                                                    Ld || CD || RD
               CB        X        Lg   Rg      G            |       C1
   RF_IN -----||---------+-------LLLL--/\/\----+       D ---+------||------+---- RF_OUT
                         |                     |       |                   |
@@ -37,52 +38,67 @@ ahead of Lg, where it costs only about Rs/RB of noise factor.
 The mirror M3 (18 of M1's fingers) sits under a replica M4 of the cascode, and
 M3's gate is taken from M4's drain, so that M3 runs at M1's drain-source
 voltage. VCAS comes from its own branch fed by ICAS. EN low turns the bias off,
-pulls VB and VCAS to VSS, and stops and clears the sequencer. The inductors are
-lumped models with a Q of 10 at 2.44 GHz, and every capacitor is
-cap_mim_m3_1.
+pulls VB, VCAS and X to VSS, and stops and clears the sequencer, so a re-enable
+starts from the same state as a cold wake-up. RD (257 ohm at tt) lowers the
+output tank's Q, so that S22 holds under -10 dB while the MIMs move at their
+corners, and it keeps K above 1 against the drain-to-source coupling of the
+drawn M2. The inductors are lumped models with a Q of 10 at 2.44 GHz, and every
+capacitor is cap_mim_m3_1.
+
+The core (cascode pair, mirror, VCAS diode, bypass gate and switches) is drawn
+in Magic by layout/domira_core.tcl, 62.8 by 43.4 um. M3 lies between the two
+halves of M1 in one row and M4 between those of M2 in the row above, each pair
+on one centroid, with dummy fingers at the row ends and a substrate tap ring.
+M1's gates are contacted at both ends, which gives 2.74 ohm of gate
+resistance, and the drawn source and gate buses add about 6 pH each, which are
+taken out of the lumped Ls and Lg (spice/domira_analog.spice gives both
+estimates). Lg and Ls were tuned once for 50 ohm at tt on the extracted core
+(`make tune`) and frozen at 8.998 nH and 0.463 nH. The picture is
+doc/plots/domira_core_layout.png.
 
 ## 2. Results
 
-The table below gives the figures at tt (1.8 V, 27 C). They come from
-`make typical`, which runs each bench named through
-`signoff sim signoff/domira.toml BENCH --corner tt` on the schematic (leaf cells
-netlisted from xschem, with estimated wire loads and M1's gate resistance).
+The table below gives the figures at the four corners. Each cell gives the
+schematic figure first and the figure with the core extracted second. They come
+from `signoff sim signoff/domira.toml BENCH --corner tt,ss_hot,ss_cold,ff_hot`,
+run once with `--schematic` and once without, on the same netlists. In
+both, domira_bias is a schematic. The ss corners run at 1.7 V and the ff corner
+at 1.9 V. Lg and Ls are tuned for the extracted core, so the schematic's input
+match is the poorer one.
 
-| Parameter | Bench | Value | Limit |
-|---|---|---|---|
-| Forward gain S21 at 2.44 GHz | sparam | 15.76 dB | at least 9 dB |
-| Input reflection S11, worst over 2.40 to 2.48 GHz | sparam | -25.9 dB | at most -7 dB |
-| Rollett K, least over 0.1 to 10 GHz | sparam | 10.7 | above 1 (stretch) |
-| Noise figure at 2.44 GHz | noise | 2.06 dB | at most 5 dB, 3.5 dB stretch |
-| Input 1 dB compression point | compression | -10.1 dBm | at least -22 dBm |
-| Supply power, enabled and settled | wakeup | 9.44 mW | at most 15 mW |
-| Supply current within 2% of final, from EN | wakeup | 0.34 us | at most 1 us |
-| Drain current after a slow supply ramp | startup | 3.99 mA | at least 2 mA |
-| Transducer gain after a sequenced wake-up | function | 15.76 dB | at least 9 dB |
+| Parameter | tt | ss_hot | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| S21 at 2.44 GHz (dB) | 13.45 / 12.90 | 12.55 / 11.88 | 12.95 / 12.32 | 12.98 / 12.51 | at least 9 |
+| S11, worst in band (dB) | -11.0 / -27.2 | -10.6 / -25.9 | -11.1 / -26.0 | -10.6 / -24.4 | at most -7 |
+| S22, worst in band (dB) | -15.5 / -16.8 | -11.9 / -10.6 | -12.2 / -10.9 | -9.8 / -10.6 | at most -10 (goal) |
+| K, least over 0.1 to 10 GHz | 31.0 / 11.1 | 36.4 / 10.1 | 36.2 / 10.5 | 28.2 / 11.8 | above 1 (stretch) |
+| Noise figure at 2.44 GHz (dB) | 2.11 / 2.18 | 2.88 / 2.99 | 1.77 / 1.84 | 2.62 / 2.70 | at most 5, 3.5 at tt (stretch) |
+| Input P1dB (dBm) | -10.1 / -8.2 | -10.3 / -8.6 | -11.3 / -9.2 | -8.9 / -7.2 | at least -22 |
+| M2 peak VDS at the 1 dB point (V) | 1.78 / 1.87 | 1.54 / 1.58 | 1.68 / 1.74 | 1.84 / 1.94 | printed |
+| Settling after EN, worst of cold and re-enable (us) | 0.35 / 0.35 | 0.56 / 0.56 | 0.40 / 0.42 | 0.31 / 0.31 | at most 1 |
+| Peak supply current after a re-enable (mA) | 12.1 / 12.4 | 14.6 / 14.9 | 4.0 / 3.9 | 16.8 / 17.2 | printed |
+| Supply power (mW) | 9.42 / 9.42 | 8.40 / 8.39 | 6.45 / 6.44 | 13.47 / 13.48 | at most 15 at tt |
+| Drain current after a slow supply ramp (mA) | 3.98 / 3.97 | 3.75 / 3.75 | 2.88 / 2.88 | 5.40 / 5.41 | at least 2 |
+| Gain after a sequenced wake-up (dB) | 13.45 / 12.90 | 12.55 / 11.88 | 12.94 / 12.29 | 13.00 / 12.52 | at least 9 |
 
-The next table gives the same rows at the four corners, from
-`signoff sim signoff/domira.toml BENCH --corner tt,ss_hot,ss_cold,ff_hot` on the
-schematic. The ss corners run at 1.7 V and the ff corner at 1.9 V.
+With EN low, the supply current at ff_hot is 0.018 uA on both netlists
+(powerdown bench, limit 5 uA). Over 30 fixed-seed mismatch samples at tt, the
+drain current stays between 3.82 and 4.31 mA on the schematic and between 3.76
+and 4.11 mA with the core extracted, with a sample sigma of 0.093 and 0.090 mA
+(`signoff sim signoff/domira.toml mismatch --samples 30`, limit 3.6 to 4.4 mA).
+The extraction draws each finger with its own mismatch, so its spread is not
+the schematic's. K stays above 10 on the extracted core because of RD
+(doc/design_failures.rst, note 8). The drawn core has its own sign-off,
+`signoff run signoff/domira_core.toml`, with DRC in KLayout and Magic, LVS,
+extraction, and S21 with the core extracted at the four corners. The
+behavioural model does not exist yet.
 
-| Parameter | tt | ss_hot | ss_cold | ff_hot |
-|---|---|---|---|---|
-| S21 (dB) | 15.76 | 14.54 | 15.01 | 15.31 |
-| S11, worst in band (dB) | -25.9 | -23.4 | -26.1 | -23.4 |
-| Noise figure (dB) | 2.06 | 2.78 | 1.72 | 2.55 |
-| Input P1dB (dBm) | -10.1 | -10.3 | -11.1 | -9.1 |
-| Settling after EN (us) | 0.34 | 0.56 | 0.40 | 0.30 |
-| Supply power (mW) | 9.44 | 8.41 | 6.47 | 13.50 |
-| Drain current after supply ramp (mA) | 3.99 | 3.76 | 2.89 | 5.42 |
-| Gain after sequenced wake-up (dB) | 15.76 | 14.53 | 14.97 | 15.33 |
+The eleven crossing corners allowed by the specification's ranges are run
+outside CI by `make crossings` on the extracted core, and every binding row is
+met at each (doc/crossings.rst).
 
-With EN low, the supply current at ff_hot is 0.018 uA (powerdown bench, limit
-5 uA). Over 30 fixed-seed mismatch samples at tt, the drain current stays
-between 3.83 and 4.32 mA with a sample sigma of 0.094 mA, or 2.3% (mismatch
-bench, limit 3.6 to 4.4 mA). Every figure
-above is from the schematic. No layout is drawn yet, and the behavioural model
-does not exist yet.
-
-The plots in doc/plots are made by `make plots` from the last typical run.
+The plots in doc/plots are made by `make typical` and `make plots` from a tt
+run with the core extracted, and `make layout-plot` draws the layout.
 
 ## 3. Ports
 
@@ -99,30 +115,40 @@ The macro's pins are listed below.
 
 ## 4. Use
 
-The project needs ngspice, xschem, Icarus Verilog and the sign-off command
-`signoff` on PATH, the SKY130 kit under PDK_ROOT, and Python 3 with the packages
-pinned in requirements.txt (installed into .venv by make). `signoff run` is the
-project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in signoff/pending.
+The project needs ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout and
+the sign-off command `signoff` on PATH, the SKY130 kit under PDK_ROOT, and
+Python 3 with the packages pinned in requirements.txt (installed into .venv by
+make). `signoff run` is the project's sign-off. Only a last line of SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending.
 
-The main job runs every bench at the typical corner, prints the table above, and
-leaves the Touchstone file and the plots under build/:
+The main job runs every bench at the typical corner with the core extracted,
+prints a table of its figures, and leaves the Touchstone file and the plots
+under build/:
 
     make typical
 
-The tests build the netlists and the sequencer, run the measurement code's tests,
-run `signoff run` on every configuration in signoff/, and print signoff/pending:
+The tests build the netlists, the core's layout and the sequencer, run the
+measurement code's tests, run `signoff run` on every configuration in signoff/,
+and print signoff/pending:
 
     make check
 
-`make pcno` repeats the noise-figure sweep against M1's width and rewrites
-doc/noise_optimisation_table.rst.
+The design runs below are kept out of CI.
 
-On this machine `make check` took 95 s of wall time on eight cores in a clean
-clone (.ci/run), and `signoff run signoff/domira.toml` alone took 219 s when
-pinned to two cores (taskset -c 0,1, -j 2). The longest single runs are the
-function bench (about 45 s of CPU) and the compression bench (52 s at ss_hot,
-with its post script).
+| Target | Run |
+|---|---|
+| `make layout` | draws the core in Magic into build/layout/domira_core.gds |
+| `make layout-plot` | draws doc/plots/domira_core_layout.png from the GDS with KLayout's Python module ($PYTHON_EXE) |
+| `make tune` | extracts the core and prints Lg and Ls for a 50 ohm input at tt, for freezing in spice/domira_analog.spice |
+| `make pcno` | repeats the noise-figure sweep against M1's width and rewrites doc/noise_optimisation_table.rst |
+| `make crossings` | runs the short benches at the eleven crossing corners and rewrites doc/crossings_table.rst |
+| `make plots` | copies the plots of the last `make typical` into doc/plots |
+
+With the core extracted finger by finger, the longest single runs are the
+function bench (195 s of CPU at ss_hot) and the compression bench (149 s at
+ff_hot and 164 s at ss_cold). The seven benches of the table above at the four
+corners took 7.0 min of wall time and 25.6 min of CPU with `-j 4`.
 
 ## 5. Files
 
@@ -131,20 +157,24 @@ The sources are laid out as follows.
 | Path | Contents |
 |---|---|
 | xschem/ | domira_bias and domira_core leaf cells with their symbols |
-| spice/domira_analog.spice | bias and core with RB, CB, the matching network, decoupling, inductors and wire loads |
+| layout/ | the Magic script that draws domira_core, and its drawing procedures |
+| spice/domira_analog.spice | bias and core with RB, CB, the matching network and its damping, decoupling, inductors, gate resistance and bus inductance |
 | spice/domira.spice | domira_analog beside the sequencer in d_cosim, with kit buffer cells |
 | rtl/domira_sequencer.sv | clock gate, EN synchroniser, bypass counter and READY |
 | benches/ | ngspice testbenches, one for each figure group |
 | domira_meas/ | S-parameter, noise figure, compression and settling figures from the bench outputs |
-| scripts/ | the width sweep (pcno.py) and the typical-corner run (typical.py) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| scripts/ | the width sweep, the extracted tune, the crossings, the typical-corner run and the layout picture |
+| signoff/ | sign-off configurations of the amplifier and the drawn core, the locked limits and the pending list |
+| crossings/ | the crossing corners, kept out of signoff/ so that CI does not run them |
 | tests/ | tests of the measurement code, their known-answer decks, and the planted faults |
-| doc/ | noise optimisation, design review, design failures and plots |
+| doc/ | noise optimisation, crossings, design review, design failures and plots |
 
 ## 6. Open items
 
 Every row of the specification that is not yet met and every part not yet built
-stands in signoff/pending with its reason. These are the behavioural model, the
-sequencer's own bench, reset test and flow, the core layout with its extraction
-and its planted fault, the planted logic fault, and the gate-level power-down
-run of the sequencer.
+stands in signoff/pending with its reason. These are the behavioural model and
+its gain row, the sequencer's own bench, reset test and flow with their rows,
+the planted logic fault, the sequencer repairs of the review (power-on clear,
+clock gate closed on READY and mapped to the kit's cell), the gate-level
+power-down run, and the datasheet with its absolute maximum RF input and
+caveats.
