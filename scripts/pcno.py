@@ -90,7 +90,7 @@ vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 .control
 set num_threads=1
 op
-print @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+print l.xdut.xls.l1#branch
 sp lin 3 2.43e9 2.45e9
 let zin = 50 * (1 + s_1_1) / (1 - s_1_1)
 print real(zin)[1] imag(zin)[1] db(s_2_1)[1] db(s_1_1)[1]

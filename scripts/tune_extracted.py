@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from domira_meas.noise import noise_factor
-from scripts.pcno import NOISE, match_input
+from scripts.pcno import HEADER, NOISE, SPARAM, match_input
 
 ROOT      = Path(__file__).resolve().parent.parent
 PDK_ROOT  = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -20,32 +20,6 @@ WORK      = ROOT / "build" / "tune"
 EXTRACTED = ROOT / "build" / "extracted" / "domira_core.spice"
 BIAS      = ROOT / "build" / "netlist" / "domira_bias.spice"
 ANALOG    = ROOT / "spice" / "domira_analog.spice"
-
-HEADER = """* extracted input match point
-.lib {models} tt
-.include core.spice
-.include bias.spice
-.include analog.spice
-vdd vdd 0 1.8
-ven en 0 1.8
-vbyp byp 0 0
-xdut vdd 0 rf_in rf_out en byp domira_analog
-cpadin rf_in 0 100f
-cpadout rf_out 0 100f
-"""
-
-SPARAM = """vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
-.control
-set num_threads=1
-op
-print l.xdut.xls.l1#branch
-sp lin 3 2.43e9 2.45e9
-let zin = 50 * (1 + s_1_1) / (1 - s_1_1)
-print real(zin)[1] imag(zin)[1] db(s_2_1)[1] db(s_1_1)[1]
-.endc
-.end
-"""
 
 
 def lumped(text, node):
@@ -70,7 +44,7 @@ def simulate(body, lg_nh, ls_nh):
     (WORK / "bias.spice").write_text(BIAS.read_text())
     (WORK / "analog.spice").write_text(analog_variant(lg_nh, ls_nh))
     (WORK / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    (WORK / "point.sp").write_text(HEADER.format(models=MODELS) + body)
+    (WORK / "point.sp").write_text(HEADER.format(models=MODELS, iref=0) + body)
     run = subprocess.run(["ngspice", "-b", "point.sp"], cwd=WORK, capture_output=True,
                          text=True, timeout=600)
     values = re.findall(r"^\S+\s*=\s*(\S+)", run.stdout, re.M)
