@@ -47,7 +47,11 @@ run named in the last column shows the fix on the transistors.
          rgatemod = 0.                                                 domira_analog and stays there with the extracted core.
    ====  ==================================================  ========  ===========================================================  ==============================================
 
-R10 came from a second reading of the plan after the first review.
+R10 came from a second reading of the plan after the first review. Since the
+core is simulated as drawn, ``replica_gate_on_vdd`` is a slip in the schematic
+that LVS of the drawn core catches (signoff/domira_core.toml), and the fault
+``source_via_one_half``, one half of M1 left off the S bus in the layout,
+moves the drain current out of the mismatch row (signoff/domira.toml).
 
 2. Review of the first landing
 ==============================

@@ -93,6 +93,16 @@ the schematic's. K stays above 10 on the extracted core because of RD
 extraction, and S21 with the core extracted at the four corners. The
 behavioural model does not exist yet.
 
+Four faults are planted in copies of the project, and each must fail a check
+that passes without it. They are listed below.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| startup_not_gated | the bias start-up branch is not gated by EN | power-down row at ff_hot |
+| source_via_one_half | the via row from M1's source sheet to the S bus is drawn under one half of M1 only | mismatch row, drain current near 2 mA |
+| mirror_short_finger | M3 is drawn with 17 fingers | LVS of the drawn core |
+| replica_gate_on_vdd | the replica cascode's gate is on VDD in the schematic | LVS of the drawn core |
+
 The eleven crossing corners allowed by the specification's ranges are run
 outside CI by `make crossings` on the extracted core, and every binding row is
 met at each (doc/crossings.rst).
