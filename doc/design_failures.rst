@@ -7,7 +7,7 @@ Domira design failures
 ========================
 
 Notes 1 to 5 were met on the schematic while the first cut was built, and
-notes 6 to 9 while the core was repaired, drawn and extracted. The runs are ``signoff sim signoff/domira.toml BENCH`` at the corner named,
+notes 6 to 11 while the core was repaired, drawn and extracted. The runs are ``signoff sim signoff/domira.toml BENCH`` at the corner named,
 or a scratch copy of a bench with more nodes saved.
 
 1. Wake-up overshoot of VB and X
@@ -191,3 +191,24 @@ DRC or LVS on ``signoff run signoff/domira_core.toml``.
    read as VDD shorted to VSS
    =========================================  ===========================================================
 
+
+10. Drain current read low once RD was added
+============================================
+
+The mismatch, startup and compression benches read M1's current in Ld. Ld's
+model carries its 2.3 ohm of series resistance at DC, so RD across it takes
+about 0.9% of the drain current, and the startup bench's mirror ratio fell from
+0.975 to 0.963 at tt with no change in M1. The benches now read the current in
+Ls, which carries M1's source current alone, and the ratio is 0.972 at tt with
+the core extracted.
+
+11. Planted drain-current fault no longer reached
+=================================================
+
+Once domira_core was simulated as drawn, the fault ``replica_gate_on_vdd``, a
+patch to the core's schematic, no longer reached any bench of
+signoff/domira.toml, and the first CI run reported it uncaught. The schematic
+slip is now planted in signoff/domira_core.toml, where LVS catches it, and the
+drain-current fault of the amplifier is a layout slip, ``source_via_one_half``,
+which leaves one half of M1 without its via row to the S bus and brings the
+drain current to about 2 mA in the mismatch row.
