@@ -38,6 +38,7 @@ xls   s_coil VSS domira_inductor lval=0.463n
 *   G, bus 15.9 x 1.2 um a half (9.0 pH), side strips and bars      6 pH
 *   VSS, 2.3 um from the S port to the VSS port on the ring band   1 pH
 * They are taken out of the lumped Lg and Ls, which are the coils alone.
+* LSBUS holds the S bus and the VSS path in series (5 + 1 pH).
 lsbus s s_coil 6p
 lgbus lg lg_bus 6p
 
