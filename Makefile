@@ -52,9 +52,13 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 sequencer: build/sim/domira_sequencer.vvp
 
+# The clock gate is the kit's cell, so its functional model is compiled in.
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_MODELS  := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
 build/sim/domira_sequencer.vvp: rtl/domira_sequencer.sv
 	mkdir -p build/sim
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s domira_sequencer -o $@ $< $(KIT_MODELS)
 
 # ------------------------------------------------------------------
 # Design runs

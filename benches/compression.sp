@@ -34,7 +34,7 @@ bamp   amp    0  v = sqrt(8 * rsource * 1e-3 * pwr(10, (pstart + pstep * floor(t
 bsrc   src    0  v = v(amp) * sin(2 * 3.14159265 * f0 * time)
 rsrc   src    rf_in {rsource}
 cpadin  rf_in  0  100f
-xdut    vdd 0 rf_in rf_out en byp domira_analog
+xdut    vdd 0 rf_in rf_out en byp power_good domira_analog
 cpadout rf_out 0  100f
 rldout  rf_out 0  {rload}
 

@@ -5,6 +5,7 @@ domira gain of a 2.44 GHz tone after a sequenced wake-up
 * ------------------------------------------------------------------
 
 .include $ROOT/spice/domira.spice
+.include $ROOT/spice/domira_sequencer_cosim.spice
 
 .param vdd          = 1.8
 .param clock_period = 31.25n

@@ -19,7 +19,7 @@ vbyp   byp    0  0
 vsrc    src    0      0
 rsrc    src    rf_in  50
 cpadin  rf_in  0      100f
-xdut    vdd 0 rf_in rf_out en byp domira_analog
+xdut    vdd 0 rf_in rf_out en byp power_good domira_analog
 cpadout rf_out 0      100f
 rload   rf_out 0      50
 

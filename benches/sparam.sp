@@ -15,7 +15,7 @@ vbyp   byp    0  0
 * Device and pads
 * ------------------------------------------------------------------
 
-xdut   vdd 0 rf_in rf_out en byp domira_analog
+xdut   vdd 0 rf_in rf_out en byp power_good domira_analog
 cpadin  rf_in  0 100f
 cpadout rf_out 0 100f
 

@@ -5,6 +5,7 @@ domira wake-up and re-enable from EN with the sequencer acting
 * ------------------------------------------------------------------
 
 .include $ROOT/spice/domira.spice
+.include $ROOT/spice/domira_sequencer_cosim.spice
 
 .param vdd          = 1.8
 .param clock_period = 31.25n

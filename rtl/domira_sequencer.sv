@@ -9,33 +9,39 @@ module domira_sequencer #(
 ) (
   input  logic CLK,
   input  logic EN,
+  input  logic POWER_GOOD,
   output logic BYPASS,
   output logic READY
 );
 
   localparam int COUNT_WIDTH = (BYPASS_CYCLES > 1) ? $clog2(BYPASS_CYCLES) : 1;
 
-  logic                   enable_latched;
   logic                   gated_clock;
   logic                   clear_n;
+  logic                   clock_enable;
   logic [1:0]             enable_sync;
   logic [COUNT_WIDTH-1:0] count;
 
-  // Clock gate
-  // The latch is open while CLK is low, so EN can only change the gated
-  // clock between its pulses. This maps to the kit's clock-gate cell.
-  always_latch begin
-    if (!CLK)
-      enable_latched = EN;
-  end
-
-  assign gated_clock = CLK & enable_latched;
-
   // Asynchronous clear
+  // POWER_GOOD is low until the bias loop carries current, so a supply
+  // that ramps with EN already high still clears every register.
   // always_comb runs once at time zero, after the flops wait on their
-  // events, so an EN that is low from the start still clears them in
-  // simulation. A plain assign would be settled before they wait.
-  always_comb clear_n = EN;
+  // events, so a clear that is asserted from the start still reaches
+  // them in simulation. A plain assign would be settled before they wait.
+  always_comb clear_n = EN & POWER_GOOD;
+
+  // Clock gate
+  // The gate closes once READY is high, so no register toggles while the
+  // amplifier is in use and no clock harmonic reaches the band. The kit's
+  // cell is instantiated because Yosys maps an RTL latch and AND to a
+  // separate latch and and2.
+  assign clock_enable = clear_n & ~READY;
+
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    .CLK  (CLK),
+    .GATE (clock_enable),
+    .GCLK (gated_clock)
+  );
 
   // Synchroniser, bypass counter and READY
   always_ff @(posedge gated_clock or negedge clear_n) begin

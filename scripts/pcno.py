@@ -80,7 +80,7 @@ HEADER = """* pcno point
 vdd vdd 0 1.8
 ven en 0 1.8
 vbyp byp 0 0
-xdut vdd 0 rf_in rf_out en byp domira_analog
+xdut vdd 0 rf_in rf_out en byp power_good domira_analog
 cpadin rf_in 0 100f
 cpadout rf_out 0 100f
 """

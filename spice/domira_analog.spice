@@ -16,10 +16,10 @@ R1 M B {rloss}
 * Analog level
 * ------------------------------------------------------------------
 
-.subckt domira_analog VDD VSS RF_IN RF_OUT EN BYPASS
+.subckt domira_analog VDD VSS RF_IN RF_OUT EN BYPASS POWER_GOOD
 
 * bias and core
-xbias VDD VSS EN iref icas domira_bias
+xbias VDD VSS EN iref icas POWER_GOOD domira_bias
 xcore VDD VSS EN BYPASS iref icas vb x g s d vcas domira_core
 
 * gate bias, 20 kohm at X adds about Rs/RB to the noise factor

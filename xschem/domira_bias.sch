@@ -383,3 +383,84 @@ C {devices/lab_pin.sym} 1820 -120 0 1 {name=l76 lab=VSS}
 C {devices/lab_pin.sym} 1780 -150 0 0 {name=l77 lab=EN}
 C {devices/lab_pin.sym} 1820 -150 0 1 {name=l78 lab=VSS}
 T {EN inverter} 1740 -90 0 0 0.2 0.2 {}
+T {Power good} 2000 -780 0 0 0.4 0.4 {}
+T {POWER_GOOD is the NOR of sn and enb. It rises once the loop carries
+current and the start-up has let go, and it is low in power-down,
+so the sequencer is cleared while the supply ramps with EN high.} 1960 -60 0 0 0.25 0.25 {}
+C {devices/opin.sym} -100 -500 0 0 {name=p6 lab=POWER_GOOD}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -500 0 0 {name=MPGA
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -530 0 1 {name=l101 lab=VDD}
+C {devices/lab_pin.sym} 2020 -470 0 1 {name=l102 lab=pgm}
+C {devices/lab_pin.sym} 1980 -500 0 0 {name=l103 lab=sn}
+C {devices/lab_pin.sym} 2020 -500 0 1 {name=l104 lab=VDD}
+T {NOR, sn side} 1940 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MPGB
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -430 0 1 {name=l105 lab=pgm}
+C {devices/lab_pin.sym} 2020 -370 0 1 {name=l106 lab=POWER_GOOD}
+C {devices/lab_pin.sym} 1980 -400 0 0 {name=l107 lab=enb}
+C {devices/lab_pin.sym} 2020 -400 0 1 {name=l108 lab=VDD}
+T {NOR, enb side} 1940 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -150 0 0 {name=MNGA
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -180 0 1 {name=l109 lab=POWER_GOOD}
+C {devices/lab_pin.sym} 2020 -120 0 1 {name=l110 lab=VSS}
+C {devices/lab_pin.sym} 1980 -150 0 0 {name=l111 lab=sn}
+C {devices/lab_pin.sym} 2020 -150 0 1 {name=l112 lab=VSS}
+T {low while starting} 1940 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -150 0 0 {name=MNGB
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 -180 0 1 {name=l113 lab=POWER_GOOD}
+C {devices/lab_pin.sym} 2220 -120 0 1 {name=l114 lab=VSS}
+C {devices/lab_pin.sym} 2180 -150 0 0 {name=l115 lab=enb}
+C {devices/lab_pin.sym} 2220 -150 0 1 {name=l116 lab=VSS}
+T {low in power-down} 2140 -90 0 0 0.2 0.2 {}
