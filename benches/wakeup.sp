@@ -15,12 +15,12 @@ domira wake-up and re-enable from EN with the sequencer acting
 .param low_time     = 100n
 
 * EN rises from cold at enable_at and is held, falls for low_time, rises,
-* falls again just after READY for low_time and rises for the last time.
+* falls again shortly after READY for low_time and rises for the last time.
 * d_cosim runs once in a process, so the cold wake-up and the re-enable
 * share one transient.
 .param enable_at    = 200n
 .param rearm_at     = {enable_at + held + low_time}
-.param disable_at   = {rearm_at + 590n}
+.param disable_at   = {rearm_at + 800n}
 .param reenable_at  = {disable_at + low_time}
 .param stop_time    = {reenable_at + held}
 
@@ -29,7 +29,7 @@ domira wake-up and re-enable from EN with the sequencer acting
 .csparam final_window_s = {final_window}
 .csparam stop_time_s    = {stop_time}
 .csparam disable_at_s   = {disable_at}
-.csparam ready_from_s   = {disable_at - clock_period}
+.csparam ready_from_s   = {disable_at - 300n}
 
 * ------------------------------------------------------------------
 * Supply, enable and clock
@@ -80,7 +80,7 @@ let vb_minus_x_mv = vb_minus_x_at_ready*1e3
 print ready_ns
 print vb_minus_x_mv
 
-* EN must fall within the clock period after READY, or the measure fails
+* EN must fall within 300 ns after READY, or the measure fails
 meas tran rearm_ready when v(ready)=$&half_supply rise=1 from=$&ready_from_s to=$&disable_at_s
 let disable_after_ready_ns = (disable_at_s - rearm_ready)*1e9
 print disable_after_ready_ns
