@@ -44,18 +44,19 @@ module domira_sequencer #(
   );
 
   // Synchroniser, bypass counter and READY
+  // BYPASS is closed from the clear onwards, so the gate network charges
+  // with RB shorted from the moment the bias starts, whatever the delay
+  // between EN and POWER_GOOD.
   always_ff @(posedge gated_clock or negedge clear_n) begin
     if (!clear_n) begin
       enable_sync <= '0;
       count       <= '0;
-      BYPASS      <= 1'b0;
+      BYPASS      <= 1'b1;
       READY       <= 1'b0;
     end else begin
       enable_sync <= {enable_sync[0], 1'b1};
 
-      if (enable_sync[1] && !BYPASS && !READY) begin
-        BYPASS <= 1'b1;
-      end else if (BYPASS) begin
+      if (enable_sync[1] && BYPASS) begin
         if (count == COUNT_WIDTH'(BYPASS_CYCLES - 1)) begin
           BYPASS <= 1'b0;
           READY  <= 1'b1;
