@@ -212,3 +212,21 @@ slip is now planted in signoff/domira_core.toml, where LVS catches it, and the
 drain-current fault of the amplifier is a layout slip, ``source_via_one_half``,
 which leaves one half of M1 without its via row to the S bus and brings the
 drain current to about 2 mA in the mismatch row.
+
+12. Power-on clear delayed the bypass
+=====================================
+
+The power-on clear made the sequencer's clear EN and POWER_GOOD, and POWER_GOOD
+rises only once the bias loop carries current, about 100 ns after EN. The
+bypass then closed three clocks after POWER_GOOD instead of three clocks after
+EN. By then the start-up had charged VB to 1.25 V while X, behind RB, was still
+near 0.1 V, and after the charge was shared the two climbed to their final
+0.84 V only as fast as the bias loop recovered from its start-up. The supply
+current at ss_cold was within 2% only 0.80 us after EN, against 0.40 us with
+the old clear (wakeup bench, schematic core, ss_cold).
+
+The sequencer now holds BYPASS closed through the clear, so VB and X charge
+together from the moment IREF flows, and counts its 16 clocks after
+POWER_GOOD. The current overshoots (peak 5.8 mA at ss_cold, 14.8 mA at ss_hot)
+but settles in 0.70 us at ss_cold, 0.56 us at ss_hot and 0.32 us at ff_hot
+on the schematic core, and in 0.74 us at ss_cold with the core extracted.
