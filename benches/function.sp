@@ -14,10 +14,12 @@ domira gain of a 2.44 GHz tone after a sequenced wake-up
 .param frequency    = 2.44g
 .param input_dbm    = -40
 .param cycles       = 244
-.param settle_after = 400n
+.param settle_after = 250n
 
 * The window opens 1 us after EN, when the supply current must already be
 * within 2% of final, and the tone starts one window length before it.
+* READY must rise at least settle_after ahead of the window. It comes 620
+* to 650 ns after EN, because the count starts once POWER_GOOD is high.
 .param window       = {cycles/frequency}
 .param window_at    = {enable_at + 1u}
 .param tone_at      = {window_at - window}

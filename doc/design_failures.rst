@@ -230,3 +230,12 @@ together from the moment IREF flows, and counts its 16 clocks after
 POWER_GOOD. The current overshoots (peak 5.8 mA at ss_cold, 14.8 mA at ss_hot)
 but settles in 0.70 us at ss_cold, 0.56 us at ss_hot and 0.32 us at ff_hot
 on the schematic core, and in 0.74 us at ss_cold with the core extracted.
+
+13. Function bench refused a later READY
+========================================
+
+The function bench gives no gain unless READY rises 400 ns before its window,
+which opens 1 us after EN. Once the count started at POWER_GOOD, READY rose 621
+ns after EN at tt and 652 ns at ss_cold, and the bench printed no gain at any
+corner. The guard is now 250 ns, so READY may come up to 750 ns after EN. The
+supply current is still held to 2% by 1 us after EN by the wakeup bench.
