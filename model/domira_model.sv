@@ -1,0 +1,127 @@
+// ------------------------------------------------------------------
+// domira_model.sv : timed real-number model of the amplifier
+// ------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module domira_model #(
+  parameter real GAIN_DB        = 12.90,
+  parameter real NF_DB          = 2.18,
+  parameter real P1DB_IN_DBM    = -8.2,
+  parameter real IDD_ON_A       = 5.2e-3,
+  parameter real IDD_OFF_A      = 0.02e-6,
+  parameter real BIAS_DELAY_NS  = 100.0,
+  parameter real SETTLE_TAU_NS  = 60.0,
+  parameter real SUPPLY_MIN_V   = 1.2,
+  parameter real BYPASS_LOSS_DB = 18.0,
+  parameter real UPDATE_NS      = 1.0
+) (
+  input  real  VDD,
+  input  real  RF_IN,
+  output real  RF_OUT,
+  input  logic EN,
+  input  logic CLK,
+  output logic READY,
+  output real  IDD
+);
+
+  // ------------------------------------------------------------------
+  // Signal path
+  // ------------------------------------------------------------------
+
+  // RF_IN is the voltage across the matched 50 ohm input and RF_OUT the
+  // voltage across the 50 ohm load, so the small-signal voltage gain is
+  // |S21| and the available input power is RF_IN_peak^2 / (2 Rs).
+  //
+  //   RF_OUT = VLIMIT tanh(g(t) RF_IN / VLIMIT)
+  //   g(t)   = |S21| sqrt(s(t)) b(t)
+  //   VLIMIT = |S21| A1dB / U1DB
+  //
+  // s(t) is the settled share of the bias, b(t) the bypass loss, A1dB
+  // the input amplitude at P1DB_IN_DBM, and U1DB the tanh drive at which
+  // the fundamental of a sine has fallen by 1 dB.
+  localparam real SOURCE_OHM = 50.0;
+  localparam real U1DB       = 0.7126971;
+  localparam real GAIN       = 10.0 ** (GAIN_DB / 20.0);
+  localparam real A1DB       = $sqrt(2.0 * SOURCE_OHM * 1.0e-3 * 10.0 ** (P1DB_IN_DBM / 10.0));
+  localparam real VLIMIT     = GAIN * A1DB / U1DB;
+
+  // The closed bypass joins the gate node to the VB decoupling MIM
+  // (about 6.5 ohm at 2.44 GHz), so the input is nearly shorted while
+  // BYPASS is high. The loss is an estimate and is not fitted.
+  localparam real BYPASS_GAIN = 10.0 ** (-BYPASS_LOSS_DB / 20.0);
+
+  // ------------------------------------------------------------------
+  // Bias start-up and power good
+  // ------------------------------------------------------------------
+
+  logic supply_on;
+  logic bias_on;
+  logic POWER_GOOD;
+  real  power_good_at;
+
+  assign supply_on = (VDD >= SUPPLY_MIN_V);
+  assign bias_on   = EN & supply_on;
+
+  initial POWER_GOOD = 1'b0;
+
+  always begin : start_up
+    POWER_GOOD = 1'b0;
+    wait (bias_on === 1'b1);
+    #(BIAS_DELAY_NS);
+    power_good_at = $realtime;
+    POWER_GOOD    = 1'b1;
+    wait (bias_on !== 1'b1);
+  end
+
+  // A fall of EN or the supply restarts the delay at once.
+  always @(negedge bias_on) disable start_up;
+
+  // ------------------------------------------------------------------
+  // Sequencer
+  // ------------------------------------------------------------------
+
+  logic bypass;
+
+  domira_sequencer sequencer (
+    .CLK        (CLK),
+    .EN         (EN),
+    .POWER_GOOD (POWER_GOOD),
+    .BYPASS     (bypass),
+    .READY      (READY)
+  );
+
+  // ------------------------------------------------------------------
+  // Supply current and gain
+  // ------------------------------------------------------------------
+
+  //   IDD = IDD_OFF + (IDD_ON - IDD_OFF) s(t)
+  //   s   = 1 - exp(-(t - t_pg) / SETTLE_TAU_NS) after POWER_GOOD, else 0
+  real  settled;
+  real  gain;
+  logic tick = 1'b0;
+
+  always @(POWER_GOOD or supply_on or bypass or tick) begin
+    if (!supply_on)
+      settled = 0.0;
+    else if (POWER_GOOD)
+      settled = 1.0 - $exp(-($realtime - power_good_at) / SETTLE_TAU_NS);
+    else
+      settled = 0.0;
+
+    IDD  = supply_on ? IDD_OFF_A + (IDD_ON_A - IDD_OFF_A) * settled : 0.0;
+    gain = GAIN * $sqrt(settled) * (bypass ? BYPASS_GAIN : 1.0);
+  end
+
+  // The bias is updated on a fixed tick while it settles, and the tick
+  // stops once it is within 1e-6 of final to keep long records fast.
+  always begin
+    #(UPDATE_NS);
+    if (POWER_GOOD && settled < 1.0 - 1.0e-6)
+      tick = ~tick;
+  end
+
+  always @(RF_IN or gain)
+    RF_OUT = VLIMIT * $tanh(gain * RF_IN / VLIMIT);
+
+endmodule
