@@ -88,6 +88,27 @@ crossings: venv netlist sequencer layout
 	$(PYTHON) scripts/crossings.py
 
 # ------------------------------------------------------------------
+# Behavioural model and sequencer bench
+# ------------------------------------------------------------------
+
+.PHONY: model-parameters model-records sequencer-bench
+
+MODEL_PARAMETERS := model/domira_model_tt.txt
+
+# model bench at tt on the extracted core, its parameters kept for the records
+model-parameters: venv netlist sequencer layout
+	signoff sim signoff/domira.toml model --corner tt --out build/model_tt
+	cp build/model_tt/spec/model/tt/model_parameters.txt $(MODEL_PARAMETERS)
+
+# long records through the model alone, writes doc/model_records.rst
+model-records: venv
+	$(PYTHON) scripts/model_records.py $(MODEL_PARAMETERS)
+
+# self-checking sequencer bench and reset test in Icarus
+sequencer-bench:
+	bash tb/run_sequencer.sh
+
+# ------------------------------------------------------------------
 # Core layout
 # ------------------------------------------------------------------
 

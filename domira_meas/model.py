@@ -149,12 +149,12 @@ def fundamental(time, values, frequency):
     """Peak amplitude of the tone at frequency, by quadrature over the record."""
     if time.size < MIN_POINTS:
         raise MeasurementError(f"{time.size} points are too few for a tone")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
     span = time[-1] - time[0]
     if span * frequency < MIN_CYCLES:
         raise MeasurementError(f"the record holds {span * frequency:.3g} cycles, "
                                f"at least {MIN_CYCLES} are needed")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not increase")
     phase = 2.0 * np.pi * frequency * time
     in_phase = np.trapezoid(values * np.cos(phase), time)
     quadrature = np.trapezoid(values * np.sin(phase), time)

@@ -13,7 +13,7 @@ module domira_model #(
   parameter real BIAS_DELAY_NS  = 100.0,
   parameter real SETTLE_TAU_NS  = 60.0,
   parameter real SUPPLY_MIN_V   = 1.2,
-  parameter real BYPASS_LOSS_DB = 18.0,
+  parameter real BYPASS_LOSS_DB = 13.0,
   parameter real UPDATE_NS      = 1.0
 ) (
   input  real  VDD,
@@ -40,15 +40,18 @@ module domira_model #(
   // s(t) is the settled share of the bias, b(t) the bypass loss, A1dB
   // the input amplitude at P1DB_IN_DBM, and U1DB the tanh drive at which
   // the fundamental of a sine has fallen by 1 dB.
+  //
+  // NF_DB travels with the model as a parameter and no noise is added to
+  // RF_OUT, so every record is deterministic.
   localparam real SOURCE_OHM = 50.0;
   localparam real U1DB       = 0.7126971;
   localparam real GAIN       = 10.0 ** (GAIN_DB / 20.0);
   localparam real A1DB       = $sqrt(2.0 * SOURCE_OHM * 1.0e-3 * 10.0 ** (P1DB_IN_DBM / 10.0));
   localparam real VLIMIT     = GAIN * A1DB / U1DB;
 
-  // The closed bypass joins the gate node to the VB decoupling MIM
-  // (about 6.5 ohm at 2.44 GHz), so the input is nearly shorted while
-  // BYPASS is high. The loss is an estimate and is not fitted.
+  // The closed bypass joins X to the VB decoupling MIM, about 6.5 ohm at
+  // 2.44 GHz, which against the 50 ohm source costs about 13 dB at X.
+  // The loss is an estimate and is not fitted.
   localparam real BYPASS_GAIN = 10.0 ** (-BYPASS_LOSS_DB / 20.0);
 
   // ------------------------------------------------------------------

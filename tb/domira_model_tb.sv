@@ -196,10 +196,15 @@ module domira_model_tb #(
           #(period_ns * duty);
           enable = 1'b0;
         end
-        forever begin
-          $fdisplay(out_file, "%.3f %0d %0d %0d %0d %.9g", $realtime, enable,
-                    model.POWER_GOOD, model.sequencer.BYPASS, ready, idd);
-          #10.0;
+        // Samples fall midway between the 10 ns steps of EN, so no sample
+        // sees EN fall before the clear has reached READY.
+        begin
+          #5.0;
+          forever begin
+            #10.0;
+            $fdisplay(out_file, "%.3f %0d %0d %0d %0d %.9g", $realtime, enable,
+                      model.POWER_GOOD, model.sequencer.BYPASS, ready, idd);
+          end
         end
         #(span_ns);
       join_any

@@ -1,0 +1,229 @@
+# ------------------------------------------------------------------
+# test_model.py : model fitting, tones and the Icarus model
+# ------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from domira_meas import MeasurementError
+from domira_meas import model
+
+from conftest import ROOT
+
+FREQUENCY = 2.44e9
+KIT       = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
+PARAMETERS = {
+    "GAIN_DB":       12.9,
+    "NF_DB":         2.18,
+    "P1DB_IN_DBM":   -8.2,
+    "IDD_ON_A":      5.2e-3,
+    "IDD_OFF_A":     2e-8,
+    "BIAS_DELAY_NS": 100.0,
+    "SETTLE_TAU_NS": 60.0,
+}
+
+
+def tone(amplitude, cycles=20, points=40, phase=0.0):
+    time = np.arange(cycles * points + 1) / (points * FREQUENCY)
+    return time, amplitude * np.sin(2 * np.pi * FREQUENCY * time + phase)
+
+
+def write_tone_record(path, levels_and_gains):
+    lines = []
+    for level, gain_db in levels_and_gains:
+        time, inputs = tone(math.sqrt(2 * 50 * 1e-3 * 10 ** (level / 10)), cycles=16)
+        outputs = inputs * 10 ** (gain_db / 20)
+        lines += [f"{t * 1e9:.6f} {level} {x:.9g} {y:.9g}" for t, x, y in zip(time, inputs, outputs)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ------------------------------------------------------------------
+# printed figures and parameter files
+# ------------------------------------------------------------------
+
+def test_figures_take_the_last_value():
+    text = "gain_db = 1.5\nnoise\n  gain_db =  12.25\nready_rise = 8.2e-07\n"
+    assert model.read_figures(text, ("gain_db", "ready_rise"), "log") == {
+        "gain_db": 12.25, "ready_rise": 8.2e-07}
+
+
+def test_missing_or_garbled_figure_fails():
+    with pytest.raises(MeasurementError, match="no figure ready_rise"):
+        model.read_figures("gain_db = 1\n", ("gain_db", "ready_rise"), "log")
+    with pytest.raises(MeasurementError, match="not a number"):
+        model.read_figures("gain_db = failed\n", ("gain_db",), "log")
+
+
+def test_parameters_round_trip(tmp_path):
+    path = tmp_path / "parameters.txt"
+    model.write_parameters(path, PARAMETERS, ["generated"])
+    assert model.read_parameters(path) == pytest.approx(PARAMETERS, rel=1e-5)
+    assert "-Ptop.GAIN_DB=12.9" in model.icarus_overrides(PARAMETERS, "top")
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "parameters.txt"
+    model.write_parameters(path, PARAMETERS, ["generated"])
+    text = path.read_text()
+    for broken, message in [(text.replace("NF_DB", "NF"), "expected"),
+                            (text.replace("= 2.18", "= two"), "not a number"),
+                            ("\n".join(line for line in text.splitlines() if "GAIN_DB" not in line),
+                             "missing GAIN_DB"),
+                            (text + "NF_DB = 3\n", "given twice")]:
+        path.write_text(broken)
+        with pytest.raises(MeasurementError, match=message):
+            model.read_parameters(path)
+    with pytest.raises(MeasurementError, match="no such file"):
+        model.read_parameters(tmp_path / "absent.txt")
+    with pytest.raises(MeasurementError, match="lack NF_DB"):
+        model.write_parameters(path, {k: v for k, v in PARAMETERS.items() if k != "NF_DB"}, [])
+
+
+# ------------------------------------------------------------------
+# fitting
+# ------------------------------------------------------------------
+
+def test_tanh_drive_matches_the_model():
+    drive = model.tanh_drive_1db()
+    source = (ROOT / "model/domira_model.sv").read_text()
+    constant = float(re.search(r"U1DB\s*=\s*([0-9.]+)", source).group(1))
+    assert drive == pytest.approx(constant, abs=1e-6)
+    assert drive == pytest.approx(0.7127, abs=1e-4)
+
+
+def test_settle_tau():
+    assert model.settle_tau_ns(400.0, 100.0) == pytest.approx(300.0 / math.log(50.0))
+    assert model.settle_tau_ns(400.0, 100.0, tolerance=0.1) == pytest.approx(300.0 / math.log(10.0))
+    with pytest.raises(MeasurementError, match="does not follow"):
+        model.settle_tau_ns(100.0, 400.0)
+    with pytest.raises(MeasurementError, match="finite"):
+        model.settle_tau_ns(float("nan"), 100.0)
+
+
+def test_first_crossing_and_mean():
+    time = np.linspace(0.0, 10.0, 11)
+    ramp = time * 0.2
+    assert model.first_crossing(time, ramp, 0.9, 0.0, "ramp") == pytest.approx(4.5)
+    with pytest.raises(MeasurementError, match="never rises"):
+        model.first_crossing(time, -ramp, -0.9, 0.0, "falling ramp")
+    assert model.mean_between(time, ramp, 2.0, 6.0, "ramp") == pytest.approx(0.8)
+    with pytest.raises(MeasurementError, match="outside"):
+        model.mean_between(time, ramp, 5.0, 12.0, "ramp")
+
+
+# ------------------------------------------------------------------
+# tones
+# ------------------------------------------------------------------
+
+def test_fundamental_amplitude_and_phase():
+    for amplitude, phase in [(0.3, 0.0), (0.6, 1.1)]:
+        time, values = tone(amplitude, phase=phase)
+        assert model.fundamental(time, values, FREQUENCY) == pytest.approx(amplitude, rel=1e-3)
+
+
+def test_voltage_gain_sign():
+    time, inputs = tone(0.01)
+    assert model.voltage_gain_db(time, inputs, 2 * inputs, FREQUENCY) == pytest.approx(6.0206, abs=1e-3)
+    assert model.voltage_gain_db(time, 2 * inputs, inputs, FREQUENCY) == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_short_or_broken_tone_fails():
+    time, values = tone(0.1, cycles=2)
+    with pytest.raises(MeasurementError, match="cycles"):
+        model.fundamental(time, values, FREQUENCY)
+    time, values = tone(0.1)
+    with pytest.raises(MeasurementError, match="does not increase"):
+        model.fundamental(time[::-1], values, FREQUENCY)
+    with pytest.raises(MeasurementError, match="zero"):
+        model.voltage_gain_db(time, values, 0 * values, FREQUENCY)
+
+
+def test_tone_record(tmp_path):
+    path = write_tone_record(tmp_path / "tones.dat", [(-30.0, 12.0), (-10.0, 11.0), (-5.0, 9.0)])
+    gains = model.tone_gains(path, FREQUENCY)
+    assert [level for level, _ in gains] == [-30.0, -10.0, -5.0]
+    assert [gain for _, gain in gains] == pytest.approx([12.0, 11.0, 9.0], abs=0.01)
+
+
+def test_garbled_tone_record_fails(tmp_path):
+    path = write_tone_record(tmp_path / "tones.dat", [(-30.0, 12.0)])
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:5] + [lines[5] + " 7"] + lines[6:]))
+    with pytest.raises(MeasurementError, match="line 6: expected 4 columns"):
+        model.tone_gains(path, FREQUENCY)
+    path.write_text("\n".join(lines[:5] + ["0.1 -30 nan 1"] + lines[6:]))
+    with pytest.raises(MeasurementError, match="not a number"):
+        model.tone_gains(path, FREQUENCY)
+    path.write_text("")
+    with pytest.raises(MeasurementError, match="empty"):
+        model.tone_gains(path, FREQUENCY)
+
+
+def test_p1db_interpolates():
+    levels = np.arange(-20.0, 0.5, 1.0)
+    gains = [(level, 12.0 - max(0.0, 0.5 * (level + 10.0))) for level in levels]
+    assert model.p1db_from_gains(gains) == pytest.approx(-8.0)
+    steeper = [(level, 12.0 - max(0.0, 1.0 * (level + 10.0))) for level in levels]
+    assert model.p1db_from_gains(steeper) == pytest.approx(-9.0)
+
+
+def test_p1db_fails_without_compression():
+    with pytest.raises(MeasurementError, match="falls only"):
+        model.p1db_from_gains([(-30.0, 12.0), (-20.0, 11.8), (-10.0, 11.5)])
+    with pytest.raises(MeasurementError, match="too few"):
+        model.p1db_from_gains([(-30.0, 12.0), (-20.0, 10.0)])
+    with pytest.raises(MeasurementError, match="do not increase"):
+        model.p1db_from_gains([(-20.0, 12.0), (-30.0, 12.0), (-10.0, 10.0)])
+
+
+# ------------------------------------------------------------------
+# comparison
+# ------------------------------------------------------------------
+
+def test_gain_error_is_the_worst_in_either_order():
+    pairs = [(12.9, 12.5), (10.0, 10.1)]
+    assert model.gain_error_db(pairs) == pytest.approx(0.4)
+    assert model.gain_error_db(pairs[::-1]) == pytest.approx(0.4)
+    assert model.gain_error_db([(12.5, 12.9), (10.1, 10.0)]) == pytest.approx(0.4)
+    assert model.gain_error_db([(10.0, 10.3), (12.0, 12.6)]) == pytest.approx(0.6)
+
+
+def test_gain_error_fails_on_bad_input():
+    with pytest.raises(MeasurementError, match="no gain pair"):
+        model.gain_error_db([])
+    with pytest.raises(MeasurementError, match="not finite"):
+        model.gain_error_db([(12.0, float("nan"))])
+
+
+# ------------------------------------------------------------------
+# the model in Icarus
+# ------------------------------------------------------------------
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+def test_model_meets_its_own_parameters(tmp_path):
+    program = tmp_path / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "domira_model_tb",
+                    *model.icarus_overrides(PARAMETERS, "domira_model_tb"), "-o", str(program),
+                    str(ROOT / "tb/domira_model_tb.sv"), str(ROOT / "model/domira_model.sv"),
+                    str(ROOT / "rtl/domira_sequencer.sv"), f"{KIT}/primitives.v",
+                    f"{KIT}/sky130_fd_sc_hd.v"], check=True, capture_output=True)
+    sweep = subprocess.run(["vvp", "-n", str(program), "+mode=sweep", "+out=sweep.dat",
+                            "+start=-30", "+stop=0", "+step=1"], cwd=tmp_path, check=True,
+                           capture_output=True, text=True)
+    gains = model.tone_gains(tmp_path / "sweep.dat", FREQUENCY)
+    assert gains[0][1] == pytest.approx(PARAMETERS["GAIN_DB"], abs=0.01)
+    assert model.p1db_from_gains(gains) == pytest.approx(PARAMETERS["P1DB_IN_DBM"], abs=0.05)
+    assert model.read_figures(sweep.stdout, ("nf_db",), "sweep")["nf_db"] == pytest.approx(2.18)
+
+    wake = subprocess.run(["vvp", "-n", str(program), "+mode=wake", "+out=wake.dat"], cwd=tmp_path,
+                          check=True, capture_output=True, text=True)
+    printed = model.read_figures(wake.stdout, ("ready_ns", "power_good_ns"), "wake")
+    assert printed["power_good_ns"] == pytest.approx(100.0, abs=0.01)
+    assert 18 * 31.25 < printed["ready_ns"] < 20 * 31.25 + 100.0
