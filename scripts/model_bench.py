@@ -134,7 +134,14 @@ def transistor_figures(cpu):
     figures.update(noise.measure(folder / "noise.dat"))
 
     # compression
-    ngspice(write_deck("transistor_compression", ROOT / "benches/compression.sp"), cpu)
+    # The probe of M2's source inside the core is dropped, because under a
+    # layout fault only the top cell's labels survive and P1dB needs none.
+    inner_probe = [
+        ("let vds_m2_peak = v(xdut.d) - v(xdut.xcore.cas)\n", ""),
+        (" v(xdut.xcore.cas)", ""),
+        (" vds_m2_peak i_drain", " i_drain"),
+    ]
+    ngspice(write_deck("transistor_compression", ROOT / "benches/compression.sp", inner_probe), cpu)
     figures.update(compression.measure(folder / "compression.cfg", folder / "compression.dat"))
 
     # sequenced wake-up and the -40 dBm tone

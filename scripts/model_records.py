@@ -181,7 +181,7 @@ def page(parameters_path, parameters, pulses, summary, gains, p1db, misses):
         "",
         *paragraph("These records come from the behavioural model alone, run in Icarus with",
                    f"the parameters in ``{parameters_path}``, which was written by",
-                   f"``{MAKE_PARAMETERS}``. {origin}",
+                   f"``{MAKE_PARAMETERS}``. Its heading reads: \"{origin}\"",
                    "Every figure on this page is a model figure, not a transistor figure."),
         "1. Parameters",
         "=============",
