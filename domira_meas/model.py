@@ -102,27 +102,6 @@ def settle_tau_ns(settle_ns, delay_ns, tolerance=SETTLE_TOLERANCE):
     return (settle_ns - delay_ns) / math.log(1.0 / tolerance)
 
 
-def first_crossing(time, values, threshold, after, where):
-    """Interpolated time at which values first rise through threshold after a time."""
-    above = values >= threshold
-    edges = np.nonzero(~above[:-1] & above[1:] & (time[1:] > after))[0]
-    if edges.size == 0:
-        raise MeasurementError(f"{where}: never rises through {threshold:.4g} after {after:.4g}")
-    k = edges[0]
-    return time[k] + (threshold - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k])
-
-
-def mean_between(time, values, start, stop, where):
-    """Mean by the trapezoid rule between two times inside the record."""
-    if not (time[0] <= start < stop <= time[-1]):
-        raise MeasurementError(f"{where}: {start:.4g} to {stop:.4g} lies outside the record")
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    v = np.concatenate(([np.interp(start, time, values)], values[inside],
-                        [np.interp(stop, time, values)]))
-    return np.trapezoid(v, t) / (stop - start)
-
-
 # ------------------------------------------------------------------
 # tones
 # ------------------------------------------------------------------

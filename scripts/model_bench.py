@@ -28,6 +28,9 @@ BACKOFF_DB      = 6.0
 CLOCK_PERIOD_S  = 31.25e-9
 FINAL_WINDOW_S  = 400e-9
 IDLE_PERIODS    = 4
+
+# The model's EN steps at the middle of the function deck's 200 ps edge.
+MODEL_ENABLE_S  = 200.1e-9
 KIT_VERILOG     = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 ERROR_LINE      = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
                              r"Timestep too small|Unable to open|no such command|Undefined parameter")
@@ -242,7 +245,7 @@ def model_figures(parameters, vdd, tone_dbm, cpu, folder):
     trace = model.read_columns(folder / "model_supply.dat", 2)
     times, current = trace[:, 0] * 1e-9, trace[:, 1]
     charge = np.concatenate(([0.0], np.cumsum(np.diff(times) * (current[1:] + current[:-1]) / 2)))
-    enable_at = 200.1e-9
+    enable_at = MODEL_ENABLE_S
     setup = {"clock_period_s": CLOCK_PERIOD_S, "final_window_s": FINAL_WINDOW_S,
              "tolerance": model.SETTLE_TOLERANCE}
     settle_s, final_a = settling(charge, times, enable_at, times[-1], setup, "model wake-up",

@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -105,17 +106,6 @@ def test_settle_tau():
         model.settle_tau_ns(100.0, 400.0)
     with pytest.raises(MeasurementError, match="finite"):
         model.settle_tau_ns(float("nan"), 100.0)
-
-
-def test_first_crossing_and_mean():
-    time = np.linspace(0.0, 10.0, 11)
-    ramp = time * 0.2
-    assert model.first_crossing(time, ramp, 0.9, 0.0, "ramp") == pytest.approx(4.5)
-    with pytest.raises(MeasurementError, match="never rises"):
-        model.first_crossing(time, -ramp, -0.9, 0.0, "falling ramp")
-    assert model.mean_between(time, ramp, 2.0, 6.0, "ramp") == pytest.approx(0.8)
-    with pytest.raises(MeasurementError, match="outside"):
-        model.mean_between(time, ramp, 5.0, 12.0, "ramp")
 
 
 # ------------------------------------------------------------------
@@ -227,3 +217,34 @@ def test_model_meets_its_own_parameters(tmp_path):
     printed = model.read_figures(wake.stdout, ("ready_ns", "power_good_ns"), "wake")
     assert printed["power_good_ns"] == pytest.approx(100.0, abs=0.01)
     assert 18 * 31.25 < printed["ready_ns"] < 20 * 31.25 + 100.0
+
+
+# ------------------------------------------------------------------
+# the bench command
+# ------------------------------------------------------------------
+
+def run_bench(environment):
+    return subprocess.run([sys.executable, str(ROOT / "scripts/model_bench.py")], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=120)
+
+
+def test_bench_without_signoff_fails():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = run_bench(environment)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_bench_with_a_broken_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD="1.8", SIGNOFF_CORNER="tt")
+    result = run_bench(environment)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("model_bench: transistor_sparam")
