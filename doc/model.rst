@@ -81,11 +81,13 @@ The command bench ``model`` (scripts/model_bench.py) runs at each corner on
 domira_bias and domira_core through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Its
 transistor decks are built from benches/sparam.sp, noise.sp, compression.sp
 and function.sp, read in place with the project's includes, so that they
-cannot drift from the benches. Three edits are made to those bodies. The
-function deck also saves the supply current, EN and POWER_GOOD, and prints
-its gain whenever READY precedes the gain window (section 7). The
-compression deck drops its probe of M2's source inside the core, because a
-layout fault leaves only the top cell's labels. The short transient
+cannot drift from the benches. The include of build/netlist is left out,
+because the cells come from $SIGNOFF_NETLIST, and the corner's vdd is given
+again after each body. Two bodies are also changed. The function deck saves
+the supply current, EN and POWER_GOOD, and prints its gain whenever READY
+precedes the gain window (section 7). The compression deck drops its probe of
+M2's source inside the core, because a layout fault leaves only the top
+cell's labels. The short transient
 model/domira_tone.sp adds a steady tone 6 dB below the transistors' P1dB.
 
 The model is then compiled in Icarus with the fitted parameters
