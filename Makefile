@@ -15,7 +15,7 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlist sequencer typical plots pcno tune crossings layout layout-plot test check clean
+.PHONY: all venv netlist sequencer typical plots pcno tune crossings datasheet datasheet-plots layout layout-plot test check clean
 
 all: netlist sequencer
 
@@ -86,6 +86,14 @@ tune: venv netlist layout
 # short benches at the crossing corners, outside CI, writes doc/crossings_table.rst
 crossings: venv netlist sequencer layout
 	$(PYTHON) scripts/crossings.py
+
+# datasheet runs at the four corners, outside CI, writes doc/datasheet_tables.rst and plots
+datasheet: venv netlist sequencer layout
+	$(PYTHON) scripts/datasheet.py
+
+# datasheet plots redrawn from the last datasheet runs
+datasheet-plots: venv
+	$(PYTHON) scripts/datasheet.py --no-run
 
 # ------------------------------------------------------------------
 # Core layout
