@@ -29,7 +29,7 @@ OUT     = ROOT / "build" / "datasheet"
 DECKS   = OUT / "decks"
 RUNS    = OUT / "runs"
 LOGS    = OUT / "logs"
-CONFIG  = OUT / "datasheet.toml"
+CONFIG  = "build/datasheet/datasheet.toml"
 SIGNOFF = "signoff/domira.toml"
 TABLES  = ROOT / "doc" / "datasheet_tables.rst"
 PLOTS   = ROOT / "doc" / "plots"
@@ -41,7 +41,6 @@ BUDGET_AT    = ["tt", "ss_hot"]
 WAKEUP_PLOTS = ["tt", "ss_cold"]
 VDS_RATING_V = 1.95
 COIL_TC      = 3e-3
-F_CENTRE_HZ  = 2.44e9
 
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:cyan", "ff_hot": "tab:orange"}
 FIGURE  = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
@@ -141,7 +140,7 @@ def write_decks():
                   "benches/noise.sp")
     (DECKS / "noise_r18.sp").write_text(r18)
 
-    CONFIG.write_text(BENCHES)
+    (ROOT / CONFIG).write_text(BENCHES)
 
 
 # ------------------------------------------------------------------
@@ -162,9 +161,8 @@ def jobs():
 
 def run_job(job):
     name, config, benches, corner, options = job
-    command = ["signoff", "sim", "-j", "1", "--out", str(RUNS / name),
-               str(Path(config).relative_to(ROOT)) if Path(config).is_absolute() else config,
-               *benches, "--corner", corner, *options]
+    command = ["signoff", "sim", "-j", "1", "--out", str(RUNS / name), config, *benches,
+               "--corner", corner, *options]
     log = LOGS / f"{name}.log"
     start = time.monotonic()
     with open(log, "w") as handle:
@@ -220,16 +218,12 @@ def figures(folder):
     return values
 
 
-def job_name(netlist, corner):
-    return f"{netlist}_{corner}"
-
-
 def collect():
     results = {}
     for netlist in NETLISTS:
         for corner in CORNERS:
             for bench in ("sparam", "noise", "compression"):
-                folder = run_folder(job_name(netlist, corner), bench, corner)
+                folder = run_folder(f"{netlist}_{corner}", bench, corner)
                 results[netlist, bench, corner] = (folder, figures(folder))
     for corner in CORNERS:
         folder = run_folder(f"wakeup_{corner}", "wakeup_trace", corner)
@@ -249,6 +243,8 @@ def value(results, misses, key, figure, form):
         misses.append(f"{bench} at {corner} ({netlist}) gave no {figure}")
         return "failed"
     number = values[figure]
+
+    # the compression post prints currents in amperes
     if figure == "i_drain_mean":
         number *= 1e3
     return form.format(number)
@@ -259,14 +255,31 @@ def value(results, misses, key, figure, form):
 # ------------------------------------------------------------------
 
 def rst_table(caption, headings, lines):
-    widths = [max(len(line[index]) for line in [headings] + lines) for index in range(len(headings))]
-    rule = "   " + "  ".join("=" * width for width in widths)
+    """Grid table. A cell given as None continues the cell above it."""
+    widths = [max(len(line[index] or "") for line in [headings] + lines)
+              for index in range(len(headings))]
+
+    def rule(below, mark):
+        spans = [" " * (width + 2) if below is not None and below[index] is None
+                 else mark * (width + 2) for index, width in enumerate(widths)]
+        text = "+" if spans[0][0] != " " else "|"
+        for index, span in enumerate(spans):
+            after = spans[index + 1] if index + 1 < len(spans) else " "
+            text += span + ("|" if span[0] == " " and after[0] == " " else "+")
+        if spans[-1][0] == " ":
+            text = text[:-1] + "|"
+        return "   " + text
 
     def row(cells):
-        return "   " + "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+        return "   |" + "|".join(f" {(cell or '').ljust(width)} "
+                                 for cell, width in zip(cells, widths)) + "|"
 
-    return [f".. table:: {caption}", "", rule, row(headings), rule,
-            *[row(line) for line in lines], rule, ""]
+    text = [f".. table:: {caption}", "", rule(None, "-"), row(headings), rule(None, "=")]
+    for index, line in enumerate(lines):
+        text.append(row(line))
+        below = lines[index + 1] if index + 1 < len(lines) else None
+        text.append(rule(below, "-"))
+    return text + [""]
 
 
 def commit():
@@ -285,8 +298,8 @@ def electrical_table(results, misses):
             cells = [value(results, misses, (netlist, bench, corner), figure, form)
                      for netlist in NETLISTS]
             label = f"{parameter} ({unit})" if unit else parameter
-            lines.append([label if number == 0 else "", corner, *cells,
-                          limit if number == 0 else ""])
+            lines.append([label if number == 0 else None, corner, *cells,
+                          limit if number == 0 else None])
     return rst_table("Electrical characteristics, schematic and extracted core",
                      ["Parameter", "Corner", "Schematic", "Extracted", "Limit"], lines)
 
@@ -339,7 +352,7 @@ def budget_table(results, misses):
     lines += [total, figure]
     headings = ["Contributor"]
     for corner in BUDGET_AT:
-        headings += [f"{corner} F add", f"{corner} % of F - 1"]
+        headings += [f"Added to F, {corner}", f"Share, {corner} (%)"]
     return rst_table("Noise factor by contributor at 2.44 GHz, core extracted", headings, lines)
 
 
@@ -402,6 +415,8 @@ def timing_table():
             else:
                 lines.append([fields[0], f"{float(fields[1]):.0f}", f"{float(fields[2]):.0f}",
                               fields[3]])
+    if not lines:
+        return ["No run times were recorded.", ""]
     return rst_table("Run times of make datasheet", ["Run", "Wall (s)", "CPU (s)", "Exit"], lines)
 
 

@@ -1,0 +1,294 @@
+.. ------------------------------------------------------------------
+.. datasheet.rst : domira datasheet, draft
+.. ------------------------------------------------------------------
+
+==========================
+Domira datasheet (draft)
+==========================
+
+1. Description
+==============
+
+Domira is a 2.44 GHz low-noise amplifier hard macro in SKY130 for the receive
+front end of a duty-cycled radio. It is a single-ended, inductively degenerated
+cascode (M1 common source, M2 common gate, both nfet_01v8) biased at 4 mA by a
+constant-gm beta multiplier. EN powers the macro down, and a small sequencer
+clocked at 32 MHz shorts the 20 kohm gate-bias resistor RB during wake-up and
+then raises READY.
+
+The signal path is shown below. CB, Lg and Ls match the input to 50 ohm, and
+Ld with CD, RD, C1 and C2 matches the drain to 50 ohm. RB joins the input at X,
+ahead of Lg, where its noise adds only about Rs/RB to the noise factor. The
+mirror M3 runs under a replica M4 of the cascode, so that it copies IREF to M1
+at M1's own drain-source voltage.
+
+::
+
+                                                 VDD
+                                                  |
+                                           Ld || CD || RD
+         CB       X       Lg   Rg     G           |       C1
+  RF_IN --||------+------LLLL--/\/\---+     D ----+-------||------+--- RF_OUT
+                  |                   |     |                    |
+               RB || bypass gate      |   M2 --- VCAS            C2
+                  |                   |     |                    |
+                  VB                  +-- M1                    VSS
+                  |                         |
+              M3 under replica M4           Ls
+                  ^                         |
+                  | IREF, ICAS             VSS
+             domira_bias ---- POWER_GOOD ----+
+                  ^                          v
+                  EN ------------------> domira_sequencer <---- CLK
+                                           |        |
+                                         BYPASS   READY
+
+The core (cascode pair, mirror, VCAS branch, bypass gate and power-down
+switches) is drawn in Magic. The inductors are lumped models with a Q of 10 at
+2.44 GHz, and every capacitor is cap_mim_m3_1.
+
+2. Pins
+=======
+
+The macro's pins are listed below.
+
+.. table:: Pins
+
+   ======  =========  ==============================================================
+   Pin     Direction  Function
+   ======  =========  ==============================================================
+   VDD     supply     1.7 to 1.9 V
+   VSS     supply     ground
+   RF_IN   input      50 ohm RF input, DC blocked by CB
+   RF_OUT  output     50 ohm RF output, DC blocked by C1
+   EN      input      high enables the amplifier, low powers it down and clears
+                      the sequencer
+   CLK     input      32 MHz sequencer clock, may stop once READY is high
+   READY   output     high once the bypass across RB has been released
+   ======  =========  ==============================================================
+
+3. Operating conditions
+=======================
+
+Every figure in this datasheet holds over the conditions below, which are the
+specification's ranges.
+
+.. table:: Operating conditions
+
+   ====================  ===========  ===========  ======
+   Parameter             Min          Max          Unit
+   ====================  ===========  ===========  ======
+   Supply VDD            1.7          1.9          V
+   Temperature           -40          125          C
+   CLK frequency         32           32           MHz
+   Source and load       50           50           ohm
+   ====================  ===========  ===========  ======
+
+CLK must run from EN rising until READY is high. The sequencer's clock gate
+closes on READY, so CLK may then stop. A CLK left running after READY still
+toggles the macro's clock pin buffer, but no register.
+
+The figures are given at four corners: tt (1.8 V, 27 C), ss_hot and ss_cold
+(ss at 1.7 V, 125 C and -40 C, resistors and capacitors high) and ff_hot (ff
+at 1.9 V, 125 C, resistors and capacitors low). Eleven crossings of the same
+ranges are covered by doc/crossings.rst.
+
+4. Absolute maximum ratings
+===========================
+
+The RF input is rated by the peak drain-source voltage of the cascode M2,
+which must stay under 1.95 V, near the rating of the 1.8 V device. The input
+power at which M2 reaches it is taken at ff_hot, where the drain swings
+furthest, from the per-step peaks of the compression bench (a 2.44 GHz tone
+stepped by 2 dB into 50 ohm). The rating is the lower of the schematic and
+extracted figures, rounded down to a whole dBm.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin rating
+   :end-before: .. end rating
+
+Note that the rating is set by M2's stress and lies close to the input 1 dB
+point at ff_hot. No rating is given yet for the supply or for the EN and CLK
+pins beyond the operating conditions.
+
+5. Electrical characteristics
+=============================
+
+The table below gives the figures of the sparam, noise and compression benches
+at each corner. The schematic column simulates domira_core as drawn in xschem,
+and the extracted column simulates it as extracted from its layout
+(capacitance only, one device per finger). domira_bias is a schematic in both.
+Lg and Ls were tuned on the extracted core, so the schematic's input match is
+the poorer one. The S-parameter figures span 2.40 to 2.48 GHz where a band is
+named, and the stability factors span 0.1 to 10 GHz. A model column will be
+filled from the model bench once the behavioural model is built, and is not
+given yet.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin electrical
+   :end-before: .. end electrical
+
+The S-parameters and the noise figure are plotted below at the four corners,
+with the core extracted.
+
+.. figure:: plots/datasheet_sparam_extracted.png
+
+   S21, S11 and S22, core extracted (make datasheet, sparam runs).
+
+.. figure:: plots/datasheet_noise_extracted.png
+
+   Noise figure, core extracted (make datasheet, noise runs).
+
+The compression curves below give the output power and the transducer gain
+against the available input power. The binding input 1 dB row is judged on the
+schematic, so both netlists are plotted.
+
+.. figure:: plots/datasheet_compression_schematic.png
+
+   Compression at 2.44 GHz, schematic (make datasheet, compression runs).
+
+.. figure:: plots/datasheet_compression_extracted.png
+
+   Compression at 2.44 GHz, core extracted (make datasheet, compression runs).
+
+The same plots of the other netlist are in doc/plots
+(datasheet_sparam_schematic.png, datasheet_noise_schematic.png).
+
+6. Noise budget
+===============
+
+The noise factor at 2.44 GHz is split below by contributor, at tt and ss_hot
+with the core extracted. Each share is that contributor's part of the output
+noise power from ngspice's per-device noise at 2.44 GHz, scaled to F - 1, so
+the shares add up to F - 1. The source resistor is held at 290 K and the load
+is noiseless, as in the noise bench. M1 and M2 are told apart among the
+extracted fingers by their nets (M1 has its gate on G and a terminal on S, M2
+its gate on VCAS and a terminal on D). The coil losses of Lg, Ls and Ld are the
+series resistances of the Q = 10 models.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin budget
+   :end-before: .. end budget
+
+The total of each column agrees with the noise bench's figure at the same
+corner in section 5. The loss of Lg is the largest single term at both
+corners. Note that the FET
+noise model has no separate induced gate noise source (section 11), so the M1
+share does not hold the gate noise that the classical analysis of this
+topology includes.
+
+7. Wake-up timing
+=================
+
+EN rising starts the beta multiplier. POWER_GOOD rises once the bias loop
+carries current, and the sequencer's clear (EN and POWER_GOOD) is released.
+BYPASS is high from the clear onwards, so CB and the VB decoupling charge with
+RB shorted from the moment the bias starts. EN then passes a two-flop
+synchroniser on the gated clock, and 16 clocks later BYPASS falls and READY
+rises together, after which the clock gate closes. EN low powers the bias
+down, pulls VB, VCAS and X to VSS, clears the sequencer (READY low, BYPASS
+high), and a later EN starts from the same state as a cold wake-up.
+
+The wakeup bench raises EN from cold, lowers it for 100 ns shortly after READY
+and raises it again, with the 32 MHz clock running and the core extracted. The
+settling time is measured until the supply current, averaged over one clock
+period, stays within 2% of its final value.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin wakeup
+   :end-before: .. end wakeup
+
+The waveforms below show EN, BYPASS, READY and the supply current at tt and at
+ss_cold.
+
+.. figure:: plots/datasheet_wakeup_tt.png
+
+   Wake-up and re-enable at tt, core extracted (make datasheet, wakeup run).
+
+.. figure:: plots/datasheet_wakeup_ss_cold.png
+
+   Wake-up and re-enable at ss_cold, core extracted (make datasheet, wakeup
+   run).
+
+8. Power-down current
+=====================
+
+**Not filled in yet.** The power-down current of the datasheet is the supply
+current with EN low at ff_hot, from the powerdown bench run on the whole macro
+with the sequencer's gate-level netlist as kit cells and CLK running. That run
+has not been made, because the gate-level netlist does not exist yet.
+
+For reference, the powerdown bench on domira_analog alone (bias and core,
+without the pin buffers and the sequencer) prints 0.018 uA at ff_hot on both
+the schematic and the extracted core, in the sign-off run that README.md
+reports. The limit is 5 uA at ff_hot.
+
+9. Mismatch
+===========
+
+The drain current of M1 over 30 fixed-seed mismatch samples at tt is given
+below, from ``signoff sim signoff/domira.toml mismatch --samples 30`` in the
+sign-off run that README.md reports. The extraction draws every finger with its
+own mismatch, so its spread is not the schematic's.
+
+.. table:: Drain current over 30 mismatch samples at tt
+
+   =========  ===========  ===========  ===========  ===========
+   Netlist    Least (mA)   Most (mA)    Sigma (mA)   Limit (mA)
+   =========  ===========  ===========  ===========  ===========
+   schematic  3.82         4.31         0.093        3.6 to 4.4
+   extracted  3.76         4.11         0.090        3.6 to 4.4
+   =========  ===========  ===========  ===========  ===========
+
+10. Stability
+=============
+
+Rollett's K and Edwards and Sinsky's mu are taken from the sparam runs over 0.1
+to 10 GHz with the 100 fF pads at both ports. The least value of each and the
+frequency where it occurs are given below, with the core extracted.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin stability
+   :end-before: .. end stability
+
+K stays far above 1 because RD damps the output tank. mu comes closest to 1 at
+the low end of the sweep, where both ports are nearly lossless reflections, and
+stays above 1 at every corner, so the amplifier is unconditionally stable over
+the sweep.
+
+11. Caveats
+===========
+
+The figures rest on the kit's models and on the lumped passives, which leave
+out the following.
+
+- The kit's FET noise model (tnoimod = 1) has no separate induced gate noise
+  source, so the noise figure of M1 may read low.
+- The MIM capacitor model has no series resistance, so the loss of CB, C1, C2
+  and CD is not in the gain or the noise figure.
+- The Q = 10 inductor models keep the same series resistance at every
+  temperature, while a metal coil's loss rises with temperature.
+
+The last point was bounded by one noise run at ss_hot (the R18 run), in which
+every lumped inductor's series resistance carries a temperature coefficient of
+0.3 %/K referred to 27 C. It was made on a patched copy of the analog netlist,
+with the core extracted. The noise figure rises with the coefficient but stays
+within the 5 dB limit at that corner.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin r18
+   :end-before: .. end r18
+
+12. Runs
+========
+
+Every table of sections 4 to 7, 10 and 11 is written by ``make datasheet``
+(scripts/datasheet.py) into doc/datasheet_tables.rst, which names the commit
+of its runs, and ``make datasheet-plots`` redraws the plots from the same runs.
+The wakeup, noise budget and R18 runs use copies of the sign-off benches made
+in build/datasheet, which add the BYPASS trace, the per-device noise and the
+coil temperature coefficient. The run times are given below.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin timing
+   :end-before: .. end timing
