@@ -70,7 +70,7 @@ The macro's pins are listed below.
 3. Operating conditions
 =======================
 
-Every figure in this datasheet holds over the conditions below, which are the
+The macro is specified over the conditions below, which are the
 specification's ranges.
 
 .. table:: Operating conditions
