@@ -15,7 +15,7 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlist sequencer typical plots pcno tune crossings layout layout-plot test check clean
+.PHONY: all venv netlist sequencer gates typical plots pcno tune crossings layout layout-plot test check clean
 
 all: netlist sequencer
 
@@ -59,6 +59,21 @@ KIT_MODELS  := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 build/sim/domira_sequencer.vvp: rtl/domira_sequencer.sv
 	mkdir -p build/sim
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s domira_sequencer -o $@ $< $(KIT_MODELS)
+
+# ------------------------------------------------------------------
+# Sequencer as kit cells
+# ------------------------------------------------------------------
+
+gates: build/netlist/domira_sequencer_gates.spice
+
+FLOW_RESULTS := build/flow/results/sky130hd/domira_sequencer/base
+
+$(FLOW_RESULTS)/6_final_cells.v: rtl/domira_sequencer.sv $(wildcard flow/*)
+	flow/run.sh build/flow
+	test -s $@
+
+build/netlist/domira_sequencer_gates.spice: $(FLOW_RESULTS)/6_final_cells.v scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py $< $@
 
 # ------------------------------------------------------------------
 # Design runs
@@ -116,7 +131,7 @@ layout-plot: layout
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: venv netlist sequencer layout test
+check: venv netlist sequencer gates layout test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \

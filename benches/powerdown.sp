@@ -1,43 +1,69 @@
-* domira power-down supply current bench
-.include $ROOT/spice/domira_analog.spice
+domira power-down supply current with the clock running
 
 * ------------------------------------------------------------------
-* Supply and controls
+* powerdown.sp : whole macro with EN low and CLK at 32 MHz
 * ------------------------------------------------------------------
 
-* EN falls at 200 ns from the enabled state, so the switches are shown
-* turning a running amplifier off.
-vdd    vdd    0  {vdd}
-ven    en_src 0  pwl(0 {vdd} 200n {vdd} 200.1n 0)
-ren    en_src en 100
-vbyp   byp    0  0
+.include $ROOT/spice/domira.spice
+.include $ROOT/build/netlist/domira_sequencer_gates.spice
+
+.param vdd          = 1.8
+.param clock_period = 31.25n
+.param edge         = 200p
+.param disable_at   = 200n
+
+* Idle current is averaged over a whole number of clock periods.
+.param window_start = 2.5u
+.param window_stop  = {window_start + 16*clock_period}
+
+.csparam window_start_s = {window_start}
+.csparam window_stop_s  = {window_stop}
 
 * ------------------------------------------------------------------
-* Source, device and load
+* Supply, enable and clock
 * ------------------------------------------------------------------
 
-vsrc    src    0      0
-rsrc    src    rf_in  50
-cpadin  rf_in  0      100f
-xdut    vdd 0 rf_in rf_out en byp power_good domira_analog
-cpadout rf_out 0      100f
-rload   rf_out 0      50
+* EN falls from the enabled state, so the switches are shown turning a
+* running amplifier off.
+vsupply supply 0 {vdd}
 
-.save i(vdd) v(en) @m.xdut.xbias.xmsup.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbias.xminj.msky130_fd_pr__nfet_01v8[id]
+venable enable_source 0 pwl(0 {vdd} {disable_at} {vdd} {disable_at + edge} 0)
+renable enable_source en 50
+
+vclock clock_source 0 pulse(0 {vdd} {clock_period/4} {edge} {edge} {clock_period/2 - edge} {clock_period})
+rclock clock_source clk 50
+
+* ------------------------------------------------------------------
+* RF terminations and READY load
+* ------------------------------------------------------------------
+
+rsource  rf_in  0 50
+cpad_in  rf_in  0 100f
+rload    rf_out 0 50
+cpad_out rf_out 0 100f
+cready   ready  0 5f
+
+xdut supply 0 rf_in rf_out en clk ready domira
+
+* ------------------------------------------------------------------
+* Run and measures
+* ------------------------------------------------------------------
 
 .control
-tran 1n 3u 0 5n
-let isupply = -i(vdd)
-meas tran idd avg isupply from=2.5u to=3u
+save i(vsupply) @m.xdut.xanalog.xbias.xmsup.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xanalog.xbias.xminj.msky130_fd_pr__nfet_01v8[id]
+tran 1n $&window_stop_s 0 2n
+
+let isupply = -i(vsupply)
+meas tran idd avg isupply from=$&window_start_s to=$&window_stop_s
 let idd_ua = idd * 1e6
 echo "idd_ua = $&idd_ua"
 
 * start-up branch of the bias, pull-up and injector
-let ipullup = abs(@m.xdut.xbias.xmsup.msky130_fd_pr__pfet_01v8[id])
-let iinject = abs(@m.xdut.xbias.xminj.msky130_fd_pr__nfet_01v8[id])
-meas tran pullup avg ipullup from=2.5u to=3u
-meas tran inject avg iinject from=2.5u to=3u
+let ipullup = abs(@m.xdut.xanalog.xbias.xmsup.msky130_fd_pr__pfet_01v8[id])
+let iinject = abs(@m.xdut.xanalog.xbias.xminj.msky130_fd_pr__nfet_01v8[id])
+meas tran pullup avg ipullup from=$&window_start_s to=$&window_stop_s
+meas tran inject avg iinject from=$&window_start_s to=$&window_stop_s
 let startup_branch_ua = (pullup + inject) * 1e6
 echo "startup_branch_ua = $&startup_branch_ua"
 .endc
