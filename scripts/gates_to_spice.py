@@ -129,9 +129,9 @@ def read_verilog(text):
             raise NetlistError(f"statement not understood: {statement[:60]}")
         cell, instance, connections = match.groups()
         pins = {}
-        remainder = PIN_PATTERN.sub("", connections).replace(",", "").strip()
-        if remainder:
-            raise NetlistError(f"connection not understood in {clean_name(instance)}: {remainder[:60]}")
+        separators = [piece.strip() for piece in PIN_PATTERN.split(connections)[::3]]
+        if separators[0] or separators[-1] or any(piece != "," for piece in separators[1:-1]):
+            raise NetlistError(f"connections not understood in {clean_name(instance)}")
         for pin, net in PIN_PATTERN.findall(connections):
             if pin in pins:
                 raise NetlistError(f"pin {pin} of {clean_name(instance)} connected twice")
