@@ -68,7 +68,7 @@ gates: build/netlist/domira_sequencer_gates.spice
 
 FLOW_RESULTS := build/flow/results/sky130hd/domira_sequencer/base
 
-$(FLOW_RESULTS)/6_final_cells.v: rtl/domira_sequencer.sv $(wildcard flow/*)
+$(FLOW_RESULTS)/6_final_cells.v: rtl/domira_sequencer.sv flow/run.sh flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl)
 	flow/run.sh build/flow
 	test -s $@
 

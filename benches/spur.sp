@@ -7,24 +7,27 @@ domira clock spur at RF_OUT through the supply and ground impedance
 .include $ROOT/spice/domira.spice
 .include $ROOT/build/netlist/domira_sequencer_gates.spice
 
-.param vdd          = 1.8
-.param clock_period = 31.25n
-.param edge         = 200p
-.param enable_at    = 100n
-.param window       = {8*clock_period}
+.param vdd               = 1.8
+.param clock_period      = 31.25n
+.param edge              = 200p
+.param enable_at         = 20n
+.param window_periods    = 1
+.param window            = {window_periods*clock_period}
+.param coarse_step       = 500p
 
 * 2.432 GHz is the 76th clock harmonic, so it falls on a bin of any
 * window that holds a whole number of clock periods.
-.param spur_frequency = 2.432e9
+.param harmonic          = 76
+.param spur_frequency    = {harmonic/clock_period}
+.param samples_per_cycle = 20
+.param sample            = {1/(samples_per_cycle*spur_frequency)}
+.param sample_pulses     = {harmonic*window_periods*samples_per_cycle/4}
 
 * The bypass window lies inside the 16-clock bypass, and the ready
-* window ends the run, well after READY at every corner.
-.param bypass_start = {enable_at + 300n}
-.param ready_start  = {enable_at + 900n}
-.param stop_time    = {ready_start + window}
-
-* 20 points in each cycle of the spur
-.param max_step     = {1/(20*spur_frequency)}
+* window ends the run, after READY at every corner.
+.param bypass_start      = {enable_at + 300n}
+.param ready_start       = {enable_at + 760n}
+.param stop_time         = {ready_start + window}
 
 .csparam vdd_v          = {vdd}
 .csparam clock_period_s = {clock_period}
@@ -33,7 +36,7 @@ domira clock spur at RF_OUT through the supply and ground impedance
 .csparam bypass_stop_s  = {bypass_start + window}
 .csparam ready_start_s  = {ready_start}
 .csparam stop_time_s    = {stop_time}
-.csparam max_step_s     = {max_step}
+.csparam coarse_step_s  = {coarse_step}
 
 * ------------------------------------------------------------------
 * Supply and ground impedance
@@ -56,6 +59,18 @@ vclock clock_source 0 pulse(0 {vdd} {clock_period/4} {edge} {edge} {clock_period
 rclock clock_source clk 50
 
 * ------------------------------------------------------------------
+* Sample points
+* ------------------------------------------------------------------
+
+* The edges of these unloaded pulses are breakpoints, one at every
+* sample, so the step is held to 20 points a cycle inside the two
+* windows only and the rest of the run can take coarse steps.
+vsample_bypass sample_bypass 0 pulse(0 1 {bypass_start} {sample} {sample} {sample} {4*sample} {sample_pulses})
+rsample_bypass sample_bypass 0 1k
+vsample_ready  sample_ready  0 pulse(0 1 {ready_start} {sample} {sample} {sample} {4*sample} {sample_pulses})
+rsample_ready  sample_ready  0 1k
+
+* ------------------------------------------------------------------
 * RF terminations and READY load
 * ------------------------------------------------------------------
 
@@ -74,7 +89,7 @@ xdut supply ground rf_in rf_out en clk ready domira
 
 .control
 save v(rf_out) v(ready)
-tran $&max_step_s $&stop_time_s 0 $&max_step_s
+tran $&coarse_step_s $&stop_time_s 0 $&coarse_step_s
 
 echo "vdd_v $&vdd_v" > spur.cfg
 echo "clock_period_s $&clock_period_s" >> spur.cfg

@@ -16,6 +16,7 @@ CONFIG_KEYS = ("vdd_v", "clock_period_s", "frequency_hz", "load_ohm",
                "bypass_start_s", "bypass_stop_s", "ready_start_s", "ready_stop_s")
 VECTORS     = ["v(ready)", "v(rf_out)"]
 WHOLE       = 1e-6
+MIN_POINTS  = 20
 
 
 def whole(value):
@@ -112,6 +113,10 @@ def measure(config_path, data_path):
     for label, window in (("spur_2432_dbm", "ready"), ("spur_2432_bypass_dbm", "bypass")):
         span_time, span_value = clip(time, output, setup[f"{window}_start_s"],
                                      setup[f"{window}_stop_s"], data_path)
+        widest = np.max(np.diff(span_time)) * setup["frequency_hz"]
+        if widest > (1 + WHOLE) / MIN_POINTS:
+            raise MeasurementError(f"{data_path}: a step of {widest:.3g} cycles in the {window} "
+                                   f"window, fewer than {MIN_POINTS} points a cycle")
         peak = amplitude(span_time, span_value, setup["frequency_hz"])
         results.append((label, power_dbm(peak, setup["load_ohm"])))
     results.append(("ready_ns", ready_at * 1e9))

@@ -100,7 +100,7 @@ def main(arguments):
         for corner in CORNERS:
             for check in CHECKS:
                 figures.append((f"{check}_slack_{corner}_ns", slack(reports, check, corner)))
-        figures.append(("clock_gate_root_buffered", clock_gate_root_buffers(reports)))
+        figures.append(("clock_gate_root_buffered", clock_gate_root_buffered(reports)))
     except ReportError as error:
         print(f"flow figures: {error}", file=sys.stderr)
         return 1

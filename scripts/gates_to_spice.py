@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------
 
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -292,7 +293,6 @@ def main(argv=None):
         if arguments.kit:
             files = arguments.kit
         else:
-            import os
             root = arguments.pdk_root or os.environ.get("PDK_ROOT")
             if not root:
                 raise NetlistError("PDK_ROOT is not set")

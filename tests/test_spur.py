@@ -128,6 +128,17 @@ def test_short_data_fails(tmp_path):
         measure(*write_case(tmp_path, end=SETUP["ready_stop_s"] - 1e-9))
 
 
+def test_coarse_steps_fail(tmp_path):
+    config = write_config(tmp_path / "spur.cfg", SETUP)
+    time, ready, output = waveform(1e-3, 1e-5)
+    coarse = np.arange(time.size) % 5 == 0
+    coarse[-1] = True
+    data = write_wrdata(tmp_path / "spur.dat", NAMES,
+                        (time[coarse], ready[coarse], output[coarse]))
+    with pytest.raises(MeasurementError, match="points a cycle"):
+        measure(config, data)
+
+
 def test_garbled_data_fails(tmp_path):
     config, data = write_case(tmp_path)
     lines = data.read_text().splitlines()
