@@ -18,7 +18,7 @@ output=$(cd "$1" && pwd)
 : "${PDK_ROOT:?PDK_ROOT must point at the kit}"
 export PDK_ROOT
 
-# Two threads at most, and a fresh run every time.
+# fresh run on two threads
 rm -rf "$output/logs" "$output/objects" "$output/reports" "$output/results"
 
 start=$(date +%s)
