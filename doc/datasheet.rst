@@ -1,10 +1,10 @@
 .. ------------------------------------------------------------------
-.. datasheet.rst : domira datasheet, draft
+.. datasheet.rst : domira datasheet
 .. ------------------------------------------------------------------
 
-==========================
-Domira datasheet (draft)
-==========================
+================
+Domira datasheet
+================
 
 1. Description
 ==============
@@ -120,9 +120,7 @@ and the extracted column simulates it as extracted from its layout
 (capacitance only, one device per finger). domira_bias is a schematic in both.
 Lg and Ls were tuned on the extracted core, so the schematic's input match is
 the poorer one. The S-parameter figures span 2.40 to 2.48 GHz where a band is
-named, and the stability factors span 0.1 to 10 GHz. A model column will be
-filled from the model bench once the behavioural model is built, and is not
-given yet.
+named, and the stability factors span 0.1 to 10 GHz. The behavioural model's figures at each corner are given in section 12.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin electrical
@@ -213,15 +211,46 @@ ss_cold.
 8. Power-down current
 =====================
 
-**Not filled in yet.** The power-down current of the datasheet is the supply
-current with EN low at ff_hot, from the powerdown bench run on the whole macro
-with the sequencer's gate-level netlist as kit cells and CLK running. That run
-has not been made, because the gate-level netlist does not exist yet.
+The power-down current is the supply current with EN low at ff_hot. The
+powerdown bench runs the whole macro with the sequencer's gate-level netlist
+from the flow (flow/run.sh, typed out as kit cells by scripts/gates_to_spice.py)
+and CLK running at 32 MHz, so the pin buffers, the clock gate and the cleared
+registers draw their own current.
 
-For reference, the powerdown bench on domira_analog alone (bias and core,
-without the pin buffers and the sequencer) prints 0.018 uA at ff_hot on both
-the schematic and the extracted core, in the sign-off run that README.md
-reports. The limit is 5 uA at ff_hot.
+.. table:: Supply current with EN low at ff_hot (signoff sim signoff/domira.toml powerdown --corner ff_hot)
+
+   =========  ===========  ===========
+   Netlist    IDD (uA)     Limit (uA)
+   =========  ===========  ===========
+   schematic  1.18         5
+   extracted  1.18         5
+   =========  ===========  ===========
+
+The bias and core alone draw 0.018 uA, so nearly all of the current is the
+kit cells' leakage and the clock pin's own switching. The logic's share is not
+measured apart, because the macro has one supply pin.
+
+With CLK left running after READY, the clock pin buffer still toggles. The spur
+run (benches/spur.sp, run by ``signoff sim signoff/domira.toml spur`` at each
+corner with the core extracted, outside the sign-off run because no row uses
+it) feeds VDD and VSS each through 1 nH and 0.1 ohm and reads the RF_OUT power
+at 2.432 GHz, the 76th harmonic of CLK, over one clock period during the bypass
+and one after READY.
+
+.. table:: RF_OUT power at 2.432 GHz with CLK running (spur bench, core extracted)
+
+   ========  ===================  ===================
+   Corner    During bypass (dBm)  After READY (dBm)
+   ========  ===================  ===================
+   tt        -64.1               -80.8
+   ss_hot    -66.2               -86.0
+   ss_cold   -70.7               -86.5
+   ff_hot    -59.1               -76.6
+   ========  ===================  ===================
+
+Closing the clock gate on READY lowers the spur by 15 to 17 dB. ngspice devices
+are silent in transient, so these figures hold the clock's own feed-through
+only. CLK should be stopped once READY is high where the spur matters.
 
 9. Mismatch
 ===========
@@ -279,7 +308,36 @@ within the 5 dB limit at that corner.
    :start-after: .. begin r18
    :end-before: .. end r18
 
-12. Runs
+12. Behavioural model
+=====================
+
+model/domira_model.sv is a timed real-number model around the sequencer's RTL.
+The model bench fits its gain, noise figure, P1dB, supply current and wake-up
+timing at each corner from the transistor runs of that corner, and compares its
+gain with the transistors' at a -40 dBm tone after a sequenced wake-up and at a
+tone 6 dB below P1dB (doc/model.rst). The figures below come from
+``signoff sim signoff/domira.toml model --corner C`` with the core extracted.
+
+.. table:: Model against transistors, core extracted (model bench)
+
+   ========  ================  =====================  ==========  ===========  =============
+   Corner    Gain error (dB)   Gain, model/tr. (dB)   NF (dB)     P1dB (dBm)   Supply (mA)
+   ========  ================  =====================  ==========  ===========  =============
+   tt        0.049             12.90 / 12.90          2.18        -8.21        5.24
+   ss_hot    0.012             11.88 / 11.88          2.99        -8.62        4.95
+   ss_cold   0.060             12.32 / 12.34          1.84        -9.23        3.83
+   ff_hot    0.008             12.51 / 12.52          2.70        -7.17        7.10
+   ========  ================  =====================  ==========  ===========  =============
+
+The limit on the gain error is 0.5 dB. The sign-off run prints the same
+figures on every landing. The model's compression curve at tt is plotted below
+(make model-records).
+
+.. figure:: plots/model_compression.png
+
+   Gain against input power, model with the tt parameters of the extracted core.
+
+13. Runs
 ========
 
 Every table of sections 4 to 7, 10 and 11 is written by ``make datasheet``
