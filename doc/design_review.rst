@@ -58,9 +58,7 @@ moves the drain current out of the mismatch row (signoff/domira.toml).
 
 The landed schematic was reviewed by runs of its own benches and of independent
 decks at the four corners, at crossing corners and through mode changes. The
-findings below were each shown with a failing case. R12, R14, R15 and R18
-belong to the sequencer and the datasheet, and stand in signoff/pending until
-those are built.
+findings below were each shown with a failing case.
 
 .. table:: Findings on the first landing
 
@@ -70,24 +68,26 @@ those are built.
    R11   A re-enable 100 ns after READY settled 1.36 us      serious   M16 pulls X to VSS while EN is low, so a re-enable starts    ``wakeup`` bench at every corner. settle_us is
          after the second EN edge at ss_cold, because X                from the state of a cold wake-up (design_failures.rst, note  the worse of a cold wake-up and a re-enable
          kept its charge while only VB was pulled down.                6).                                                          100 ns after READY.
-   R12   No power-on clear. With EN high while VDD ramps,    serious   Open. A power-on clear from the bias comes with the          signoff/pending, power_on_clear.
-         the sequencer's registers start unknown.                      sequencer's own bench and reset test.
+   R12   No power-on clear. With EN high while VDD ramps,    serious   POWER_GOOD from domira_bias (NOR of the start-up sense       ``startup`` bench (clear_width_ns, READY
+         the sequencer's registers start unknown.                      node and inverted EN) is ANDed with EN as the clear. BYPASS  high at the end); reset test in the
+                                                                       is held closed through the clear (note 12).                  ``sequencer`` bench.
    R13   The extracted core is simulated finger by finger,   moderate  Accepted. The compression sweep was cut to 15 steps of 30    CI wall time on eight cores, in the README.
          so the transient benches take 4 to 5.5 times as               ns, which halves its run. No corner or sample was dropped.
          long.
-   R14   The powerdown bench leaves out the macro's kit      moderate  Open, with the gate-level sequencer and the flow.            signoff/pending, kit_clock_gate_cell and
-         cells, and the RTL clock gate maps to a latch and                                                                          gate_level_powerdown.
-         an and2.
-   R15   The clock keeps running after READY, with 32 MHz    moderate  Open. The clock gate is to close on READY.                   signoff/pending, gated_clock_after_ready.
-         harmonics in band.
+   R14   The powerdown bench leaves out the macro's kit      moderate  The RTL instantiates sky130_fd_sc_hd__dlclkp_1, and the      ``powerdown`` bench at ff_hot on the whole
+         cells, and the RTL clock gate maps to a latch and             powerdown bench runs the flow's gate-level netlist as kit    macro, 1.18 uA; ``flow`` bench checks that
+         an and2.                                                      cells with CLK running. CLK drives the gate directly.        the gate is kept.
+   R15   The clock keeps running after READY, with 32 MHz    moderate  The clock gate's enable is the clear and not READY. CLK may  ``spur`` bench with 1 nH and 0.1 ohm leads:
+                                                                       stop once READY is high (datasheet).                         -80.8 dBm at tt after READY, 15 to 17 dB
+         harmonics in band.                                                                                                         below the bypass phase.
    R16   M2's peak drain-source voltage at the 1 dB point    moderate  No design change. The damped output network of R17 lowers    ``compression`` bench at every corner prints
          was 1.97 V at tt and 2.05 V at ff_hot, above the              the drain swing (1.93 V at ff_hot, core extracted).          vds_m2_peak_v. The absolute maximum RF input
          1.8 V device's rating near 1.95 V.                                                                                         belongs to the datasheet (signoff/pending).
    R17   S22 was -8.5 dB at 2.44 GHz at tt, and no row       moderate  RD (257 ohm res_high_po) across Ld, with CD, C1 and C2       ``sparam`` bench at every corner prints
          judged it.                                                    retuned on the extracted core. S22 is at most -10.58 dB in   s22_max_db, held by the s22_db stretch row and
                                                                        band at every corner (design_failures.rst, notes 7 and 8).   its [[goal]] of -10 dB.
-   R18   The Q = 10 inductors carry no temperature           moderate  Open. The caveats and a noise run with 0.3 %/K inductor      signoff/pending, datasheet_caveats.
-         coefficient, and the kit's noise model has no                 loss go in the datasheet.
+   R18   The Q = 10 inductors carry no temperature           moderate  Both caveats are in the datasheet, section 11. With 0.3 %/K  ``make datasheet``, noise_r18 run at
+         coefficient, and the kit's noise model has no                 on every coil, the ss_hot noise figure is 3.37 dB.           ss_hot, core extracted.
          induced gate noise.
    R19   mu was only 1.001 at 0.1 GHz, where both ports are  minor     The sparam bench prints mu_min beside k_min. With the core   ``sparam`` bench at every corner on the
          nearly lossless reflections.                                  extracted, mu is 1.0004 to 1.0006 at its least and K at      extracted core.
