@@ -256,8 +256,9 @@ only. CLK should be stopped once READY is high where the spur matters.
 ===========
 
 The drain current of M1 over 30 fixed-seed mismatch samples at tt is given
-below, from ``signoff sim signoff/domira.toml mismatch --samples 30`` in the
-sign-off run that README.md reports. The extraction draws every finger with its
+below. The schematic row comes from ``signoff sim signoff/domira.toml mismatch
+--samples 30 --schematic`` before the bias gained its POWER_GOOD devices, and
+the extracted row from the sign-off run of CI on this landing. The extraction draws every finger with its
 own mismatch, so its spread is not the schematic's.
 
 .. table:: Drain current over 30 mismatch samples at tt
@@ -266,7 +267,7 @@ own mismatch, so its spread is not the schematic's.
    Netlist    Least (mA)   Most (mA)    Sigma (mA)   Limit (mA)
    =========  ===========  ===========  ===========  ===========
    schematic  3.82         4.31         0.093        3.6 to 4.4
-   extracted  3.76         4.11         0.090        3.6 to 4.4
+   extracted  3.80         4.24         0.090        3.6 to 4.4
    =========  ===========  ===========  ===========  ===========
 
 10. Stability

@@ -88,9 +88,11 @@ from `signoff sim signoff/domira.toml wakeup --schematic` at three corners.
 With EN low, the supply current at ff_hot is 1.18 uA on both netlists, on the
 whole macro with the sequencer's gate-level netlist as kit cells and CLK
 running (powerdown bench, limit 5 uA). Over 30 fixed-seed mismatch samples at tt, the
-drain current stays between 3.82 and 4.31 mA on the schematic and between 3.76
-and 4.11 mA with the core extracted, with a sample sigma of 0.093 and 0.090 mA
-(`signoff sim signoff/domira.toml mismatch --samples 30`, limit 3.6 to 4.4 mA).
+drain current stays between 3.82 and 4.31 mA on the schematic (sigma 0.093 mA,
+`signoff sim signoff/domira.toml mismatch --samples 30 --schematic`, before the
+bias gained its POWER_GOOD devices) and between 3.80 and 4.24 mA with the core
+extracted (sigma 0.090 mA, the CI sign-off run of this landing), against the
+limit of 3.6 to 4.4 mA.
 The extraction draws each finger with its own mismatch, so its spread is not
 the schematic's. K stays above 10 on the extracted core because of RD
 (doc/design_failures.rst, note 8). The drawn core has its own sign-off,
