@@ -15,6 +15,7 @@ KINDS = {
     "noise":       ["noise.dat"],
     "compression": ["compression.cfg", "compression.dat"],
     "settle":      ["settle.cfg", "settle.dat"],
+    "spur":        ["spur.cfg", "spur.dat"],
 }
 
 USAGE = ("usage: python3 -m domira_meas KIND [FILE ...], KIND one of "

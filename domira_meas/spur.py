@@ -3,9 +3,6 @@
 # ------------------------------------------------------------------
 
 import math
-import os
-import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -122,30 +119,3 @@ def measure(config_path, data_path):
     results.append(("ready_ns", ready_at * 1e9))
     return results
 
-
-def main(arguments):
-    if not arguments:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("domira_meas spur: SIGNOFF_DIR is not set and no FILE is given", file=sys.stderr)
-            return 2
-        arguments = [Path(folder) / "spur.cfg", Path(folder) / "spur.dat"]
-    if len(arguments) != 2:
-        print("usage: python3 -m domira_meas.spur [spur.cfg spur.dat]", file=sys.stderr)
-        return 2
-    try:
-        results = measure(*arguments)
-    except MeasurementError as error:
-        print(f"domira_meas spur: {error}".replace("\n", " "), file=sys.stderr)
-        return 1
-    for name, value in results:
-        if not math.isfinite(value):
-            print(f"domira_meas spur: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in results:
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

@@ -165,7 +165,7 @@ def run_spur(*arguments, folder=None):
     environment.pop("SIGNOFF_DIR", None)
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "domira_meas.spur", *map(str, arguments)],
+    return subprocess.run([sys.executable, "-m", "domira_meas", "spur", *map(str, arguments)],
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
 
 

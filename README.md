@@ -116,7 +116,10 @@ that passes without it. They are listed below.
 | mirror_short_finger | M3 is drawn with 17 fingers | LVS of the drawn core |
 | replica_gate_on_vdd | the replica cascode's gate is on VDD in the schematic | LVS of the drawn core |
 | bypass_count_short | the sequencer's terminal count is one short, so READY comes a clock early | sequencer testbench |
-| source_via_one_half, as for the model | (the same layout slip) | moves the model's gain from 12.90 to 9.60 dB and its supply current from 5.24 to 3.36 mA at tt (doc/model.rst), not a sign-off entry |
+
+The layout slip source_via_one_half also moves the model: at tt its gain falls
+from 12.90 to 9.60 dB and its supply current from 5.24 to 3.36 mA (model bench
+on a patched copy, core extracted, doc/model.rst).
 
 The eleven crossing corners allowed by the specification's ranges are run
 outside CI by `make crossings` on the extracted core, and every binding row is
