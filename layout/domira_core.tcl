@@ -12,15 +12,17 @@ load domira_core -force
 # Floor plan (um)
 # ------------------------------------------------------------------
 
-# M1 and M3 share row A, M2 and M4 row B, on the same column centres.
-# Row B is the wider one (L = 0.25 um), so it sets the columns.
-set row_a        0.0
-set row_b        6.0
-set columns      {0.0 12.55 28.42 44.29 56.84}
-set finger_w     4.26
+# M1 and M3 share row A, M2 and M4 row B, in segments of 18 fingers on
+# common column centres. Row B is the wider one (L = 0.25 um), so it
+# sets the pitch.
+set row_a         0.0
+set row_b         6.0
+set column_first  5.2
+set column_pitch  12.69
+set finger_w      4.26
 
 set ring_left   -3.0
-set ring_right  59.8
+set ring_right  64.0
 set ring_bottom -8.0
 
 set nfet sky130_fd_pr__nfet_01v8
@@ -30,82 +32,100 @@ set pfet sky130_fd_pr__pfet_01v8
 # Matched rows
 # ------------------------------------------------------------------
 
-# M3 sits between the two halves of M1 and M4 between those of M2, so
-# each pair has one centroid. Two-finger dummies on VSS end each row.
-set row_a_plan {DA1 2 M1A 36 M3 18 M1B 36 DA2 2}
-set row_b_plan {DB1 2 M2A 36 M4 18 M2B 36 DB2 2}
+# Every segment has the same diffusion and a dummy at each end, so each
+# M3 finger sees the same SA and SB as one finger of every M1 segment.
+# M3 and M4 stand in the middle column, on the centroid of M1 and M2.
+set row_a_plan {M1A 18 M1B 18 M3 18 M1C 18 M1D 18}
+set row_b_plan {M2A 18 M2B 18 M4 18 M2C 18 M2D 18}
 
-foreach {name fingers} $row_a_plan x $columns {
-    set dev($name) [place_mos $name $nfet \
+set column 0
+foreach {name fingers} $row_a_plan {
+    set x [expr {$column_first + $column * $column_pitch}]
+    set dev($name) [place_segment $name $nfet \
         [list w $finger_w l 0.15 nf $fingers guard 0] $x $row_a]
+    incr column
 }
-foreach {name fingers} $row_b_plan x $columns {
-    set dev($name) [place_mos $name $nfet \
+set column 0
+foreach {name fingers} $row_b_plan {
+    set x [expr {$column_first + $column * $column_pitch}]
+    set dev($name) [place_segment $name $nfet \
         [list w $finger_w l 0.25 nf $fingers guard 0] $x $row_b]
+    incr column
 }
+set row_a_names [dict keys $row_a_plan]
+set row_b_names [dict keys $row_b_plan]
 
-foreach name {DA1 M1A M3 M1B DA2 DB1 M2A M4 M2B DB2} {
+foreach name [concat $row_a_names $row_b_names] {
     strips $dev($name)
-}
-foreach name {M1A M3 M1B M2A M4 M2B} {
     split_vias $dev($name)
 }
+set middle [expr {$column_first + 2 * $column_pitch}]
 
-# dummies, strapped out to the ring
-foreach {name rows} {DA1 2 DB1 1} {
-    lassign [dict get $dev($name) diff] x1 y1 x2 y2
-    gate_bars $dev($name) [expr {$ring_left + 0.5}] $x2 $rows
-    dummy_ties $dev($name)
-}
-foreach {name rows} {DA2 2 DB2 1} {
-    lassign [dict get $dev($name) diff] x1 y1 x2 y2
-    gate_bars $dev($name) $x1 [expr {$ring_right - 0.5}] $rows
-    dummy_ties $dev($name)
+foreach name [concat $row_a_names $row_b_names] {
+    dummy_gates $dev($name)
 }
 
 # ------------------------------------------------------------------
 # Gates
 # ------------------------------------------------------------------
 
-# M1: both bars of each half tied by side strips, which reach the G bus
+# Cut counts below are sized from the kit's ratings at 90 C (mcon 0.36,
+# via 1 0.29, via 2 and via 3 0.48 mA a cut), taken at half for 125 C.
+
+# M1: two bars over each pair of segments, tied by side strips that drop
+# to the G bus. The strips sit beside each pair and in its middle gap.
 set g_bus {-3.6 -2.4}
 set g_strips {}
-foreach name {M1A M1B} {
-    lassign [dict get $dev($name) diff] x1 y1 x2 y2
-    gate_bars $dev($name) [expr {$x1 - 0.8}] [expr {$x2 + 0.8}] 2
-    foreach sx [list [expr {$x1 - 0.8}] [expr {$x2 + 0.3}]] {
-        rect metal1 $sx -3.5 [expr {$sx + 0.5}] 2.7
-        stack [expr {$sx + 0.1}] -3.4 [expr {$sx + 0.4}] -2.8 1 3
-        lappend g_strips $sx
+foreach {left right} {M1A M1B M1C M1D} {
+    lassign [dict get $dev($left) diff] x1
+    lassign [dict get $dev($right) diff] x0 y0 x2
+    lassign [dict get $dev($left) diff] x0 y0 x3
+    lassign [dict get $dev($right) diff] x4
+    set centres [list [expr {$x1 - 0.9}] [expr {($x3 + $x4) / 2.0}] [expr {$x2 + 0.9}]]
+    foreach name [list $left $right] {
+        gate_bars $dev($name) [expr {$x1 - 1.3}] [expr {$x2 + 1.3}] 2
+    }
+    foreach centre $centres {
+        rect metal1 [expr {$centre - 0.4}] -3.5 [expr {$centre + 0.4}] 2.7
+        rect metal1 [expr {$centre - 0.55}] -3.55 [expr {$centre + 0.55}] -2.45
+        # gate stack: 9 via 1 and 9 via 2 cuts (RF only, no DC)
+        stack [expr {$centre - 0.5}] -3.5 [expr {$centre + 0.5}] -2.5 1 3
+        lappend g_strips $centre
     }
 }
 
-# M3 (IREF): side strips, the left one taken up to metal 4
+# M3 (IREF): side strips, the left one taken up to metal 4. It carries
+# only the gate's charge, since IREF's DC path is M4's drain sheet.
 lassign [dict get $dev(M3) diff] x1 y1 x2 y2
 gate_bars $dev(M3) [expr {$x1 - 0.9}] [expr {$x2 + 0.9}] 2
 set iref_x [expr {$x1 - 0.9}]
 rect metal1 $iref_x -2.7 [expr {$iref_x + 0.6}] 2.7
 rect metal1 [expr {$x2 + 0.3}] -2.7 [expr {$x2 + 0.9}] 2.7
-stack [expr {$iref_x + 0.1}] -0.3 [expr {$iref_x + 0.5}] 0.3 1 4
+stack [expr {$iref_x + 0.1}] -1.2 [expr {$iref_x + 0.5}] 1.2 1 4
 
-# M2 and M4 (VCAS): one bar pair over the row, side strips at its ends
+# M2 and M4 (VCAS): one bar pair along the whole row, fed at both ends by
+# side strips that rise to metal 4
 lassign [dict get $dev(M2A) diff] vcas_x1 y1 x2 y2
-lassign [dict get $dev(M2B) diff] x1 y1 vcas_x2 y2
-foreach name {M2A M4 M2B} {
-    gate_bars $dev($name) [expr {$vcas_x1 - 0.8}] [expr {$vcas_x2 + 0.8}]
+lassign [dict get $dev(M2D) diff] x1 y1 vcas_x2 y2
+foreach name $row_b_names {
+    gate_bars $dev($name) [expr {$vcas_x1 - 1.1}] [expr {$vcas_x2 + 1.1}]
 }
-set vcas_x [expr {$vcas_x2 + 0.3}]
-rect metal1 [expr {$vcas_x1 - 0.8}] 3.3 [expr {$vcas_x1 - 0.3}] 8.7
-rect metal1 $vcas_x 3.3 [expr {$vcas_x + 0.5}] 8.7
-stack [expr {$vcas_x + 0.08}] 7.95 [expr {$vcas_x + 0.42}] 8.6 1 4
+set vcas_left  [expr {$vcas_x1 - 1.1}]
+set vcas_right [expr {$vcas_x2 + 0.3}]
+foreach x [list $vcas_left $vcas_right] {
+    rect metal1 $x 3.3 [expr {$x + 0.8}] 8.7
+    # VCAS stack: 26 cuts a level (gate charge only, no DC)
+    stack [expr {$x + 0.1}] 4.2 [expr {$x + 0.7}] 8.4 1 4
+}
 
 # ------------------------------------------------------------------
 # Source, cascode and drain sheets
 # ------------------------------------------------------------------
 
-# S: metal 2 under each half of M1, down to the metal 3 bus
+# S: metal 2 under each segment of M1, down to the metal 3 bus.
+# 5.4 mA at ff_hot: 23 via 2 cuts a segment, 92 in all.
 set s_bus {-6.0 -4.4}
-foreach name {M1A M1B} {
+foreach name {M1A M1B M1C M1D} {
     lassign [sheet_x $dev($name)] x1 x2
     rect metal2 $x1 -6.0 $x2 -0.2
     rect via2 [expr {$x1 + 0.1}] [expr {[lindex $s_bus 0] + 0.1}] \
@@ -116,12 +136,13 @@ foreach name {M1A M1B} {
 lassign [sheet_x $dev(M3)] x1 x2
 rect metal2 $x1 [expr {$ring_bottom + 0.2}] $x2 -0.2
 
-# CAS: M1 drains and M2 sources, both halves joined on metal 3
+# CAS: M1 drains and M2 sources on one sheet a column, all four joined on
+# metal 3
 set cas_bus {2.4 3.6}
-foreach pair {{M1A M2A} {M1B M2B}} {
-    lassign [sheet_x $dev([lindex $pair 0])] x1 x2
+foreach {lower upper} {M1A M2A M1B M2B M1C M2C M1D M2D} {
+    lassign [sheet_x $dev($lower)] x1 x2
     rect metal2 $x1 0.2 $x2 5.8
-    lassign [sheet_x $dev([lindex $pair 1])] x1 x2
+    lassign [sheet_x $dev($upper)] x1 x2
     rect metal2 $x1 2.13 $x2 5.8
     rect via2 [expr {$x1 + 0.1}] [expr {[lindex $cas_bus 0] + 0.1}] \
         [expr {$x2 - 0.1}] [expr {[lindex $cas_bus 1] - 0.1}]
@@ -133,38 +154,50 @@ rect metal2 $x1 0.2 $x2 5.8
 lassign [sheet_x $dev(M4)] x1 x2
 rect metal2 $x1 2.13 $x2 5.8
 
-# D: M2 drains up to the metal 3 bus
+# D: M2 drains up to the metal 3 bus.
+# 5.4 mA at ff_hot: 25 via 2 cuts a segment, 100 in all.
 set d_bus {8.8 10.6}
-foreach name {M2A M2B} {
+foreach name {M2A M2B M2C M2D} {
     lassign [sheet_x $dev($name)] x1 x2
     rect metal2 $x1 6.2 $x2 10.6
     rect via2 [expr {$x1 + 0.1}] [expr {[lindex $d_bus 0] + 0.1}] \
         [expr {$x2 - 0.1}] [expr {[lindex $d_bus 1] - 0.1}]
 }
 
-# IREF: M4 drains over the D bus to metal 4
-lassign [sheet_x $dev(M4)] x1 x2
-rect metal2 $x1 6.2 $x2 11.65
-stack [expr {$x1 + 0.15}] 11.05 [expr {$x1 + 0.55}] 11.55 2 4
+# IREF: M4's drain sheet rises on metal 2 into the IREF track of the
+# lower channel, so IREF's DC path has no cut above via 1
+lassign [sheet_x $dev(M4)] iref_sheet_x1 iref_sheet_x2
+rect metal2 $iref_sheet_x1 6.2 $iref_sheet_x2 12.8
 
-# Buses on metal 3, and on metal 4 as well for S and G, whose ports sit
-# at the middle of the row.
+# Buses on metal 3, and on metal 4 as well for S and G. The G port strap
+# crosses the S bus on metal 4, where the S bus is metal 3 alone.
 lassign [sheet_x $dev(M1A)] s_x1 x2
-lassign [sheet_x $dev(M1B)] x1 s_x2
-set g_x1 [lindex $g_strips 0]
-set g_x2 [expr {[lindex $g_strips end] + 0.5}]
-foreach {bus x1 x2} [list $s_bus $s_x1 $s_x2 $g_bus $g_x1 $g_x2] {
-    lassign $bus y1 y2
-    rect metal3 $x1 $y1 $x2 $y2
+lassign [sheet_x $dev(M1D)] x1 s_x2
+set g_x1 [expr {[lindex $g_strips 0] - 0.55}]
+set g_x2 [expr {[lindex $g_strips end] + 0.55}]
+set g_strap [list [expr {$middle - 2.5}] [expr {$middle - 0.5}]]
+set s_strap [list [expr {$middle + 0.5}] [expr {$middle + 2.5}]]
+lassign $s_bus y1 y2
+rect metal3 $s_x1 $y1 $s_x2 $y2
+foreach {x1 x2} [list $s_x1 [expr {[lindex $g_strap 0] - 0.3}] \
+        [expr {[lindex $g_strap 1] + 0.3}] $s_x2] {
     rect metal4 $x1 $y1 $x2 $y2
-    rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] \
-        [expr {$y2 - 0.1}]
+    rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
+lassign $g_bus y1 y2
+rect metal3 $g_x1 $y1 $g_x2 $y2
+rect metal4 $g_x1 $y1 $g_x2 $y2
+rect via3 [expr {$g_x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$g_x2 - 0.1}] [expr {$y2 - 0.1}]
+
+# port straps down to the lower edge
+rect metal4 [lindex $g_strap 0] $ring_bottom [lindex $g_strap 1] [lindex $g_bus 1]
+rect metal4 [lindex $s_strap 0] $ring_bottom [lindex $s_strap 1] [lindex $s_bus 1]
+
+# CAS and D buses; D runs on to the right edge
 lassign [sheet_x $dev(M2A)] d_x1 x2
-lassign [sheet_x $dev(M2B)] x1 d_x2
+lassign [sheet_x $dev(M2D)] x1 d_x2
 rect metal3 $d_x1 [lindex $cas_bus 0] $d_x2 [lindex $cas_bus 1]
-rect metal3 $d_x1 [lindex $d_bus 0] $d_x2 [lindex $d_bus 1]
-set middle [lindex $columns 2]
+rect metal3 $d_x1 [lindex $d_bus 0] $ring_right [lindex $d_bus 1]
 
 # ------------------------------------------------------------------
 # Small devices between two channels
@@ -317,12 +350,23 @@ foreach net {ENB BYPASSB} {
 
 # IREF from M3's gate and M4's drain to the lower channel
 set x [expr {$iref_x + 0.5}]
-rect metal4 $iref_x -0.42 [expr {$iref_x + 1.0}] \
+rect metal4 $iref_x -1.26 [expr {$iref_x + 1.0}] \
     [expr {[lindex $track_y(lower,IREF) 1] + 0.1}]
 lower_landing $x IREF
+track_use lower IREF $iref_sheet_x2
 
-# VCAS from the row B straps to the upper channel
-riser [expr {$vcas_x + 0.25}] 7.85 VCAS
+# VCAS: a metal 5 rail over row B joins the two ends of the gate bars,
+# and a metal 4 strap takes the right end to the cell's right edge, where
+# the decoupling MIM lands. A riser from that end feeds the switches.
+set vcas_strap {3.5 8.6}
+lassign $vcas_strap y1 y2
+rect metal4 [expr {$ring_left + 0.1}] $y1 [expr {$vcas_left + 0.76}] $y2
+rect metal4 [expr {$vcas_right + 0.04}] $y1 $ring_right $y2
+foreach x [list [expr {$ring_left + 0.2}] [expr {$ring_right - 2.0}]] {
+    rect via4 $x [expr {$y1 + 0.1}] [expr {$x + 1.8}] [expr {$y2 - 0.1}]
+}
+rect metal5 [expr {$ring_left + 0.1}] $y1 $ring_right $y2
+riser [expr {$vcas_right + 0.4}] 4.1 VCAS
 
 # ------------------------------------------------------------------
 # Channel tracks
@@ -333,8 +377,8 @@ foreach key [array names track_x] {
     set xs [lsort -real $track_x($key)]
     set x1 [expr {[lindex $xs 0] - 0.35}]
     set x2 [expr {[lindex $xs end] + 0.35}]
-    if {$net eq "VSS"} {
-        set x1 [expr {$ring_left + 0.1}]
+    if {$net in {VSS EN BYPASS IREF ICAS VDD VB X}} {
+        set x1 $ring_left
     }
     lassign $track_y($channel,$net) y1 y2
     rect [expr {$channel eq "lower" ? "metal2" : "metal3"}] $x1 $y1 $x2 $y2
@@ -389,13 +433,12 @@ rect via1 [expr {$ring_left + 0.2}] [expr {$ring_bottom + 0.2}] \
 # Ports
 # ------------------------------------------------------------------
 
+# Tracks of ports run on to the left edge, where they are labelled
 proc track_port {name channel index} {
-    global track_x track_y
-    set xs [lsort -real $track_x($channel,$name)]
-    set x [lindex $xs 0]
+    global track_y ring_left
     lassign $track_y($channel,$name) y1 y2
     port_label $name [expr {$channel eq "lower" ? "metal2" : "metal3"}] \
-        [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2 $index
+        $ring_left $y1 [expr {$ring_left + 0.6}] $y2 $index
 }
 
 track_port VDD upper 1
@@ -407,13 +450,14 @@ track_port IREF   lower 5
 track_port ICAS   lower 6
 track_port VB     upper 7
 track_port X      upper 8
-port_label G metal4 [expr {$middle - 1.0}] [lindex $g_bus 0] \
-    [expr {$middle + 1.0}] [lindex $g_bus 1] 9
-port_label S metal4 [expr {$middle - 1.0}] [lindex $s_bus 0] \
-    [expr {$middle + 1.0}] [lindex $s_bus 1] 10
-port_label D metal3 [expr {$middle + 1.0}] [lindex $d_bus 0] \
-    [expr {$middle + 3.0}] [lindex $d_bus 1] 11
-track_port VCAS upper 12
+port_label G metal4 [lindex $g_strap 0] $ring_bottom \
+    [lindex $g_strap 1] [expr {$ring_bottom + 0.6}] 9
+port_label S metal4 [lindex $s_strap 0] $ring_bottom \
+    [lindex $s_strap 1] [expr {$ring_bottom + 0.6}] 10
+port_label D metal3 [expr {$ring_right - 0.6}] [lindex $d_bus 0] \
+    $ring_right [lindex $d_bus 1] 11
+port_label VCAS metal4 [expr {$ring_right - 0.6}] [lindex $vcas_strap 0] \
+    $ring_right [lindex $vcas_strap 1] 12
 
 # ------------------------------------------------------------------
 # Output

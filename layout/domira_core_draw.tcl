@@ -95,7 +95,63 @@ proc place_mos {name device params x y {anchor centre}} {
                    [expr {$dx2 + $ox}] [expr {$dy2 + $oy}]] \
         poly [list [expr {[lindex $poly 0] + $ox}] [expr {[lindex $poly 1] + $oy}] \
                    [expr {[lindex $poly 2] + $ox}] [expr {[lindex $poly 3] + $oy}]] \
-        strips $strips gates $gates]
+        strips $strips gates $gates \
+        contact_y [list [expr {$cy1 + $oy}] [expr {$cy2 + $oy}]]]
+}
+
+# One segment of a matched row: the kit's device, with a dummy finger
+# drawn at each end at the finger pitch, so that every segment has the
+# same diffusion. The generator is not asked for the dummies, because at
+# L = 0.15 um it contacts every gate and the dummies' contacts would meet
+# the gate bars. The outer strips (ends) join the source side.
+proc place_segment {name device params x y} {
+    set dev [place_mos $name $device $params $x $y]
+    lassign [dict get $dev diff] dx1 dy1 dx2 dy2
+    lassign [dict get $dev contact_y] cy1 cy2
+    set strips [dict get $dev strips]
+    set pitch [expr {[lindex $strips 1] - [lindex $strips 0]}]
+    set half [expr {[dict get $params l] / 2.0}]
+    set ends [list [expr {[lindex $strips 0] - $pitch}] [expr {[lindex $strips end] + $pitch}]]
+    set dummies [list [expr {[lindex $strips 0] - $pitch / 2.0}] \
+        [expr {[lindex $strips end] + $pitch / 2.0}]]
+    set x1 [expr {[lindex $ends 0] - 0.145}]
+    set x2 [expr {[lindex $ends 1] + 0.145}]
+    rect ndiff $x1 $dy1 $dx1 $dy2
+    rect ndiff $dx2 $dy1 $x2 $dy2
+    foreach gate $dummies {
+        rect poly [expr {$gate - $half}] [expr {$dy1 - 0.13}] [expr {$gate + $half}] \
+            [expr {$dy2 + 0.13}]
+    }
+    foreach strip $ends {
+        rect ndiffc [expr {$strip - 0.085}] $cy1 [expr {$strip + 0.085}] $cy2
+        rect locali [expr {$strip - 0.085}] [expr {$cy1 - 0.08}] [expr {$strip + 0.085}] \
+            [expr {$cy2 + 0.08}]
+        rect mcon [expr {$strip - 0.085}] $cy1 [expr {$strip + 0.085}] $cy2
+    }
+    dict set dev diff [list $x1 $dy1 $x2 $dy2]
+    dict set dev ends $ends
+    dict set dev dummies $dummies
+    dict set dev half $half
+    return $dev
+}
+
+# Each dummy's gate is tied to its outer strip, which is on the
+# segment's source, so that LVS drops the dummy as a shorted device. A
+# poly jog under the row takes the gate out past the diffusion's end to a
+# contact, and li1 joins it to the strip.
+proc dummy_gates {dev} {
+    lassign [dict get $dev diff] dx1 dy1 dx2 dy2
+    set half [dict get $dev half]
+    set y1 [expr {$dy1 - 0.44}]
+    set y2 [expr {$dy1 - 0.11}]
+    foreach gate [dict get $dev dummies] strip [dict get $dev ends] side {-1 1} {
+        set x [expr {$strip + $side * 0.3}]
+        rect poly [expr {$x + $side * 0.135}] $y1 [expr {$gate - $side * $half}] $y2
+        rect polycont [expr {$x - 0.085}] [expr {$y1 + 0.08}] [expr {$x + 0.085}] \
+            [expr {$y2 - 0.08}]
+        rect locali [expr {$x + $side * 0.165}] $y1 [expr {$strip - $side * 0.085}] $y2
+        rect locali [expr {$strip - 0.085}] $y1 [expr {$strip + 0.085}] [expr {$dy1 + 0.1}]
+    }
 }
 
 # Place a high-resistance poly resistor, lowest contact head at y.
@@ -122,7 +178,11 @@ proc place_res {name params x y} {
 # Source and drain strips widened for via 1
 proc strips {dev} {
     lassign [dict get $dev diff] x1 y1 x2 y2
-    foreach x [dict get $dev strips] {
+    set all [dict get $dev strips]
+    if {[dict exists $dev ends]} {
+        lappend all {*}[dict get $dev ends]
+    }
+    foreach x $all {
         rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
     }
 }
@@ -142,6 +202,12 @@ proc split_vias {dev} {
                 [expr {$x + 0.13}] [expr {$y2 - 0.13}]
         }
         incr i
+    }
+    if {[dict exists $dev ends]} {
+        foreach x [dict get $dev ends] {
+            rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.13}] \
+                [expr {$x + 0.13}] [expr {$middle - 0.35}]
+        }
     }
 }
 
@@ -176,16 +242,10 @@ proc gate_bars {dev x1 x2 {rows 1}} {
 # Span of the strips, for the metal 2 sheet over them
 proc sheet_x {dev} {
     set strips [dict get $dev strips]
-    return [list [expr {[lindex $strips 0] - 0.13}] [expr {[lindex $strips end] + 0.13}]]
-}
-
-# Dummy: every strip joined to both gate bars
-proc dummy_ties {dev} {
-    lassign [dict get $dev diff] x1 y1 x2 y2
-    foreach x [dict get $dev strips] {
-        rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.57}] [expr {$x + 0.13}] \
-            [expr {$y2 + 0.57}]
+    if {[dict exists $dev ends]} {
+        set strips [dict get $dev ends]
     }
+    return [list [expr {[lindex $strips 0] - 0.13}] [expr {[lindex $strips end] + 0.13}]]
 }
 
 # ------------------------------------------------------------------
