@@ -49,7 +49,7 @@ set column 0
 foreach {name fingers} $row_b_plan {
     set x [expr {$column_first + $column * $column_pitch}]
     set dev($name) [place_segment $name $nfet \
-        [list w $finger_w l 0.25 nf $fingers guard 0] $x $row_b]
+        [list w $finger_w l 0.25 nf $fingers guard 0 viasrc -45 viadrn +45] $x $row_b]
     incr column
 }
 set row_a_names [dict keys $row_a_plan]

@@ -122,16 +122,19 @@ proc place_segment {name device params x y} {
         rect poly [expr {$gate - $half}] [expr {$dy1 - 0.13}] [expr {$gate + $half}] \
             [expr {$dy2 + 0.13}]
     }
+    set trim [dict exists $params viasrc]
+    set via_top [expr {$trim ? $cy1 + 0.45 * ($cy2 - $cy1) : $cy2}]
     foreach strip $ends {
         rect ndiffc [expr {$strip - 0.085}] $cy1 [expr {$strip + 0.085}] $cy2
         rect locali [expr {$strip - 0.085}] [expr {$cy1 - 0.08}] [expr {$strip + 0.085}] \
             [expr {$cy2 + 0.08}]
-        rect mcon [expr {$strip - 0.085}] $cy1 [expr {$strip + 0.085}] $cy2
+        rect mcon [expr {$strip - 0.085}] $cy1 [expr {$strip + 0.085}] $via_top
     }
     dict set dev diff [list $x1 $dy1 $x2 $dy2]
     dict set dev ends $ends
     dict set dev dummies $dummies
     dict set dev half $half
+    dict set dev trim $trim
     return $dev
 }
 
@@ -175,15 +178,30 @@ proc place_res {name params x y} {
 # Straps on the kit devices
 # ------------------------------------------------------------------
 
-# Source and drain strips widened for via 1
+# Source and drain strips widened for via 1. A trimmed device keeps
+# metal 1 only on the half of each strip that holds its via, away from
+# the other net's sheet.
 proc strips {dev} {
     lassign [dict get $dev diff] x1 y1 x2 y2
-    set all [dict get $dev strips]
-    if {[dict exists $dev ends]} {
-        lappend all {*}[dict get $dev ends]
+    set middle [expr {($y1 + $y2) / 2.0}]
+    set trim [expr {[dict exists $dev trim] && [dict get $dev trim]}]
+    set i 0
+    foreach x [dict get $dev strips] {
+        set bottom $y1
+        set top $y2
+        if {$trim && $i % 2 == 0} {
+            set top [expr {$middle - 0.1}]
+        } elseif {$trim} {
+            set bottom [expr {$middle + 0.1}]
+        }
+        rect metal1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
+        incr i
     }
-    foreach x $all {
-        rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    if {[dict exists $dev ends]} {
+        set top [expr {$trim ? $middle - 0.1 : $y2}]
+        foreach x [dict get $dev ends] {
+            rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $top
+        }
     }
 }
 
