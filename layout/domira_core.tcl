@@ -208,11 +208,12 @@ rect metal3 $d_x1 [lindex $d_bus 0] $ring_right [lindex $d_bus 1]
 set lower_nets {IREF ICAS VSS EN ENB BYPASS BYPASSB}
 set upper_nets {VCAS VB X CGEN ENB BYPASSB VDD VSS}
 set lower_y  12.6
-set device_y 18.6
-set upper_y  27.8
+set device_y 19.4
+set upper_y  28.6
 foreach net $lower_nets {
-    set track_y(lower,$net) [list $lower_y [expr {$lower_y + 0.4}]]
-    set lower_y [expr {$lower_y + 0.8}]
+    set width [expr {$net eq "IREF" ? 1.2 : 0.4}]
+    set track_y(lower,$net) [list $lower_y [expr {$lower_y + $width}]]
+    set lower_y [expr {$lower_y + $width + 0.4}]
 }
 foreach net $upper_nets {
     set track_y(upper,$net) [list $upper_y [expr {$upper_y + 0.4}]]
@@ -295,6 +296,13 @@ foreach {name kind params nets gate} $small_plan {
         gate_stub $dev($name) $gate
     }
 }
+
+# M5 takes ICAS (0.14 mA at ff_hot) through its gate stub: two via 1 cuts
+set icas_x [lindex [dict get $dev(M5) gates] 0]
+lassign $track_y(lower,ICAS) y1 y2
+rect metal1 [expr {$icas_x - 0.16}] $y1 [expr {$icas_x + 0.48}] $y2
+rect via1 [expr {$icas_x - 0.13}] [expr {$y1 + 0.07}] [expr {$icas_x + 0.45}] \
+    [expr {$y2 - 0.07}]
 
 # resistors: upper head, lower head
 set resistor_plan {
