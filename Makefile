@@ -15,7 +15,7 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlist sequencer gates typical plots pcno tune crossings datasheet datasheet-plots layout layout-plot test check clean
+.PHONY: all venv netlist sequencer gates typical plots pcno tune stress crossings datasheet datasheet-plots layout layout-plot test check clean
 
 all: netlist sequencer
 
@@ -97,6 +97,12 @@ pcno: venv netlist
 tune: venv netlist layout
 	signoff extract signoff/domira_core.toml domira_core
 	$(PYTHON) scripts/tune_extracted.py
+
+# mirror ratio with each extracted finger's drawn SA and SB, at the four
+# corners, outside CI
+stress: venv netlist layout
+	signoff extract signoff/domira_core.toml domira_core
+	$${PYTHON_EXE:-python3} scripts/layout_stress.py
 
 # short benches at the crossing corners, outside CI, writes doc/crossings_table.rst
 crossings: venv netlist sequencer layout
