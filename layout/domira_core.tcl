@@ -69,8 +69,10 @@ foreach name [concat $row_a_names $row_b_names] {
 # Gates
 # ------------------------------------------------------------------
 
-# Cut counts below are sized from the kit's ratings at 90 C (mcon 0.36,
-# via 1 0.29, via 2 and via 3 0.48 mA a cut), taken at half for 125 C.
+# Cut counts are sized from the worst settled current at ff_hot (125 C)
+# against half the kit's ratings at 90 C (mcon 0.36, via 1 0.29, via 2
+# and via 3 0.48 mA a cut, metal 1 and 2 2.8 mA/um, metal 3 and 4
+# 6.8 mA/um). The ratings give no figure at 125 C, hence the half.
 
 # M1: two bars over each pair of segments, tied by side strips that drop
 # to the G bus. The strips sit beside each pair and in its middle gap.
@@ -88,7 +90,7 @@ foreach {left right} {M1A M1B M1C M1D} {
     foreach centre $centres {
         rect metal1 [expr {$centre - 0.4}] -3.5 [expr {$centre + 0.4}] 2.7
         rect metal1 [expr {$centre - 0.55}] -3.55 [expr {$centre + 0.55}] -2.45
-        # gate stack: 9 via 1 and 9 via 2 cuts (RF only, no DC)
+        # G stack: 9 via 1 and 4 via 2 cuts, for gate resistance (no DC)
         stack [expr {$centre - 0.5}] -3.5 [expr {$centre + 0.5}] -2.5 1 3
         lappend g_strips $centre
     }
@@ -101,6 +103,7 @@ gate_bars $dev(M3) [expr {$x1 - 0.9}] [expr {$x2 + 0.9}] 2
 set iref_x [expr {$x1 - 0.9}]
 rect metal1 $iref_x -2.7 [expr {$iref_x + 0.6}] 2.7
 rect metal1 [expr {$x2 + 0.3}] -2.7 [expr {$x2 + 0.9}] 2.7
+# M3 gate stack: 7 via 1, 6 via 2 and 6 via 3 cuts (gate charge only)
 stack [expr {$iref_x + 0.1}] -1.2 [expr {$iref_x + 0.5}] 1.2 1 4
 
 # M2 and M4 (VCAS): one bar pair along the whole row, fed at both ends by
@@ -114,7 +117,8 @@ set vcas_left  [expr {$vcas_x1 - 1.1}]
 set vcas_right [expr {$vcas_x2 + 0.3}]
 foreach x [list $vcas_left $vcas_right] {
     rect metal1 $x 3.3 [expr {$x + 0.8}] 8.7
-    # VCAS stack: 26 cuts a level (gate charge only, no DC)
+    # VCAS stack: 31 via 1, 10 via 2 and 10 via 3 cuts. No DC, 0.47 mA
+    # for a few ns when M7 discharges VCAS.
     stack [expr {$x + 0.1}] 4.2 [expr {$x + 0.7}] 8.4 1 4
 }
 
@@ -123,7 +127,8 @@ foreach x [list $vcas_left $vcas_right] {
 # ------------------------------------------------------------------
 
 # S: metal 2 under each segment of M1, down to the metal 3 bus.
-# 5.4 mA at ff_hot: 23 via 2 cuts a segment, 92 in all.
+# 5.41 mA at ff_hot: 72 via 2 cuts a segment, 288 in all (0.019 mA a cut,
+# 0.06 mA in the 17 mA peak after a wake-up), and 50 via 1 cuts a segment.
 set s_bus {-6.0 -4.4}
 foreach name {M1A M1B M1C M1D} {
     lassign [sheet_x $dev($name)] x1 x2
@@ -132,12 +137,13 @@ foreach name {M1A M1B M1C M1D} {
         [expr {$x2 - 0.1}] [expr {[lindex $s_bus 1] - 0.1}]
 }
 
-# M3 sources: metal 2 down under both buses to the ring
+# M3 sources: metal 2 down under both buses to the ring's metal 2 band.
+# VSS, 1.51 mA at ff_hot: 50 via 1 cuts here, 624 along the band.
 lassign [sheet_x $dev(M3)] x1 x2
 rect metal2 $x1 [expr {$ring_bottom + 0.2}] $x2 -0.2
 
 # CAS: M1 drains and M2 sources on one sheet a column, all four joined on
-# metal 3
+# metal 3. 5.41 mA at ff_hot: 180 via 1 cuts from M1 and 200 to M2.
 set cas_bus {2.4 3.6}
 foreach {lower upper} {M1A M2A M1B M2B M1C M2C M1D M2D} {
     lassign [sheet_x $dev($lower)] x1 x2
@@ -154,8 +160,9 @@ rect metal2 $x1 0.2 $x2 5.8
 lassign [sheet_x $dev(M4)] x1 x2
 rect metal2 $x1 2.13 $x2 5.8
 
-# D: M2 drains up to the metal 3 bus.
-# 5.4 mA at ff_hot: 25 via 2 cuts a segment, 100 in all.
+# D: M2 drains up to the metal 3 bus, which runs 1.8 um wide to the port
+# (12 mA). 5.41 mA at ff_hot: 108 via 2 cuts a segment, 432 in all, and
+# 45 via 1 cuts a segment.
 set d_bus {8.8 10.6}
 foreach name {M2A M2B M2C M2D} {
     lassign [sheet_x $dev($name)] x1 x2
@@ -165,7 +172,8 @@ foreach name {M2A M2B M2C M2D} {
 }
 
 # IREF: M4's drain sheet rises on metal 2 into the IREF track of the
-# lower channel, so IREF's DC path has no cut above via 1
+# lower channel, so IREF's DC path has no cut above via 1. 1.37 mA at
+# ff_hot: 45 via 1 cuts (0.03 mA a cut), and a 1.2 um track (3.4 mA).
 lassign [sheet_x $dev(M4)] iref_sheet_x1 iref_sheet_x2
 rect metal2 $iref_sheet_x1 6.2 $iref_sheet_x2 12.8
 
