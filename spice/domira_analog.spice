@@ -20,7 +20,20 @@ R1 M B {rloss}
 
 * bias and core
 xbias VDD VSS EN iref icas POWER_GOOD domira_bias
-xcore VDD VSS EN BYPASS iref icas vb x g s d vcas domira_core
+xcore VDD VSS EN BYPASS iref icas vb x g s d vcas_row domira_core
+
+* VCAS feed from the decoupling MIM's landing at the core's right edge
+* to M2's gate bars, which the capacitance-only extraction leaves out.
+* Cuts at 4.5 ohm (via 1), 3.41 ohm (via 2 and 3) and 0.38 ohm (via 4):
+*   right end, stack of 31, 10 and 10 cuts                       0.88 ohm
+*   left end, via 4 (3 cuts) twice, 67 um metal 5 rail, stack    1.52 ohm
+*   both ends in parallel                                        0.56 ohm
+*   two metal 1 bars 0.41 x 64.7 um, fed at both ends, load
+*   spread along them (9.9 ohm / 12)                             0.82 ohm
+* Inductance: bars (72.7 pH each, 30 pH mutual, (L + M)/2 / 12)  4.3 pH,
+* and the right stack and strap in parallel with the rail (48 pH)  1.9 pH.
+rvcas vcas_row vcas_feed 1.4
+lvcas vcas_feed vcas 6p
 
 * gate bias, 20 kohm at X adds about Rs/RB to the noise factor
 xrb   vb x VSS sky130_fd_pr__res_high_po w=0.35 l=20.5
@@ -31,23 +44,30 @@ xcb   RF_IN x  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
 xlg   x lg domira_inductor lval=8.998n
 xls   s_coil VSS domira_inductor lval=0.463n
 
-* Drawn buses of the core, which Magic does not extract. Partial
-* inductance of each bar from 2e-7 l (ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l),
-* with metal 3 and 4 stacked (t = 2.1 um), the two halves of M1 in parallel:
-*   S, bus 15.9 x 1.6 um a half (8.6 pH), plus the metal 2 sheets   5 pH
-*   G, bus 15.9 x 1.2 um a half (9.0 pH), side strips and bars      6 pH
-*   VSS, 2.3 um from the S port to the VSS port on the ring band   1 pH
+* Drawn buses of the core, which Magic does not extract. The buses on
+* metal 3 and 4 were about 1.3 pH (S) and 1.0 pH (G) effective in the
+* drawing of two halves of 36 fingers. The rows of four segments make them
+* longer, and the partial-inductance formula 2e-7 l (ln(2l/(w+t)) + 0.5 +
+* 0.2235 (w+t)/l), with each bus fed at the middle and the current taken
+* off along it, gives 1.24 times as much for S and 1.29 times for G:
+*   S, bus 61 x 1.6 um                                             1.6 pH
+*   S, metal 4 strap 3.6 x 2 um to the port at the lower edge      1.2 pH
+*   G, bus 62 x 1.2 um                                             1.3 pH
+*   G, metal 4 strap 5.6 x 2 um to the port at the lower edge      2.2 pH
+* Nothing is drawn between the S and VSS ports, so no VSS leg is added.
 * They are taken out of the lumped Lg and Ls, which are the coils alone.
-* LSBUS holds the S bus and the VSS path in series (5 + 1 pH).
-lsbus s s_coil 6p
-lgbus lg lg_bus 6p
+lsbus s s_coil 2.8p
+lgbus lg lg_bus 3.5p
 
 * Gate resistance of M1, which the kit's model leaves out (rgatemod = 0).
 * 72 fingers of 4.26 um with a two-row poly contact bar at each end:
-*   poly         48 * 4.26 / (12 * 0.15 * 72)                       1.58 ohm
-*   finger ends  (35 + (152 + 9) || (152 + 36 + 9)) / 144           0.86 ohm
-*   bars, strips and the metal 3 and 4 bus                          0.30 ohm
-rgate lg_bus g 2.74
+*   poly         48 * 4.26 / (12 * 0.15 * 72)                    1.58 ohm
+*   finger ends  (35 + (152 + 9) || (152 + 36 + 9)) / 144        0.86 ohm
+*   six stacks of 9 via 1 and 4 via 2 cuts, (4.5/9 + 3.41/4) / 6 0.23 ohm
+*   metal 1 bars and side strips                                 0.09 ohm
+*   G bus on metal 3 and 4, fed at the middle, six taps          0.14 ohm
+*   metal 4 strap to the port                                    0.13 ohm
+rgate lg_bus g 3.03
 
 * Output tank and match. RD (257 ohm at tt) lowers the tank's Q, so that
 * S22 stays under -10 dB while the MIMs move 11% at their corners, and it
