@@ -35,6 +35,8 @@ set pfet sky130_fd_pr__pfet_01v8
 # Every segment has the same diffusion and a dummy at each end, so each
 # M3 finger sees the same SA and SB as one finger of every M1 segment.
 # M3 and M4 stand in the middle column, on the centroid of M1 and M2.
+# Row B's segments end on their drains (D and IREF), because dummy
+# diffusion on the cascode node cost 0.17 dB of S21 at tt.
 set row_a_plan {M1A 18 M1B 18 M3 18 M1C 18 M1D 18}
 set row_b_plan {M2A 18 M2B 18 M4 18 M2C 18 M2D 18}
 
@@ -49,7 +51,7 @@ set column 0
 foreach {name fingers} $row_b_plan {
     set x [expr {$column_first + $column * $column_pitch}]
     set dev($name) [place_segment $name $nfet \
-        [list w $finger_w l 0.25 nf $fingers guard 0 viasrc -45 viadrn +45] $x $row_b]
+        [list w $finger_w l 0.25 nf $fingers guard 0 viasrc +45 viadrn -45] $x $row_b upper]
     incr column
 }
 set row_a_names [dict keys $row_a_plan]

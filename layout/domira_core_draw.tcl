@@ -104,7 +104,7 @@ proc place_mos {name device params x y {anchor centre}} {
 # same diffusion. The generator is not asked for the dummies, because at
 # L = 0.15 um it contacts every gate and the dummies' contacts would meet
 # the gate bars. The outer strips (ends) join the source side.
-proc place_segment {name device params x y} {
+proc place_segment {name device params x y {side lower}} {
     set dev [place_mos $name $device $params $x $y]
     lassign [dict get $dev diff] dx1 dy1 dx2 dy2
     lassign [dict get $dev contact_y] cy1 cy2
@@ -123,18 +123,25 @@ proc place_segment {name device params x y} {
             [expr {$dy2 + 0.13}]
     }
     set trim [dict exists $params viasrc]
-    set via_top [expr {$trim ? $cy1 + 0.45 * ($cy2 - $cy1) : $cy2}]
+    set via_y [list $cy1 $cy2]
+    if {$trim && $side eq "lower"} {
+        set via_y [list $cy1 [expr {$cy1 + 0.45 * ($cy2 - $cy1)}]]
+    } elseif {$trim} {
+        set via_y [list [expr {$cy2 - 0.45 * ($cy2 - $cy1)}] $cy2]
+    }
     foreach strip $ends {
         rect ndiffc [expr {$strip - 0.085}] $cy1 [expr {$strip + 0.085}] $cy2
         rect locali [expr {$strip - 0.085}] [expr {$cy1 - 0.08}] [expr {$strip + 0.085}] \
             [expr {$cy2 + 0.08}]
-        rect mcon [expr {$strip - 0.085}] $cy1 [expr {$strip + 0.085}] $via_top
+        rect mcon [expr {$strip - 0.085}] [lindex $via_y 0] [expr {$strip + 0.085}] \
+            [lindex $via_y 1]
     }
     dict set dev diff [list $x1 $dy1 $x2 $dy2]
     dict set dev ends $ends
     dict set dev dummies $dummies
     dict set dev half $half
     dict set dev trim $trim
+    dict set dev side $side
     return $dev
 }
 
@@ -178,54 +185,67 @@ proc place_res {name params x y} {
 # Straps on the kit devices
 # ------------------------------------------------------------------
 
-# Source and drain strips widened for via 1. A trimmed device keeps
-# metal 1 only on the half of each strip that holds its via, away from
-# the other net's sheet.
-proc strips {dev} {
+# Source and drain strips widened for via 1. The even strips and the
+# ends reach metal 2 in the lower half of the finger, unless the device's
+# side is upper, and the odd strips in the other half. A trimmed device
+# keeps metal 1 only on the half of each strip that holds its via, away
+# from the other net's sheet.
+proc strip_halves {dev} {
     lassign [dict get $dev diff] x1 y1 x2 y2
     set middle [expr {($y1 + $y2) / 2.0}]
-    set trim [expr {[dict exists $dev trim] && [dict get $dev trim]}]
+    set lower [list $y1 $middle]
+    set upper [list $middle $y2]
+    if {[dict exists $dev side] && [dict get $dev side] eq "upper"} {
+        return [list $upper $lower]
+    }
+    return [list $lower $upper]
+}
+
+proc strip_list {dev} {
+    set all {}
     set i 0
     foreach x [dict get $dev strips] {
-        set bottom $y1
-        set top $y2
-        if {$trim && $i % 2 == 0} {
-            set top [expr {$middle - 0.1}]
-        } elseif {$trim} {
-            set bottom [expr {$middle + 0.1}]
-        }
-        rect metal1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
+        lappend all $x [expr {$i % 2}]
         incr i
     }
     if {[dict exists $dev ends]} {
-        set top [expr {$trim ? $middle - 0.1 : $y2}]
         foreach x [dict get $dev ends] {
-            rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $top
+            lappend all $x 0
         }
+    }
+    return $all
+}
+
+proc strips {dev} {
+    lassign [dict get $dev diff] x1 y1 x2 y2
+    set trim [expr {[dict exists $dev trim] && [dict get $dev trim]}]
+    set halves [strip_halves $dev]
+    foreach {x odd} [strip_list $dev] {
+        lassign [lindex $halves $odd] bottom top
+        if {!$trim} {
+            lassign [list $y1 $y2] bottom top
+        } elseif {$bottom == $y1} {
+            set top [expr {$top - 0.1}]
+        } else {
+            set bottom [expr {$bottom + 0.1}]
+        }
+        rect metal1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
     }
 }
 
-# Even strips (sources) reach metal 2 in the lower half of the finger,
-# odd strips (drains) in the upper half.
 proc split_vias {dev} {
     lassign [dict get $dev diff] x1 y1 x2 y2
-    set middle [expr {($y1 + $y2) / 2.0}]
-    set i 0
-    foreach x [dict get $dev strips] {
-        if {$i % 2 == 0} {
-            rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.13}] \
-                [expr {$x + 0.13}] [expr {$middle - 0.35}]
+    set halves [strip_halves $dev]
+    foreach {x odd} [strip_list $dev] {
+        lassign [lindex $halves $odd] bottom top
+        if {$bottom == $y1} {
+            set top [expr {$top - 0.35}]
+            set bottom [expr {$bottom + 0.13}]
         } else {
-            rect via1 [expr {$x - 0.13}] [expr {$middle + 0.35}] \
-                [expr {$x + 0.13}] [expr {$y2 - 0.13}]
+            set bottom [expr {$bottom + 0.35}]
+            set top [expr {$top - 0.13}]
         }
-        incr i
-    }
-    if {[dict exists $dev ends]} {
-        foreach x [dict get $dev ends] {
-            rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.13}] \
-                [expr {$x + 0.13}] [expr {$middle - 0.35}]
-        }
+        rect via1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
     }
 }
 
