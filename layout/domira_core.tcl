@@ -145,7 +145,7 @@ lassign [sheet_x $dev(M3)] x1 x2
 rect metal2 $x1 [expr {$ring_bottom + 0.2}] $x2 -0.2
 
 # CAS: M1 drains and M2 sources on one sheet a column, all four joined on
-# metal 3. 5.41 mA at ff_hot: 180 via 1 cuts from M1 and 200 to M2.
+# metal 3. 5.41 mA at ff_hot: 180 via 1 cuts from M1 and 180 to M2.
 set cas_bus {2.4 3.6}
 foreach {lower upper} {M1A M2A M1B M2B M1C M2C M1D M2D} {
     lassign [sheet_x $dev($lower)] x1 x2
@@ -164,7 +164,7 @@ rect metal2 $x1 2.13 $x2 5.8
 
 # D: M2 drains up to the metal 3 bus, which runs 1.8 um wide to the port
 # (12 mA). 5.41 mA at ff_hot: 108 via 2 cuts a segment, 432 in all, and
-# 45 via 1 cuts a segment.
+# 50 via 1 cuts a segment.
 set d_bus {8.8 10.6}
 foreach name {M2A M2B M2C M2D} {
     lassign [sheet_x $dev($name)] x1 x2
@@ -175,7 +175,7 @@ foreach name {M2A M2B M2C M2D} {
 
 # IREF: M4's drain sheet rises on metal 2 into the IREF track of the
 # lower channel, so IREF's DC path has no cut above via 1. 1.37 mA at
-# ff_hot: 45 via 1 cuts (0.03 mA a cut), and a 1.2 um track (3.4 mA).
+# ff_hot: 50 via 1 cuts (0.03 mA a cut), and a 1.2 um track (3.4 mA).
 lassign [sheet_x $dev(M4)] iref_sheet_x1 iref_sheet_x2
 rect metal2 $iref_sheet_x1 6.2 $iref_sheet_x2 12.8
 
