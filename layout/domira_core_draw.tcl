@@ -95,7 +95,73 @@ proc place_mos {name device params x y {anchor centre}} {
                    [expr {$dx2 + $ox}] [expr {$dy2 + $oy}]] \
         poly [list [expr {[lindex $poly 0] + $ox}] [expr {[lindex $poly 1] + $oy}] \
                    [expr {[lindex $poly 2] + $ox}] [expr {[lindex $poly 3] + $oy}]] \
-        strips $strips gates $gates]
+        strips $strips gates $gates \
+        contact_y [list [expr {$cy1 + $oy}] [expr {$cy2 + $oy}]]]
+}
+
+# One segment of a matched row: the kit's device, with a dummy finger
+# drawn at each end at the finger pitch, so that every segment has the
+# same diffusion. The generator is not asked for the dummies, because at
+# L = 0.15 um it contacts every gate and the dummies' contacts would meet
+# the gate bars. The outer strips (ends) join the source side.
+proc place_segment {name device params x y {side lower}} {
+    set dev [place_mos $name $device $params $x $y]
+    lassign [dict get $dev diff] dx1 dy1 dx2 dy2
+    lassign [dict get $dev contact_y] cy1 cy2
+    set strips [dict get $dev strips]
+    set pitch [expr {[lindex $strips 1] - [lindex $strips 0]}]
+    set half [expr {[dict get $params l] / 2.0}]
+    set ends [list [expr {[lindex $strips 0] - $pitch}] [expr {[lindex $strips end] + $pitch}]]
+    set dummies [list [expr {[lindex $strips 0] - $pitch / 2.0}] \
+        [expr {[lindex $strips end] + $pitch / 2.0}]]
+    set x1 [expr {[lindex $ends 0] - 0.145}]
+    set x2 [expr {[lindex $ends 1] + 0.145}]
+    rect ndiff $x1 $dy1 $dx1 $dy2
+    rect ndiff $dx2 $dy1 $x2 $dy2
+    foreach gate $dummies {
+        rect poly [expr {$gate - $half}] [expr {$dy1 - 0.13}] [expr {$gate + $half}] \
+            [expr {$dy2 + 0.13}]
+    }
+    set trim [dict exists $params viasrc]
+    set via_y [list $cy1 $cy2]
+    if {$trim && $side eq "lower"} {
+        set via_y [list $cy1 [expr {$cy1 + 0.45 * ($cy2 - $cy1)}]]
+    } elseif {$trim} {
+        set via_y [list [expr {$cy2 - 0.45 * ($cy2 - $cy1)}] $cy2]
+    }
+    foreach strip $ends {
+        rect ndiffc [expr {$strip - 0.085}] $cy1 [expr {$strip + 0.085}] $cy2
+        rect locali [expr {$strip - 0.085}] [expr {$cy1 - 0.08}] [expr {$strip + 0.085}] \
+            [expr {$cy2 + 0.08}]
+        rect mcon [expr {$strip - 0.085}] [lindex $via_y 0] [expr {$strip + 0.085}] \
+            [lindex $via_y 1]
+    }
+    dict set dev diff [list $x1 $dy1 $x2 $dy2]
+    dict set dev ends $ends
+    dict set dev dummies $dummies
+    dict set dev half $half
+    dict set dev trim $trim
+    dict set dev side $side
+    return $dev
+}
+
+# Each dummy's gate is tied to its outer strip, which is on the
+# segment's source, so that LVS drops the dummy as a shorted device. A
+# poly jog under the row takes the gate out past the diffusion's end to a
+# contact, and li1 joins it to the strip.
+proc dummy_gates {dev} {
+    lassign [dict get $dev diff] dx1 dy1 dx2 dy2
+    set half [dict get $dev half]
+    set y1 [expr {$dy1 - 0.44}]
+    set y2 [expr {$dy1 - 0.11}]
+    foreach gate [dict get $dev dummies] strip [dict get $dev ends] side {-1 1} {
+        set x [expr {$strip + $side * 0.3}]
+        rect poly [expr {$x + $side * 0.135}] $y1 [expr {$gate - $side * $half}] $y2
+        rect polycont [expr {$x - 0.085}] [expr {$y1 + 0.08}] [expr {$x + 0.085}] \
+            [expr {$y2 - 0.08}]
+        rect locali [expr {$x + $side * 0.165}] $y1 [expr {$strip - $side * 0.085}] $y2
+        rect locali [expr {$strip - 0.085}] $y1 [expr {$strip + 0.085}] [expr {$dy1 + 0.1}]
+    }
 }
 
 # Place a high-resistance poly resistor, lowest contact head at y.
@@ -119,29 +185,67 @@ proc place_res {name params x y} {
 # Straps on the kit devices
 # ------------------------------------------------------------------
 
-# Source and drain strips widened for via 1
+# Source and drain strips widened for via 1. The even strips and the
+# ends reach metal 2 in the lower half of the finger, unless the device's
+# side is upper, and the odd strips in the other half. A trimmed device
+# keeps metal 1 only on the half of each strip that holds its via, away
+# from the other net's sheet.
+proc strip_halves {dev} {
+    lassign [dict get $dev diff] x1 y1 x2 y2
+    set middle [expr {($y1 + $y2) / 2.0}]
+    set lower [list $y1 $middle]
+    set upper [list $middle $y2]
+    if {[dict exists $dev side] && [dict get $dev side] eq "upper"} {
+        return [list $upper $lower]
+    }
+    return [list $lower $upper]
+}
+
+proc strip_list {dev} {
+    set all {}
+    set i 0
+    foreach x [dict get $dev strips] {
+        lappend all $x [expr {$i % 2}]
+        incr i
+    }
+    if {[dict exists $dev ends]} {
+        foreach x [dict get $dev ends] {
+            lappend all $x 0
+        }
+    }
+    return $all
+}
+
 proc strips {dev} {
     lassign [dict get $dev diff] x1 y1 x2 y2
-    foreach x [dict get $dev strips] {
-        rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    set trim [expr {[dict exists $dev trim] && [dict get $dev trim]}]
+    set halves [strip_halves $dev]
+    foreach {x odd} [strip_list $dev] {
+        lassign [lindex $halves $odd] bottom top
+        if {!$trim} {
+            lassign [list $y1 $y2] bottom top
+        } elseif {$bottom == $y1} {
+            set top [expr {$top - 0.1}]
+        } else {
+            set bottom [expr {$bottom + 0.1}]
+        }
+        rect metal1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
     }
 }
 
-# Even strips (sources) reach metal 2 in the lower half of the finger,
-# odd strips (drains) in the upper half.
 proc split_vias {dev} {
     lassign [dict get $dev diff] x1 y1 x2 y2
-    set middle [expr {($y1 + $y2) / 2.0}]
-    set i 0
-    foreach x [dict get $dev strips] {
-        if {$i % 2 == 0} {
-            rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.13}] \
-                [expr {$x + 0.13}] [expr {$middle - 0.35}]
+    set halves [strip_halves $dev]
+    foreach {x odd} [strip_list $dev] {
+        lassign [lindex $halves $odd] bottom top
+        if {$bottom == $y1} {
+            set top [expr {$top - 0.35}]
+            set bottom [expr {$bottom + 0.13}]
         } else {
-            rect via1 [expr {$x - 0.13}] [expr {$middle + 0.35}] \
-                [expr {$x + 0.13}] [expr {$y2 - 0.13}]
+            set bottom [expr {$bottom + 0.35}]
+            set top [expr {$top - 0.13}]
         }
-        incr i
+        rect via1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
     }
 }
 
@@ -176,16 +280,10 @@ proc gate_bars {dev x1 x2 {rows 1}} {
 # Span of the strips, for the metal 2 sheet over them
 proc sheet_x {dev} {
     set strips [dict get $dev strips]
-    return [list [expr {[lindex $strips 0] - 0.13}] [expr {[lindex $strips end] + 0.13}]]
-}
-
-# Dummy: every strip joined to both gate bars
-proc dummy_ties {dev} {
-    lassign [dict get $dev diff] x1 y1 x2 y2
-    foreach x [dict get $dev strips] {
-        rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.57}] [expr {$x + 0.13}] \
-            [expr {$y2 + 0.57}]
+    if {[dict exists $dev ends]} {
+        set strips [dict get $dev ends]
     }
+    return [list [expr {[lindex $strips 0] - 0.13}] [expr {[lindex $strips end] + 0.13}]]
 }
 
 # ------------------------------------------------------------------
