@@ -139,7 +139,8 @@ layout: build/layout/domira_core.gds
 
 # Magic reads stdin after a script error, so stdin is closed and the GDS,
 # written last, shows a finished run.
-build/layout/domira_core.gds: layout/domira_core.tcl layout/domira_core_draw.tcl
+build/layout/domira_core.gds: layout/domira_core.tcl layout/domira_core_draw.tcl \
+    layout/domira_core_passives.tcl
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole \

@@ -64,11 +64,11 @@ xdut supply 0 rf_in rf_out en clk ready domira
 * ------------------------------------------------------------------
 
 .control
-save v(en) v(ready) i(vsupply) v(xdut.xanalog.vb) v(xdut.xanalog.x)
+save v(en) v(ready) i(vsupply) v(xdut.xanalog.xcore.vb) v(xdut.xanalog.x)
 tran 100p $&stop_time_s 0 500p
 
 let isupply = -i(vsupply)
-let vb_minus_x = v(xdut.xanalog.vb) - v(xdut.xanalog.x)
+let vb_minus_x = v(xdut.xanalog.xcore.vb) - v(xdut.xanalog.x)
 let half_supply = vdd_v/2
 
 * cold wake-up

@@ -16,16 +16,18 @@ PREFIXES      = ("onoise_", "onoise.")
 TOTALS        = {"onoise_spectrum", "inoise_spectrum"}
 DEVICE_LINE   = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__[np]fet\w*",
                            re.IGNORECASE)
+RESISTOR_LINE = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_high_po\w*",
+                           re.IGNORECASE)
 
 # group, test on the lower-case device path below the bench's xdut
 GROUPS = [
     ("Lg loss",                  lambda path, core: path.startswith("r.xlg.")),
     ("Ls loss",                  lambda path, core: path.startswith("r.xls.")),
     ("Gate resistance",          lambda path, core: path == "r.rgate"),
-    ("RB",                       lambda path, core: path.startswith("r.xrb.")),
+    ("RB",                       lambda path, core: core == "rb"),
     ("M1",                       lambda path, core: core == "m1"),
     ("M2",                       lambda path, core: core == "m2"),
-    ("Ld loss and RD",           lambda path, core: path.startswith(("r.xld.", "r.xrd."))),
+    ("Ld loss and RD",           lambda path, core: path.startswith("r.xld.") or core == "rd"),
     ("Mirror, VCAS and switches", lambda path, core: core == "other"),
     ("Bias",                     lambda path, core: path[2:].startswith("xbias.")),
 ]
@@ -82,7 +84,8 @@ def device_totals(names, row, path="data"):
 
 
 def core_roles(cells_path):
-    """M1 and M2 fingers of domira_core by their nets: G with S for M1, VCAS with D for M2."""
+    """Devices of domira_core by their nets: M1 on G and S, M2 on VCAS and D, RB from VB to X,
+    RD from D to VDD."""
     text = read_text(cells_path)
     roles, inside = {}, False
     for line in text.splitlines():
@@ -93,7 +96,15 @@ def core_roles(cells_path):
         if fields[:1] and fields[0].lower() == ".ends":
             inside = False
             continue
-        match = DEVICE_LINE.match(line) if inside else None
+        if not inside:
+            continue
+        match = RESISTOR_LINE.match(line)
+        if match:
+            name, *ends = (group.lower() for group in match.groups())
+            roles[name] = {frozenset({"vb", "x"}): "rb",
+                           frozenset({"d", "vdd"}): "rd"}.get(frozenset(ends), "other")
+            continue
+        match = DEVICE_LINE.match(line)
         if not match:
             continue
         name, drain, gate, source = (group.lower() for group in match.groups())

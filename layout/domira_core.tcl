@@ -415,6 +415,8 @@ port_label D metal3 [expr {$middle + 1.0}] [lindex $d_bus 0] \
     [expr {$middle + 3.0}] [lindex $d_bus 1] 11
 track_port VCAS upper 12
 
+source [file join $root layout domira_core_passives.tcl]
+
 # ------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------

@@ -112,7 +112,7 @@ def write_decks():
     # BYPASS is not among the sign-off bench's saved nodes, and settle.dat must keep
     # exactly two vectors for its post script, so the trace goes to a file of its own.
     wakeup = (ROOT / "benches" / "wakeup.sp").read_text()
-    saved = "save v(en) v(ready) i(vsupply) v(xdut.xanalog.vb) v(xdut.xanalog.x)\n"
+    saved = "save v(en) v(ready) i(vsupply) v(xdut.xanalog.xcore.vb) v(xdut.xanalog.x)\n"
     wakeup = patched(wakeup, saved, saved[:-1] + " v(xdut.bypass)\n", "benches/wakeup.sp")
     wakeup = patched(wakeup, "wrdata settle.dat v(en) isupply\n",
                      "wrdata settle.dat v(en) isupply\n"

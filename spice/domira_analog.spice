@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* domira_analog.spice : amplifier with bias, passives and bus parasitics
+* domira_analog.spice : amplifier with bias, coils and bus parasitics
 * ------------------------------------------------------------------
 
 * ------------------------------------------------------------------
@@ -20,11 +20,8 @@ R1 M B {rloss}
 
 * bias and core
 xbias VDD VSS EN iref icas POWER_GOOD domira_bias
-xcore VDD VSS EN BYPASS iref icas vb x g s d vcas domira_core
-
-* gate bias, 20 kohm at X adds about Rs/RB to the noise factor
-xrb   vb x VSS sky130_fd_pr__res_high_po w=0.35 l=20.5
-xcb   RF_IN x  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+* CB, RB, the output match and the bias decoupling are inside the core
+xcore VDD VSS EN BYPASS iref icas RF_IN RF_OUT x g s d domira_core
 
 * Input match, tuned once for 50 ohm at tt on the extracted core by
 * make tune (Newton steps of make pcno), then frozen.
@@ -49,18 +46,7 @@ lgbus lg lg_bus 6p
 *   bars, strips and the metal 3 and 4 bus                          0.30 ohm
 rgate lg_bus g 2.74
 
-* Output tank and match. RD (257 ohm at tt) lowers the tank's Q, so that
-* S22 stays under -10 dB while the MIMs move 11% at their corners, and it
-* outweighs the negative conductance that the drawn D to CAS coupling
-* (59 fF) gives the cascode's drain at 8 to 10 GHz, which took K below 1.
+* output tank coil, with CD, RD and the match inside the core
 xld   VDD d domira_inductor lval=1.5n
-xrd   d VDD VSS sky130_fd_pr__res_high_po w=2.85 l=1.0
-xcd   d VSS sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xc1   d RF_OUT sky130_fd_pr__cap_mim_m3_1 w=34.4 l=34.4
-xc2   RF_OUT VSS sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-
-* bias decoupling
-xcvb  vb VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-xcvc  vcas VSS sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
 
 .ends domira_analog

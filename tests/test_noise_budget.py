@@ -13,6 +13,7 @@ from domira_meas.noise_budget import budget
 NFET = "sky130_fd_pr__nfet_01v8"
 M_X1 = f"onoise.m.xdut.xcore.x1.m{NFET}"
 M_X2 = f"onoise.m.xdut.xcore.x2.m{NFET}"
+RES  = "sky130_fd_pr__res_high_po"
 
 # output densities in V/sqrt(Hz), with the parts that must not count twice
 DEVICES = {
@@ -23,14 +24,18 @@ DEVICES = {
     M_X2:                           1e-9,
     f"{M_X2}.1overf":               0.0,
     "onoise_r.xdut.rgate":          1e-9,
+    "onoise_r.xdut.xcore.x7.r1":    1e-9,
+    "onoise_r.xdut.xcore.x8.r1":    1e-9,
 }
-OUTPUT = math.sqrt(15) * 1e-9
+OUTPUT = math.sqrt(17) * 1e-9
 
-# M1 on G and S, M2 on VCAS and D
+# M1 on G and S, M2 on VCAS and D, RB from VB to X, RD from D to VDD
 CELLS = f"""* cells
-.subckt domira_core VDD VSS EN BYPASS IREF ICAS VB X G S D VCAS
+.subckt domira_core VDD VSS EN BYPASS IREF ICAS RF_IN RF_OUT X G S D
 X1 cas G S VSS {NFET} w=4.26 l=0.15
 X2 D VCAS cas VSS {NFET} w=4.26 l=0.25
+X7 X vb VSS {RES}_0p35 l=20.5
+X8 D VDD VSS {RES}_2p85 l=1
 .ends
 """
 SWAPPED = CELLS.replace("X1 cas G S", "X9 cas G S").replace("X2 D VCAS", "X1 D VCAS") \
@@ -68,17 +73,19 @@ def centre_only(tmp_path, devices=DEVICES, output=OUTPUT, cells=CELLS):
 def test_known_answer(tmp_path):
     factor, shares = budget(*centre_only(tmp_path))
     assert factor == pytest.approx(2.0, rel=1e-6)
-    assert shares["Lg loss"] == pytest.approx(9 / 15, rel=1e-6)
-    assert shares["M1"] == pytest.approx(4 / 15, rel=1e-6)
-    assert shares["M2"] == pytest.approx(1 / 15, rel=1e-6)
-    assert shares["Gate resistance"] == pytest.approx(1 / 15, rel=1e-6)
+    assert shares["Lg loss"] == pytest.approx(9 / 17, rel=1e-6)
+    assert shares["M1"] == pytest.approx(4 / 17, rel=1e-6)
+    assert shares["M2"] == pytest.approx(1 / 17, rel=1e-6)
+    assert shares["Gate resistance"] == pytest.approx(1 / 17, rel=1e-6)
+    assert shares["RB"] == pytest.approx(1 / 17, rel=1e-6)
+    assert shares["Ld loss and RD"] == pytest.approx(1 / 17, rel=1e-6)
     assert sum(shares.values()) == pytest.approx(factor - 1, rel=1e-6)
 
 
 def test_roles_follow_the_nets(tmp_path):
     _, shares = budget(*centre_only(tmp_path, cells=SWAPPED))
-    assert shares["M1"] == pytest.approx(1 / 15, rel=1e-6)
-    assert shares["M2"] == pytest.approx(4 / 15, rel=1e-6)
+    assert shares["M1"] == pytest.approx(1 / 17, rel=1e-6)
+    assert shares["M2"] == pytest.approx(4 / 17, rel=1e-6)
 
 
 # ------------------------------------------------------------------

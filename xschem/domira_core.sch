@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------------
-domira_core.sch : cascode pair, mirror, bypass and switches
+domira_core.sch : cascode pair, mirror, bypass, switches and passives
 ------------------------------------------------------------------} -600 -760 0 0 0.3 0.3 {}
 T {Amplifier} 300 -480 0 0 0.4 0.4 {}
 T {Mirror and cascode bias} -260 -480 0 0 0.4 0.4 {}
@@ -16,12 +16,12 @@ C {devices/ipin.sym} -600 -540 0 0 {name=p3 lab=EN}
 C {devices/ipin.sym} -600 -510 0 0 {name=p4 lab=BYPASS}
 C {devices/iopin.sym} -600 -480 0 0 {name=p5 lab=IREF}
 C {devices/iopin.sym} -600 -450 0 0 {name=p6 lab=ICAS}
-C {devices/iopin.sym} -600 -420 0 0 {name=p7 lab=VB}
-C {devices/iopin.sym} -600 -390 0 0 {name=p8 lab=X}
-C {devices/iopin.sym} -600 -360 0 0 {name=p9 lab=G}
-C {devices/iopin.sym} -600 -330 0 0 {name=p10 lab=S}
-C {devices/iopin.sym} -600 -300 0 0 {name=p11 lab=D}
-C {devices/iopin.sym} -600 -270 0 0 {name=p12 lab=VCAS}
+C {devices/iopin.sym} -600 -420 0 0 {name=p7 lab=RF_IN}
+C {devices/iopin.sym} -600 -390 0 0 {name=p8 lab=RF_OUT}
+C {devices/iopin.sym} -600 -360 0 0 {name=p9 lab=X}
+C {devices/iopin.sym} -600 -330 0 0 {name=p10 lab=G}
+C {devices/iopin.sym} -600 -300 0 0 {name=p11 lab=S}
+C {devices/iopin.sym} -600 -270 0 0 {name=p12 lab=D}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=M2 L=0.25 W=306.72 nf=72 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l1 lab=D}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l2 lab=VCAS}
@@ -129,3 +129,104 @@ C {devices/lab_pin.sym} 1530 50 0 0 {name=l67 lab=BYPASS}
 C {devices/lab_pin.sym} 1570 20 0 1 {name=l68 lab=X}
 C {devices/lab_pin.sym} 1570 50 0 1 {name=l69 lab=VDD}
 T {half-size dummies on X take back the injected charge} 1610 -90 0 0 0.25 0.25 {}
+T {Signal-path passives} -600 200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -600 300 0 0 {name=CB1 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -600 270 0 0 {name=l_cb1t lab=RF_IN}
+C {devices/lab_pin.sym} -600 330 0 0 {name=l_cb1b lab=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -540 300 0 0 {name=CB2 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -540 270 0 0 {name=l_cb2t lab=RF_IN}
+C {devices/lab_pin.sym} -540 330 0 0 {name=l_cb2b lab=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -480 300 0 0 {name=CB3 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -480 270 0 0 {name=l_cb3t lab=RF_IN}
+C {devices/lab_pin.sym} -480 330 0 0 {name=l_cb3b lab=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -420 300 0 0 {name=CB4 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -420 270 0 0 {name=l_cb4t lab=RF_IN}
+C {devices/lab_pin.sym} -420 330 0 0 {name=l_cb4b lab=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -360 300 0 0 {name=CB5 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -360 270 0 0 {name=l_cb5t lab=RF_IN}
+C {devices/lab_pin.sym} -360 330 0 0 {name=l_cb5b lab=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 300 0 0 {name=CB6 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -300 270 0 0 {name=l_cb6t lab=RF_IN}
+C {devices/lab_pin.sym} -300 330 0 0 {name=l_cb6b lab=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -240 300 0 0 {name=CB7 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -240 270 0 0 {name=l_cb7t lab=RF_IN}
+C {devices/lab_pin.sym} -240 330 0 0 {name=l_cb7b lab=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -180 300 0 0 {name=CB8 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -180 270 0 0 {name=l_cb8t lab=RF_IN}
+C {devices/lab_pin.sym} -180 330 0 0 {name=l_cb8b lab=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -120 300 0 0 {name=CB9 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -120 270 0 0 {name=l_cb9t lab=RF_IN}
+C {devices/lab_pin.sym} -120 330 0 0 {name=l_cb9b lab=X}
+T {CB, 9 x 23.4 um square, 10 pF, 6.5 ohm at 2.44 GHz} -60 290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -600 450 0 0 {name=CVB1 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -600 420 0 0 {name=l_cvb1t lab=VB}
+C {devices/lab_pin.sym} -600 480 0 0 {name=l_cvb1b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -540 450 0 0 {name=CVB2 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -540 420 0 0 {name=l_cvb2t lab=VB}
+C {devices/lab_pin.sym} -540 480 0 0 {name=l_cvb2b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -480 450 0 0 {name=CVB3 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -480 420 0 0 {name=l_cvb3t lab=VB}
+C {devices/lab_pin.sym} -480 480 0 0 {name=l_cvb3b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -420 450 0 0 {name=CVB4 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -420 420 0 0 {name=l_cvb4t lab=VB}
+C {devices/lab_pin.sym} -420 480 0 0 {name=l_cvb4b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -360 450 0 0 {name=CVB5 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -360 420 0 0 {name=l_cvb5t lab=VB}
+C {devices/lab_pin.sym} -360 480 0 0 {name=l_cvb5b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 450 0 0 {name=CVB6 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -300 420 0 0 {name=l_cvb6t lab=VB}
+C {devices/lab_pin.sym} -300 480 0 0 {name=l_cvb6b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -240 450 0 0 {name=CVB7 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -240 420 0 0 {name=l_cvb7t lab=VB}
+C {devices/lab_pin.sym} -240 480 0 0 {name=l_cvb7b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -180 450 0 0 {name=CVB8 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -180 420 0 0 {name=l_cvb8t lab=VB}
+C {devices/lab_pin.sym} -180 480 0 0 {name=l_cvb8b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -120 450 0 0 {name=CVB9 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -120 420 0 0 {name=l_cvb9t lab=VB}
+C {devices/lab_pin.sym} -120 480 0 0 {name=l_cvb9b lab=VSS}
+T {CVB, 10 pF, VB charged within the bypass} -60 440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -600 600 0 0 {name=CVC1 model=cap_mim_m3_1 W=24.86 L=24.86 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -600 570 0 0 {name=l_cvc1t lab=VCAS}
+C {devices/lab_pin.sym} -600 630 0 0 {name=l_cvc1b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -540 600 0 0 {name=CVC2 model=cap_mim_m3_1 W=24.86 L=24.86 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -540 570 0 0 {name=l_cvc2t lab=VCAS}
+C {devices/lab_pin.sym} -540 630 0 0 {name=l_cvc2b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -480 600 0 0 {name=CVC3 model=cap_mim_m3_1 W=24.86 L=24.86 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -480 570 0 0 {name=l_cvc3t lab=VCAS}
+C {devices/lab_pin.sym} -480 630 0 0 {name=l_cvc3b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -420 600 0 0 {name=CVC4 model=cap_mim_m3_1 W=24.86 L=24.86 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -420 570 0 0 {name=l_cvc4t lab=VCAS}
+C {devices/lab_pin.sym} -420 630 0 0 {name=l_cvc4b lab=VSS}
+T {CVC, 5 pF at the cascode row, grounds M2's gate at RF} -360 590 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C1A model=cap_mim_m3_1 W=17.11 L=17.11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 270 0 0 {name=l_c1at lab=D}
+C {devices/lab_pin.sym} 400 330 0 0 {name=l_c1ab lab=RF_OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 300 0 0 {name=C1B model=cap_mim_m3_1 W=17.11 L=17.11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 460 270 0 0 {name=l_c1bt lab=D}
+C {devices/lab_pin.sym} 460 330 0 0 {name=l_c1bb lab=RF_OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 300 0 0 {name=C1C model=cap_mim_m3_1 W=17.11 L=17.11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 270 0 0 {name=l_c1ct lab=D}
+C {devices/lab_pin.sym} 520 330 0 0 {name=l_c1cb lab=RF_OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 300 0 0 {name=C1D model=cap_mim_m3_1 W=17.11 L=17.11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 580 270 0 0 {name=l_c1dt lab=D}
+C {devices/lab_pin.sym} 580 330 0 0 {name=l_c1db lab=RF_OUT}
+T {C1, 4 x 17.11 um square, 2.4 pF series, output match} 640 290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 450 0 0 {name=CD model=cap_mim_m3_1 W=29.3 L=29.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 420 0 0 {name=l_cdt lab=D}
+C {devices/lab_pin.sym} 400 480 0 0 {name=l_cdb lab=VSS}
+T {CD, 1.7 pF, tunes Ld} 420 440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=C2 model=cap_mim_m3_1 W=16.9 L=16.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 570 0 0 {name=l_c2t lab=RF_OUT}
+C {devices/lab_pin.sym} 400 630 0 0 {name=l_c2b lab=VSS}
+T {C2, 0.58 pF shunt, output match} 420 590 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 300 0 0 {name=RB W=0.35 L=20.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 270 0 0 {name=l_rbt lab=X}
+C {devices/lab_pin.sym} 1000 330 0 0 {name=l_rbb lab=VB}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l_rbs lab=VSS}
+T {RB, 20 kohm, adds Rs/RB to the noise factor} 1015 340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 450 0 0 {name=RD W=2.85 L=1.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 420 0 0 {name=l_rdt lab=VDD}
+C {devices/lab_pin.sym} 1000 480 0 0 {name=l_rdb lab=D}
+C {devices/lab_pin.sym} 980 450 0 0 {name=l_rds lab=VSS}
+T {RD, 257 ohm across Ld, holds S22 under the MIM spread and K above 1} 1015 490 0 0 0.25 0.25 {}
