@@ -217,9 +217,9 @@ proc draw {} {
 
     set rd [resistor RD sky130_fd_pr__res_high_po_2p85 {w 2.85 l 1.0 guard 0} \
         [expr {$column_x + 3.0}] [expr {$bottom + 0.5}]]
-    set cd [mim_bank CD 29.3 1 1 $column_x [expr {[lindex [dict get $rd high] 3] + 3.0}] top]
-    set c1 [mim_bank C1 17.11 2 2 $column_x [expr {[lindex [dict get $cd box] 3] + 3.0}] bottom]
-    set c2 [mim_bank C2 16.9 1 1 $column_x [expr {[lindex [dict get $c1 box] 3] + 3.0}] bottom]
+    set cd [mim_bank CD 28.0 1 1 $column_x [expr {[lindex [dict get $rd high] 3] + 3.0}] top]
+    set c1 [mim_bank C1 17.5 2 2 $column_x [expr {[lindex [dict get $cd box] 3] + 3.0}] bottom]
+    set c2 [mim_bank C2 17.0 1 1 $column_x [expr {[lindex [dict get $c1 box] 3] + 3.0}] bottom]
 
 
     # ------------------------------------------------------------------
