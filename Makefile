@@ -99,7 +99,7 @@ tune: venv netlist layout
 	$(PYTHON) scripts/tune_extracted.py
 
 # short benches at the crossing corners, outside CI, writes doc/crossings_table.rst
-crossings: venv netlist sequencer layout
+crossings: venv netlist sequencer gates layout
 	$(PYTHON) scripts/crossings.py
 
 # datasheet runs at the four corners, outside CI, writes doc/datasheet_tables.rst and plots

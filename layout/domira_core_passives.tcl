@@ -64,13 +64,11 @@ proc label_at {name} {
 proc stack {x1 y1 x2 y2 bottom top} {
     set vias   {via1 via2 via3 via4}
     set metals {metal1 metal2 metal3 metal4 metal5}
-    set grow   {0.0 0.06 0.06 0.06 0.31}
-    for {set level $bottom} {$level < $top} {incr level} {
-        paint_box [lindex $vias [expr {$level - 1}]] $x1 $y1 $x2 $y2
-    }
     for {set level $bottom} {$level <= $top} {incr level} {
-        set margin [expr {$level == $top ? [lindex $grow [expr {$level - 1}]] : 0.06}]
-        if {$level == 5} {set margin 0.31}
+        if {$level < $top} {
+            paint_box [lindex $vias [expr {$level - 1}]] $x1 $y1 $x2 $y2
+        }
+        set margin [expr {$level == 5 ? 0.31 : 0.06}]
         paint_box [lindex $metals [expr {$level - 1}]] [expr {$x1 - $margin}] \
             [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
     }
@@ -127,10 +125,14 @@ proc mim_bank {name size columns rows x y bar} {
 
     set y1 [expr {min([lindex $sheet 1], [lindex $bar_y 0])}]
     set y2 [expr {max([lindex $sheet 3], [lindex $bar_y 1])}]
-    set plate_y [list [expr {$oy + $ty1}] [expr {$oy + $ty2}]]
+    # contacts of neighbouring units are 2.0 um apart (capm 1.6 um, inset 0.2 um)
+    set unit_pitch [expr {($ty2 - $ty1 + 2.0) / $rows}]
+    set centres {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend centres [expr {$oy + $ty1 + ($row + 0.5) * $unit_pitch - 1.0}]
+    }
     return [dict create sheet $sheet bar $bar_box box [list $x $y1 [expr {$x + $width}] $y2] \
-        plate_x [list [expr {$x - $mx1 + $tx1}] [expr {$x - $mx1 + $tx2}]] plate_y $plate_y \
-        pitch $pitch size [expr {$mx2 - $mx1}]]
+        plate_x [list [expr {$x - $mx1 + $tx1}] [expr {$x - $mx1 + $tx2}]] centres $centres]
 }
 
 # High-resistance poly resistor with its lower contact head at y and its
@@ -221,7 +223,6 @@ proc draw {} {
     set c1 [mim_bank C1 17.5 2 2 $column_x [expr {[lindex [dict get $cd box] 3] + 3.0}] bottom]
     set c2 [mim_bank C2 17.0 1 1 $column_x [expr {[lindex [dict get $c1 box] 3] + 3.0}] bottom]
 
-
     # ------------------------------------------------------------------
     # Routes
     # ------------------------------------------------------------------
@@ -232,6 +233,7 @@ proc draw {} {
     paint_box metal3 [expr {$x_rb - 0.5}] $ly1 $lx2 $ly2
     paint_box metal3 [expr {$x_x - 0.5}] $ly1 [expr {$x_x + 0.5}] [lindex [dict get $cb sheet] 1]
 
+    # upper head under X's track
     set rb [resistor RB sky130_fd_pr__res_high_po_0p35 {w 0.35 l 20.5 guard 0} \
         $x_rb [expr {$x_y - 23.9}]]
     lassign [dict get $rb high] hx1 hy1 hx2 hy2
@@ -243,7 +245,7 @@ proc draw {} {
     paint_box metal3 [expr {$x_vb - 0.3}] $ly1 $lx2 $ly2
     lassign [dict get $rb low] rx1 ry1 rx2 ry2
     set rb_low_y [expr {($ry1 + $ry2) / 2.0}]
-    stack [expr {$x_vb - 0.2}] [expr {$ly1 + 0.0}] [expr {$x_vb + 0.2}] $ly2 3 4
+    stack [expr {$x_vb - 0.2}] $ly1 [expr {$x_vb + 0.2}] $ly2 3 4
     stack [expr {$x_rb - 0.2}] [expr {$rb_low_y - 0.25}] [expr {$x_rb + 0.2}] [expr {$rb_low_y + 0.25}] 1 4
     paint_box metal4 [expr {$x_rb - 0.4}] [expr {$rb_low_y - 0.5}] [expr {$x_vb + 0.5}] [expr {$rb_low_y + 0.5}]
     set vb_band [list [expr {$band_y + 3.0}] [expr {$band_y + 4.5}]]
@@ -270,13 +272,18 @@ proc draw {} {
     lassign $area(VCAS) lx1 ly1 lx2 ly2
     set tab_x [expr {$right + $gap - 2.0}]
     set vcas_y [expr {($ly1 + $ly2) / 2.0}]
-    lassign [dict get $cvc plate_y] py1 py2
-    set unit [expr {[dict get $cvc size] - 0.2}]
-    set unit_y [expr {max($py1 + 1.0, min($py2 - 1.0, $vcas_y))}]
     paint_box metal3 $lx1 $ly1 [expr {$tab_x + 0.3}] $ly2
     stack [expr {$tab_x - 0.2}] $ly1 [expr {$tab_x + 0.2}] $ly2 3 4
+    set plate_x1 [lindex [dict get $cvc plate_x] 0]
     paint_box metal4 [expr {$tab_x - 0.5}] [expr {$vcas_y - 0.5}] \
-        [expr {[lindex [dict get $cvc plate_x] 0] + 2.0}] [expr {$vcas_y + 0.5}]
+        [expr {$plate_x1 + 2.0}] [expr {$vcas_y + 0.5}]
+
+    # The tab may fall between two units, where the top plates meet only
+    # at the column's middle, so it runs on to the nearest unit's centre.
+    set centres [dict get $cvc centres]
+    set unit_y [lindex [lsort -real -command [list apply {{y a b} {
+        expr {abs($a - $y) < abs($b - $y) ? -1 : 1}}} $vcas_y] $centres] 0]
+    paint_box metal4 [expr {$plate_x1 + 0.2}] $vcas_y [expr {$plate_x1 + 2.0}] $unit_y
 
     # D: its bus out to a stack in the gap, on metal 5 over CVC to the column
     lassign $area(D) lx1 ly1 lx2 ly2
