@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* domira_analog.spice : amplifier with bias, coils and bus parasitics
+* domira_analog.spice : amplifier with bias, passives and bus parasitics
 * ------------------------------------------------------------------
 
 * ------------------------------------------------------------------
