@@ -105,7 +105,7 @@ stress: venv netlist layout
 	$${PYTHON_EXE:-python3} scripts/layout_stress.py
 
 # short benches at the crossing corners, outside CI, writes doc/crossings_table.rst
-crossings: venv netlist sequencer layout
+crossings: venv netlist sequencer gates layout
 	$(PYTHON) scripts/crossings.py
 
 # datasheet runs at the four corners, outside CI, writes doc/datasheet_tables.rst and plots
@@ -145,7 +145,8 @@ layout: build/layout/domira_core.gds
 
 # Magic reads stdin after a script error, so stdin is closed and the GDS,
 # written last, shows a finished run.
-build/layout/domira_core.gds: layout/domira_core.tcl layout/domira_core_draw.tcl
+build/layout/domira_core.gds: layout/domira_core.tcl layout/domira_core_draw.tcl \
+    layout/domira_core_passives.tcl
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole \

@@ -477,6 +477,8 @@ port_label D metal3 [expr {$ring_right - 0.6}] [lindex $d_bus 0] \
 port_label VCAS metal4 [expr {$ring_right - 0.6}] [lindex $vcas_strap 0] \
     $ring_right [lindex $vcas_strap 1] 12
 
+source [file join $root layout domira_core_passives.tcl]
+
 # ------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------

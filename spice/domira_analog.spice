@@ -20,7 +20,8 @@ R1 M B {rloss}
 
 * bias and core
 xbias VDD VSS EN iref icas POWER_GOOD domira_bias
-xcore VDD VSS EN BYPASS iref icas vb x g s d vcas_row domira_core
+* CB, RB, the output match and the bias decoupling are inside the core
+xcore VDD VSS EN BYPASS iref icas RF_IN RF_OUT x g s d domira_core
 
 * VCAS feed from the decoupling MIM's landing at the core's right edge
 * to M2's gate bars, which the capacitance-only extraction leaves out.
@@ -32,12 +33,8 @@ xcore VDD VSS EN BYPASS iref icas vb x g s d vcas_row domira_core
 *   spread along them (9.9 ohm / 12)                              0.82 ohm
 * Inductance: bars (72.7 pH each, 30 pH mutual, (L + M)/2 / 12)  4.3 pH,
 * and the right stack and strap in parallel with the rail (48 pH)  1.9 pH.
-rvcas vcas_row vcas_feed 1.4
-lvcas vcas_feed vcas 6p
-
-* gate bias, 20 kohm at X adds about Rs/RB to the noise factor
-xrb   vb x VSS sky130_fd_pr__res_high_po w=0.35 l=20.5
-xcb   RF_IN x  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+* The feed (1.4 ohm, 6 pH) now lies between CVC and the bars, both inside
+* the core, so it cannot be inserted at this level and is not simulated.
 
 * Input match, tuned once for 50 ohm at tt on the extracted core by
 * make tune (Newton steps of make pcno), then frozen.
@@ -69,18 +66,7 @@ lgbus lg lg_bus 3.5p
 *   metal 4 strap to the port                                     0.13 ohm
 rgate lg_bus g 3.03
 
-* Output tank and match. RD (257 ohm at tt) lowers the tank's Q, so that
-* S22 stays under -10 dB while the MIMs move 11% at their corners, and it
-* outweighs the negative conductance that the drawn D to CAS coupling
-* (59 fF) gives the cascode's drain at 8 to 10 GHz, which took K below 1.
+* output tank coil, with CD, RD and the match inside the core
 xld   VDD d domira_inductor lval=1.5n
-xrd   d VDD VSS sky130_fd_pr__res_high_po w=2.85 l=1.0
-xcd   d VSS sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xc1   d RF_OUT sky130_fd_pr__cap_mim_m3_1 w=34.4 l=34.4
-xc2   RF_OUT VSS sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
-
-* bias decoupling
-xcvb  vb VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-xcvc  vcas VSS sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
 
 .ends domira_analog
