@@ -168,10 +168,13 @@ proc draw {} {
 
     # Nets leave the transistor area on their label's layer, VB, X and VDD
     # to the left, VCAS and D to the right, and VSS down.
-    foreach net {VB X VDD VCAS D} {
+    foreach net {VB X VDD D} {
         if {$layer($net) ne "metal3"} {
             error "passives: label $net is on $layer($net), metal3 is expected"
         }
+    }
+    if {$layer(VCAS) ni {metal3 metal4}} {
+        error "passives: label VCAS is on $layer(VCAS), metal3 or metal4 is expected"
     }
     if {$layer(VSS) ne "metal1"} {
         error "passives: label VSS is on $layer(VSS), metal1 is expected"
@@ -219,9 +222,9 @@ proc draw {} {
 
     set rd [resistor RD sky130_fd_pr__res_high_po_2p85 {w 2.85 l 1.0 guard 0} \
         [expr {$column_x + 3.0}] [expr {$bottom + 0.5}]]
-    set cd [mim_bank CD 28.0 1 1 $column_x [expr {[lindex [dict get $rd high] 3] + 3.0}] top]
+    set cd [mim_bank CD 27.0 1 1 $column_x [expr {[lindex [dict get $rd high] 3] + 3.0}] top]
     set c1 [mim_bank C1 17.5 2 2 $column_x [expr {[lindex [dict get $cd box] 3] + 3.0}] bottom]
-    set c2 [mim_bank C2 17.0 1 1 $column_x [expr {[lindex [dict get $c1 box] 3] + 3.0}] bottom]
+    set c2 [mim_bank C2 18.0 1 1 $column_x [expr {[lindex [dict get $c1 box] 3] + 3.0}] bottom]
 
     # ------------------------------------------------------------------
     # Routes
@@ -272,8 +275,12 @@ proc draw {} {
     lassign $area(VCAS) lx1 ly1 lx2 ly2
     set tab_x [expr {$right + $gap - 2.0}]
     set vcas_y [expr {($ly1 + $ly2) / 2.0}]
-    paint_box metal3 $lx1 $ly1 [expr {$tab_x + 0.3}] $ly2
-    stack [expr {$tab_x - 0.2}] $ly1 [expr {$tab_x + 0.2}] $ly2 3 4
+    if {$layer(VCAS) eq "metal3"} {
+        paint_box metal3 $lx1 $ly1 [expr {$tab_x + 0.3}] $ly2
+        stack [expr {$tab_x - 0.2}] $ly1 [expr {$tab_x + 0.2}] $ly2 3 4
+    } else {
+        paint_box metal4 $lx1 [expr {$vcas_y - 0.5}] $tab_x [expr {$vcas_y + 0.5}]
+    }
     set plate_x1 [lindex [dict get $cvc plate_x] 0]
     paint_box metal4 [expr {$tab_x - 0.5}] [expr {$vcas_y - 0.5}] \
         [expr {$plate_x1 + 2.0}] [expr {$vcas_y + 0.5}]
@@ -289,9 +296,11 @@ proc draw {} {
     lassign $area(D) lx1 ly1 lx2 ly2
     set d_y1 [expr {$ly1 + 0.2}]
     set d_y [expr {($d_y1 + $ly2) / 2.0}]
-    paint_box metal3 $lx1 $d_y1 [expr {$right + 3.0}] $ly2
-    stack [expr {$right + 1.2}] [expr {$d_y - 0.6}] [expr {$right + 2.4}] [expr {$d_y + 0.6}] 3 5
-    paint_box metal5 [expr {$right + 0.9}] [expr {$d_y - 1.0}] [expr {$rd_x + 2.0}] [expr {$d_y + 1.0}]
+    # The stack stands 2.4 um off the edge, clear of the core's VCAS rail
+    # on metal 5, which ends at the edge 0.2 um below D's bus.
+    paint_box metal3 $lx1 $d_y1 [expr {$right + 4.2}] $ly2
+    stack [expr {$right + 2.4}] [expr {$d_y - 0.6}] [expr {$right + 3.6}] [expr {$d_y + 0.6}] 3 5
+    paint_box metal5 [expr {$right + 2.1}] [expr {$d_y - 1.0}] [expr {$rd_x + 2.0}] [expr {$d_y + 1.0}]
 
     # D on the column: RD's upper head, CD's top bar joined to C1's bottom bar
     lassign [dict get $rd high] hx1 hy1 hx2 hy2

@@ -212,14 +212,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 580 300 0 0 {name=C1D model=cap_mim_m3_1 W=17.
 C {devices/lab_pin.sym} 580 270 0 0 {name=l_c1dt lab=D}
 C {devices/lab_pin.sym} 580 330 0 0 {name=l_c1db lab=RF_OUT}
 T {C1, 4 x 17.5 um square, 2.5 pF series, output match} 640 290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 450 0 0 {name=CD model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 450 0 0 {name=CD model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 420 0 0 {name=l_cdt lab=D}
 C {devices/lab_pin.sym} 400 480 0 0 {name=l_cdb lab=VSS}
-T {CD, 1.59 pF, tunes Ld with the drawn D parasitics} 420 440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=C2 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {CD, 1.48 pF, tunes Ld with the drawn D parasitics} 420 440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=C2 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 570 0 0 {name=l_c2t lab=RF_OUT}
 C {devices/lab_pin.sym} 400 630 0 0 {name=l_c2b lab=VSS}
-T {C2, 0.59 pF shunt, output match} 420 590 0 0 0.25 0.25 {}
+T {C2, 0.66 pF shunt, output match} 420 590 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 300 0 0 {name=RB W=0.35 L=20.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l_rbt lab=X}
 C {devices/lab_pin.sym} 1000 330 0 0 {name=l_rbb lab=VB}
