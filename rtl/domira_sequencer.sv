@@ -44,22 +44,24 @@ module domira_sequencer #(
   );
 
   // Synchroniser, bypass counter and READY
-  // BYPASS is closed from the clear onwards, so the gate network charges
-  // with RB shorted from the moment the bias starts, whatever the delay
-  // between EN and POWER_GOOD.
+  // READY is the only state bit of the outputs and BYPASS is its
+  // complement, so no miscounted clock can leave the pair illegal. BYPASS
+  // is closed from the clear onwards, so the gate network charges with RB
+  // shorted from the moment the bias starts, whatever the delay between EN
+  // and POWER_GOOD.
+  assign BYPASS = ~READY;
+
   always_ff @(posedge gated_clock or negedge clear_n) begin
     if (!clear_n) begin
       enable_sync <= '0;
       count       <= '0;
-      BYPASS      <= 1'b1;
       READY       <= 1'b0;
     end else begin
       enable_sync <= {enable_sync[0], 1'b1};
 
-      if (enable_sync[1] && BYPASS) begin
+      if (enable_sync[1] && !READY) begin
         if (count == COUNT_WIDTH'(BYPASS_CYCLES - 1)) begin
-          BYPASS <= 1'b0;
-          READY  <= 1'b1;
+          READY <= 1'b1;
         end else begin
           count <= count + 1'b1;
         end

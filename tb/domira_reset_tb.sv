@@ -83,8 +83,9 @@ module domira_reset_tb;
 
   // Every output is read every 10 ns from 1 ns on, and the case with EN
   // unknown is read only once EN is known, since the clear is undefined
-  // before it.
+  // before it. BYPASS must be the complement of READY at every read.
   integer unknown_outputs = 0;
+  integer illegal_outputs = 0;
   integer checks          = 0;
 
   task automatic check(input int k, input string name, input logic value);
@@ -92,6 +93,13 @@ module domira_reset_tb;
     if (value === 1'bx || value === 1'bz) begin
       unknown_outputs++;
       $display("reset_tb: start %0d, %s unknown at %0.3f ns", k, name, $realtime);
+    end
+  endtask
+
+  task automatic check_pair(input int k, input logic ready_value, input logic bypass_value);
+    if ((ready_value === 1'b0 || ready_value === 1'b1) && bypass_value === ready_value) begin
+      illegal_outputs++;
+      $display("reset_tb: start %0d, READY = BYPASS = %b at %0.3f ns", k, ready_value, $realtime);
     end
   endtask
 
@@ -108,13 +116,17 @@ module domira_reset_tb;
     while ($realtime < RUN_NS) begin
       check(0, "READY",  start[0].model.READY);
       check(0, "BYPASS", start[0].model.sequencer.BYPASS);
+      check_pair(0, start[0].model.READY, start[0].model.sequencer.BYPASS);
       check(1, "READY",  start[1].model.READY);
       check(1, "BYPASS", start[1].model.sequencer.BYPASS);
+      check_pair(1, start[1].model.READY, start[1].model.sequencer.BYPASS);
       check(2, "READY",  start[2].model.READY);
       check(2, "BYPASS", start[2].model.sequencer.BYPASS);
+      check_pair(2, start[2].model.READY, start[2].model.sequencer.BYPASS);
       if (enable[3] !== 1'bx) begin
         check(3, "READY",  start[3].model.READY);
         check(3, "BYPASS", start[3].model.sequencer.BYPASS);
+        check_pair(3, start[3].model.READY, start[3].model.sequencer.BYPASS);
       end
       for (int k = 0; k < CASES; k++) begin
         check_real(k, "RF_OUT", rf_out[k]);
@@ -125,6 +137,7 @@ module domira_reset_tb;
 
     $display("reset_tb: %0d checks", checks);
     $display("unknown_outputs = %0d", unknown_outputs);
+    $display("illegal_outputs = %0d", illegal_outputs);
 
     // A start that never wakes has not tested its reset, so the run stops.
     for (int k = 0; k < CASES; k++)

@@ -31,7 +31,8 @@ done
 # Each figure must be printed exactly once, so a bench that stopped early
 # can never read as zero.
 status=0
-for pair in domira_sequencer_tb:failures domira_reset_tb:unknown_outputs; do
+for pair in domira_sequencer_tb:failures domira_reset_tb:unknown_outputs \
+            domira_reset_tb:illegal_outputs; do
     top=${pair%%:*}
     figure=${pair#*:}
     lines=$(grep -cE "^$figure = [0-9]+$" "$work/$top.log" || true)
