@@ -384,11 +384,69 @@ C {devices/lab_pin.sym} 1780 -150 0 0 {name=l77 lab=EN}
 C {devices/lab_pin.sym} 1820 -150 0 1 {name=l78 lab=VSS}
 T {EN inverter} 1740 -90 0 0 0.2 0.2 {}
 T {Power good} 2000 -780 0 0 0.4 0.4 {}
-T {POWER_GOOD is the NOR of sn and enb. It rises once the loop carries
-current and the start-up has let go, and it is low in power-down,
-so the sequencer is cleared while the supply ramps with EN high.} 1960 -60 0 0 0.25 0.25 {}
+T {POWER_GOOD rises once a copy of the output current lifts ok against
+its weak pull-down, and MPR clears it at once when EN falls. MDN compares
+half the supply with an NMOS threshold, so the logic is released only on a
+supply that runs it at 32 MHz at the slow cold corner.} 1960 -60 0 0 0.25 0.25 {}
 C {devices/opin.sym} -100 -500 0 0 {name=p6 lab=POWER_GOOD}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -500 0 0 {name=MPGA
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -150 0 0 {name=MDN
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -180 0 1 {name=l201 lab=nb}
+C {devices/lab_pin.sym} 2020 -120 0 1 {name=l202 lab=foot}
+C {devices/lab_pin.sym} 1980 -150 0 0 {name=l203 lab=half}
+C {devices/lab_pin.sym} 2020 -150 0 1 {name=l204 lab=VSS}
+T {on above 2 VTN} 1940 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -150 0 0 {name=MDE
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 -180 0 1 {name=l205 lab=foot}
+C {devices/lab_pin.sym} 2220 -120 0 1 {name=l206 lab=VSS}
+C {devices/lab_pin.sym} 2180 -150 0 0 {name=l207 lab=EN}
+C {devices/lab_pin.sym} 2220 -150 0 1 {name=l208 lab=VSS}
+T {divider on with EN, long L} 2140 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=MPS
+L=2
+W=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -430 0 1 {name=l209 lab=VDD}
+C {devices/lab_pin.sym} 2420 -370 0 1 {name=l210 lab=sm}
+C {devices/lab_pin.sym} 2380 -400 0 0 {name=l211 lab=po}
+C {devices/lab_pin.sym} 2420 -400 0 1 {name=l212 lab=VDD}
+T {two output fingers, 25 uA} 2340 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=MCP
 L=0.15
 W=1
 nf=1
@@ -402,12 +460,69 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -530 0 1 {name=l101 lab=VDD}
-C {devices/lab_pin.sym} 2020 -470 0 1 {name=l102 lab=pgm}
-C {devices/lab_pin.sym} 1980 -500 0 0 {name=l103 lab=sn}
-C {devices/lab_pin.sym} 2020 -500 0 1 {name=l104 lab=VDD}
-T {NOR, sn side} 1940 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MPGB
+C {devices/lab_pin.sym} 2620 -430 0 1 {name=l213 lab=sm}
+C {devices/lab_pin.sym} 2620 -370 0 1 {name=l214 lab=ok}
+C {devices/lab_pin.sym} 2580 -400 0 0 {name=l215 lab=nb}
+C {devices/lab_pin.sym} 2620 -400 0 1 {name=l216 lab=VDD}
+T {passes the copy once nb falls} 2540 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -150 0 0 {name=MCN
+L=10
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -180 0 1 {name=l217 lab=ok}
+C {devices/lab_pin.sym} 2420 -120 0 1 {name=l218 lab=foot}
+C {devices/lab_pin.sym} 2380 -150 0 0 {name=l219 lab=half}
+C {devices/lab_pin.sym} 2420 -150 0 1 {name=l220 lab=VSS}
+T {weak pull-down, under 1 uA} 2340 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -150 0 0 {name=MCL
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 -180 0 1 {name=l221 lab=ok}
+C {devices/lab_pin.sym} 2620 -120 0 1 {name=l222 lab=VSS}
+C {devices/lab_pin.sym} 2580 -150 0 0 {name=l223 lab=nb}
+C {devices/lab_pin.sym} 2620 -150 0 1 {name=l224 lab=VSS}
+T {low while the supply is low} 2540 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -150 0 0 {name=MPR
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 -180 0 1 {name=l225 lab=ok}
+C {devices/lab_pin.sym} 2820 -120 0 1 {name=l226 lab=VSS}
+C {devices/lab_pin.sym} 2780 -150 0 0 {name=l227 lab=enb}
+C {devices/lab_pin.sym} 2820 -150 0 1 {name=l228 lab=VSS}
+T {clear on EN low} 2740 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -400 0 0 {name=MIP1
 L=0.15
 W=1
 nf=1
@@ -421,12 +536,50 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -430 0 1 {name=l105 lab=pgm}
-C {devices/lab_pin.sym} 2020 -370 0 1 {name=l106 lab=POWER_GOOD}
-C {devices/lab_pin.sym} 1980 -400 0 0 {name=l107 lab=enb}
-C {devices/lab_pin.sym} 2020 -400 0 1 {name=l108 lab=VDD}
-T {NOR, enb side} 1940 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -150 0 0 {name=MNGA
+C {devices/lab_pin.sym} 3020 -430 0 1 {name=l229 lab=VDD}
+C {devices/lab_pin.sym} 3020 -370 0 1 {name=l230 lab=pgb}
+C {devices/lab_pin.sym} 2980 -400 0 0 {name=l231 lab=ok}
+C {devices/lab_pin.sym} 3020 -400 0 1 {name=l232 lab=VDD}
+T {inverter} 2940 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -150 0 0 {name=MIN1
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 -180 0 1 {name=l233 lab=pgb}
+C {devices/lab_pin.sym} 3020 -120 0 1 {name=l234 lab=VSS}
+C {devices/lab_pin.sym} 2980 -150 0 0 {name=l235 lab=ok}
+C {devices/lab_pin.sym} 3020 -150 0 1 {name=l236 lab=VSS}
+T {long L, off in power-down} 2940 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -400 0 0 {name=MIP2
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 -430 0 1 {name=l237 lab=VDD}
+C {devices/lab_pin.sym} 3220 -370 0 1 {name=l238 lab=POWER_GOOD}
+C {devices/lab_pin.sym} 3180 -400 0 0 {name=l239 lab=pgb}
+C {devices/lab_pin.sym} 3220 -400 0 1 {name=l240 lab=VDD}
+T {long L, off in power-down} 3140 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -150 0 0 {name=MIN2
 L=0.15
 W=0.42
 nf=1
@@ -440,27 +593,38 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -180 0 1 {name=l109 lab=POWER_GOOD}
-C {devices/lab_pin.sym} 2020 -120 0 1 {name=l110 lab=VSS}
-C {devices/lab_pin.sym} 1980 -150 0 0 {name=l111 lab=sn}
-C {devices/lab_pin.sym} 2020 -150 0 1 {name=l112 lab=VSS}
-T {low while starting} 1940 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -150 0 0 {name=MNGB
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
+C {devices/lab_pin.sym} 3220 -180 0 1 {name=l241 lab=POWER_GOOD}
+C {devices/lab_pin.sym} 3220 -120 0 1 {name=l242 lab=VSS}
+C {devices/lab_pin.sym} 3180 -150 0 0 {name=l243 lab=pgb}
+C {devices/lab_pin.sym} 3220 -150 0 1 {name=l244 lab=VSS}
+T {inverter} 3140 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3600 -400 0 0 {name=RNB
+W=0.35
+L=200
+model=res_high_po
 spiceprefix=X
-}
-C {devices/lab_pin.sym} 2220 -180 0 1 {name=l113 lab=POWER_GOOD}
-C {devices/lab_pin.sym} 2220 -120 0 1 {name=l114 lab=VSS}
-C {devices/lab_pin.sym} 2180 -150 0 0 {name=l115 lab=enb}
-C {devices/lab_pin.sym} 2220 -150 0 1 {name=l116 lab=VSS}
-T {low in power-down} 2140 -90 0 0 0.2 0.2 {}
+mult=1}
+C {devices/lab_pin.sym} 3600 -430 0 1 {name=l245 lab=VDD}
+C {devices/lab_pin.sym} 3600 -370 0 1 {name=l246 lab=nb}
+C {devices/lab_pin.sym} 3580 -400 0 0 {name=l247 lab=VSS}
+T {pull-up, 200 kohm, works below any threshold} 3620 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3400 -400 0 0 {name=RDA
+W=0.35
+L=45
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3400 -430 0 1 {name=l248 lab=VDD}
+C {devices/lab_pin.sym} 3400 -370 0 1 {name=l249 lab=half}
+C {devices/lab_pin.sym} 3380 -400 0 0 {name=l250 lab=VSS}
+T {tap at 0.56 of the supply, 44 kohm} 3420 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3400 -150 0 0 {name=RDB
+W=0.35
+L=57
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3400 -180 0 1 {name=l251 lab=half}
+C {devices/lab_pin.sym} 3400 -120 0 1 {name=l252 lab=foot}
+C {devices/lab_pin.sym} 3380 -150 0 0 {name=l253 lab=VSS}
+T {56 kohm, same width as RDA} 3420 -150 0 0 0.2 0.2 {}
