@@ -386,8 +386,10 @@ T {EN inverter} 1740 -90 0 0 0.2 0.2 {}
 T {Power good} 2000 -780 0 0 0.4 0.4 {}
 T {POWER_GOOD rises once a copy of the output current lifts ok against
 its weak pull-down, and MPR clears it at once when EN falls. MDN compares
-half the supply with an NMOS threshold, so the logic is released only on a
-supply that runs it at 32 MHz at the slow cold corner.} 1960 -60 0 0 0.25 0.25 {}
+0.56 of the supply with an NMOS threshold, so the logic is released only
+above 1.33 V at ss_cold (1.21 V at tt), where the kit cells run 32 MHz.
+RNB is a resistor because a PMOS pull-up is weaker than MDN below its own
+threshold and would let nb fall on a low supply.} 1960 -60 0 0 0.25 0.25 {}
 C {devices/opin.sym} -100 -500 0 0 {name=p6 lab=POWER_GOOD}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -150 0 0 {name=MDN
 L=0.5
