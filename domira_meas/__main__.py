@@ -16,6 +16,7 @@ KINDS = {
     "compression": ["compression.cfg", "compression.dat"],
     "settle":      ["settle.cfg", "settle.dat"],
     "spur":        ["spur.cfg", "spur.dat"],
+    "startup":     ["startup.cfg", "startup.dat"],
 }
 
 USAGE = ("usage: python3 -m domira_meas KIND [FILE ...], KIND one of "

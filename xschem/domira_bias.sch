@@ -630,3 +630,22 @@ C {devices/lab_pin.sym} 3400 -180 0 1 {name=l251 lab=half}
 C {devices/lab_pin.sym} 3400 -120 0 1 {name=l252 lab=foot}
 C {devices/lab_pin.sym} 3380 -150 0 0 {name=l253 lab=VSS}
 T {56 kohm, same width as RDA} 3420 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -650 0 0 {name=MKC
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -680 0 1 {name=l301 lab=VDD}
+C {devices/lab_pin.sym} 1820 -620 0 1 {name=l302 lab=ICAS}
+C {devices/lab_pin.sym} 1780 -650 0 0 {name=l303 lab=sn}
+C {devices/lab_pin.sym} 1820 -650 0 1 {name=l304 lab=VSS}
+T {lifts ICAS while starting} 1740 -590 0 0 0.2 0.2 {}

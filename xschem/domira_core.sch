@@ -78,19 +78,19 @@ C {devices/lab_pin.sym} 880 -250 0 0 {name=l35 lab=EN}
 C {devices/lab_pin.sym} 920 -220 0 1 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} 920 -250 0 1 {name=l37 lab=VSS}
 T {EN inverter} 960 -310 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -350 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -350 0 0 {name=M6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -380 0 1 {name=l38 lab=VB}
 C {devices/lab_pin.sym} 1080 -350 0 0 {name=l39 lab=ENB}
 C {devices/lab_pin.sym} 1120 -320 0 1 {name=l40 lab=VSS}
 C {devices/lab_pin.sym} 1120 -350 0 1 {name=l41 lab=VSS}
 T {VB off} 1160 -370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -250 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -250 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -280 0 1 {name=l42 lab=VCAS}
 C {devices/lab_pin.sym} 1080 -250 0 0 {name=l43 lab=ENB}
 C {devices/lab_pin.sym} 1120 -220 0 1 {name=l44 lab=VSS}
 C {devices/lab_pin.sym} 1120 -250 0 1 {name=l45 lab=VSS}
 T {VCAS off} 1160 -270 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=M16 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -330 0 1 {name=l70 lab=X}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l71 lab=ENB}
 C {devices/lab_pin.sym} 1320 -270 0 1 {name=l72 lab=VSS}
@@ -107,23 +107,23 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l51 lab=BYPASS}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l52 lab=VSS}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l53 lab=VSS}
 T {BYPASS inverter} 960 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=M12 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=M12 L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=l54 lab=VB}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l55 lab=BYPASS}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l56 lab=X}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=l57 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 50 0 0 {name=M13 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 50 0 0 {name=M13 L=0.15 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 80 0 1 {name=l58 lab=X}
 C {devices/lab_pin.sym} 1280 50 0 0 {name=l59 lab=BYPASSB}
 C {devices/lab_pin.sym} 1320 20 0 1 {name=l60 lab=VB}
 C {devices/lab_pin.sym} 1320 50 0 1 {name=l61 lab=VDD}
 T {bypass gate, X follows VB within 20 ns} 1360 -90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 -100 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1550 -100 0 0 {name=M14 L=0.15 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1570 -130 0 1 {name=l62 lab=X}
 C {devices/lab_pin.sym} 1530 -100 0 0 {name=l63 lab=BYPASSB}
 C {devices/lab_pin.sym} 1570 -70 0 1 {name=l64 lab=X}
 C {devices/lab_pin.sym} 1570 -100 0 1 {name=l65 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 50 0 0 {name=M15 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 50 0 0 {name=M15 L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1570 80 0 1 {name=l66 lab=X}
 C {devices/lab_pin.sym} 1530 50 0 0 {name=l67 lab=BYPASS}
 C {devices/lab_pin.sym} 1570 20 0 1 {name=l68 lab=X}
