@@ -14,12 +14,18 @@ domira wake-up and re-enable from EN with the sequencer acting
 .param held         = 2u
 .param low_time     = 100n
 
-* EN rises from cold at enable_at and is held, falls for low_time, rises,
-* falls again shortly after READY for low_time and rises for the last time.
-* d_cosim runs once in a process, so the cold wake-up and the re-enable
-* share one transient.
+* EN rises from cold at enable_at and is held, falls for low_time, rises
+* and drops for drop_time inside the bypass interval, rises and is held,
+* falls for low_time, rises, falls again shortly after READY for low_time
+* and rises for the last time. The 25 ns drop shows that the discharge
+* switches empty VB and X before the next wake-up. d_cosim runs once in a
+* process, so all edges share one transient.
 .param enable_at    = 200n
-.param rearm_at     = {enable_at + held + low_time}
+.param drop_time    = 25n
+.param again_at     = {enable_at + held + low_time}
+.param drop_at      = {again_at + 300n}
+.param after_drop   = {drop_at + drop_time}
+.param rearm_at     = {after_drop + held + low_time}
 .param disable_at   = {rearm_at + 800n}
 .param reenable_at  = {disable_at + low_time}
 .param stop_time    = {reenable_at + held}
@@ -30,6 +36,7 @@ domira wake-up and re-enable from EN with the sequencer acting
 .csparam stop_time_s    = {stop_time}
 .csparam disable_at_s   = {disable_at}
 .csparam ready_from_s   = {disable_at - 300n}
+.csparam drop_end_s     = {after_drop}
 
 * ------------------------------------------------------------------
 * Supply, enable and clock
@@ -39,6 +46,10 @@ vsupply supply 0 {vdd}
 
 venable enable_source 0 pwl(0 0 {enable_at} 0 {enable_at + edge} {vdd}
 +                           {enable_at + held} {vdd} {enable_at + held + edge} 0
++                           {again_at} 0 {again_at + edge} {vdd}
++                           {drop_at} {vdd} {drop_at + edge} 0
++                           {after_drop} 0 {after_drop + edge} {vdd}
++                           {after_drop + held} {vdd} {after_drop + held + edge} 0
 +                           {rearm_at} 0 {rearm_at + edge} {vdd}
 +                           {disable_at} {vdd} {disable_at + edge} 0
 +                           {reenable_at} 0 {reenable_at + edge} {vdd})
@@ -80,6 +91,14 @@ let vb_minus_x_mv = vb_minus_x_at_ready*1e3
 print ready_ns
 print vb_minus_x_mv
 
+* VB and X at the end of the short drop
+meas tran vb_after_drop find v(xdut.xanalog.vb) at=$&drop_end_s
+meas tran x_after_drop find v(xdut.xanalog.x) at=$&drop_end_s
+let vb_after_drop_mv = vb_after_drop*1e3
+let x_after_drop_mv = x_after_drop*1e3
+print vb_after_drop_mv
+print x_after_drop_mv
+
 * EN must fall within 300 ns after READY, or the measure fails
 meas tran rearm_ready when v(ready)=$&half_supply rise=1 from=$&ready_from_s to=$&disable_at_s
 let disable_after_ready_ns = (disable_at_s - rearm_ready)*1e9
@@ -90,7 +109,8 @@ echo "vdd_v $&vdd_v" > settle.cfg
 echo "clock_period_s $&clock_period_s" >> settle.cfg
 echo "tolerance 0.02" >> settle.cfg
 echo "final_window_s $&final_window_s" >> settle.cfg
-echo "enable_edges 3" >> settle.cfg
+echo "enable_edges 5" >> settle.cfg
+echo "held_s 1.5e-6" >> settle.cfg
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(en) isupply

@@ -8,11 +8,12 @@ from domira_meas import MeasurementError
 from domira_meas.readers import read_config, read_wrdata, require
 
 CONFIG_KEYS       = ("vdd_v", "clock_period_s", "tolerance", "final_window_s", "enable_edges")
+OPTIONAL_KEYS     = ("held_s",)
 POINTS_PER_PERIOD = 32
 
 
 def read_setup(path):
-    setup = read_config(path, CONFIG_KEYS)
+    setup = read_config(path, CONFIG_KEYS, OPTIONAL_KEYS)
     require(setup["vdd_v"] > 0, path, "vdd_v must be positive")
     require(setup["clock_period_s"] > 0, path, "clock_period_s must be positive")
     require(0 < setup["tolerance"] < 1, path, "tolerance must lie between 0 and 1")
@@ -21,6 +22,9 @@ def read_setup(path):
     require(setup["enable_edges"] >= 2 and setup["enable_edges"] == int(setup["enable_edges"]),
             path, "enable_edges must be a whole number of at least 2")
     setup["enable_edges"] = int(setup["enable_edges"])
+    setup.setdefault("held_s", np.inf)
+    require(setup["held_s"] > setup["final_window_s"], path,
+            "held_s must be longer than final_window_s")
     return setup
 
 
@@ -104,21 +108,30 @@ def measure(config_path, data_path):
     charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
 
     # The first edge is the cold wake-up and the last one the re-enable. An edge between
-    # them is cut short on purpose (EN falls just after READY), so it gives a peak only.
+    # them is cut short on purpose (EN falls just after READY, or a short drop follows),
+    # so it gives a peak only, unless its span lasts held_s, when it is settled as well.
     cold, cold_final = settling(charge, time, *spans[0], setup, "cold wake-up", data_path)
     again, again_final = settling(charge, time, *spans[-1], setup, "re-enable", data_path)
     if abs(again_final - cold_final) > setup["tolerance"] * cold_final:
         raise MeasurementError(f"{data_path}: the re-enable settles at {again_final * 1e3:.4g} mA "
                                f"and the cold wake-up at {cold_final * 1e3:.4g} mA, further apart "
                                "than the tolerance")
+    middle = []
+    for number, (rise, end) in enumerate(spans[1:-1], start=2):
+        if end - rise >= setup["held_s"]:
+            settled, final = settling(charge, time, rise, end, setup, f"edge {number}", data_path)
+            middle.append((number, settled))
 
     peaks = [np.max(current[(time >= rise) & (time <= end)], initial=-np.inf)
              for rise, end in spans]
 
-    results = [("settle_us", max(cold, again) * 1e6),
+    worst = max([cold, again] + [settled for _, settled in middle])
+    results = [("settle_us", worst * 1e6),
                ("settle_cold_us", cold * 1e6),
-               ("settle_reenable_us", again * 1e6),
-               ("supply_power_mw", setup["vdd_v"] * cold_final * 1e3),
-               ("final_ma", cold_final * 1e3)]
+               ("settle_reenable_us", again * 1e6)]
+    results += [(f"settle_edge{number}_us", settled * 1e6) for number, settled in middle]
+    results += [("supply_power_mw", setup["vdd_v"] * cold_final * 1e3),
+                ("final_ma", cold_final * 1e3)]
     results += [(f"peak_edge{number}_ma", peak * 1e3) for number, peak in enumerate(peaks, start=1)]
+    results += [("peak_ratio", max(peaks) / cold_final)]
     return results

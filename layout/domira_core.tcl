@@ -189,20 +189,28 @@ set ring_top [expr {$upper_y + 1.2}]
 
 # name, device, generator settings, strip nets, gate net
 set small_plan {
-    M8  pfet {w 1    l 0.15 nf 1} {VDD ENB}      EN
-    M10 pfet {w 1    l 0.15 nf 1} {VDD BYPASSB}  BYPASS
-    M13 pfet {w 8    l 0.15 nf 1} {VB X}         BYPASSB
-    M15 pfet {w 4    l 0.15 nf 1} {X X}          BYPASS
-    T1  tap  {} {} {}
-    M9  nfet {w 0.5  l 0.15 nf 1} {VSS ENB}      EN
-    M11 nfet {w 0.5  l 0.15 nf 1} {VSS BYPASSB}  BYPASS
-    M6  nfet {w 1    l 0.15 nf 1} {VSS VB}       ENB
-    M7  nfet {w 1    l 0.15 nf 1} {VSS VCAS}     ENB
-    M16 nfet {w 1    l 0.15 nf 1} {VSS X}        ENB
-    M12 nfet {w 4    l 0.15 nf 1} {X VB}         BYPASS
-    M14 nfet {w 2    l 0.15 nf 1} {X X}          BYPASSB
-    T2  tap  {} {} {}
-    M5  nfet {w 4.26 l 0.25 nf 2} {CGEN - CGEN}  ICAS
+    M8   pfet {w 1    l 0.15 nf 1} {VDD ENB}      EN
+    M10  pfet {w 1    l 1    nf 1} {VDD BYPASSB}  BYPASS
+    M13  pfet {w 8    l 0.15 nf 1} {VB X}         BYPASSB
+    M13B pfet {w 8    l 0.15 nf 1} {VB X}         BYPASSB
+    M13C pfet {w 8    l 0.15 nf 1} {VB X}         BYPASSB
+    M15  pfet {w 4    l 0.15 nf 1} {X X}          BYPASS
+    M15B pfet {w 4    l 0.15 nf 1} {X X}          BYPASS
+    M15C pfet {w 4    l 0.15 nf 1} {X X}          BYPASS
+    T1   tap  {} {} {}
+    M9   nfet {w 0.5  l 0.15 nf 1} {VSS ENB}      EN
+    M11  nfet {w 0.5  l 0.15 nf 1} {VSS BYPASSB}  BYPASS
+    M6   nfet {w 4    l 0.15 nf 1} {VSS VB}       ENB
+    M7   nfet {w 2    l 0.15 nf 1} {VSS VCAS}     ENB
+    M16  nfet {w 4    l 0.15 nf 1} {VSS X}        ENB
+    M12  nfet {w 4    l 0.15 nf 1} {X VB}         BYPASS
+    M12B nfet {w 4    l 0.15 nf 1} {X VB}         BYPASS
+    M12C nfet {w 4    l 0.15 nf 1} {X VB}         BYPASS
+    M14  nfet {w 2    l 0.15 nf 1} {X X}          BYPASSB
+    M14B nfet {w 2    l 0.15 nf 1} {X X}          BYPASSB
+    M14C nfet {w 2    l 0.15 nf 1} {X X}          BYPASSB
+    T2   tap  {} {} {}
+    M5   nfet {w 4.26 l 0.25 nf 2} {CGEN - CGEN}  ICAS
 }
 
 # Well and substrate taps stand in the row, so that every device is

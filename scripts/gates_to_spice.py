@@ -14,6 +14,12 @@ SUBCKT_PORTS = ["VDD", "VSS", "CLK", "EN", "POWER_GOOD", "BYPASS", "READY"]
 SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 SUPPLY_NETS = {"VDD", "VSS"}
 
+# The clock gate's supply runs through a 0 V source, so that the powerdown
+# bench can give the gate's share of the current apart from the rest.
+SENSED_INSTANCE = "clock_gate"
+SENSED_SUPPLY   = "clock_gate_vdd"
+SENSE_SOURCE    = "vclock_gate_supply"
+
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)"
 PIN_PATTERN = re.compile(r"\.\s*([A-Za-z_][A-Za-z0-9_]*)\s*\(\s*(" + IDENTIFIER + r")?\s*\)")
 
@@ -205,7 +211,7 @@ def translate(verilog_text, kit, source="netlist"):
         else:
             aliases[left] = right
 
-    names = Names(SUBCKT_PORTS)
+    names = Names(SUBCKT_PORTS + [SENSED_SUPPLY])
     for port in SUBCKT_PORTS:
         names.spice[port] = port
 
@@ -232,7 +238,10 @@ def translate(verilog_text, kit, source="netlist"):
                 if net is not None and resolve(aliases, net) != SUPPLY_PINS[pin]:
                     raise NetlistError(f"supply pin {pin} of {instance['name']} is on {net}, "
                                        f"not {SUPPLY_PINS[pin]}")
-                nodes.append(SUPPLY_PINS[pin])
+                if SUPPLY_PINS[pin] == "VDD" and instance["name"] == SENSED_INSTANCE:
+                    nodes.append(SENSED_SUPPLY)
+                else:
+                    nodes.append(SUPPLY_PINS[pin])
             elif net is None:
                 nodes.append(names.get(f"open_{instance['name']}_{pin}"))
             else:
@@ -267,6 +276,9 @@ def render(lines, omitted, used_files, source):
         out.append("* Left out because the kit netlist gives them no devices:")
         for cell in sorted(omitted):
             out.append(f"* {cell:36s} {omitted[cell]:4d}")
+        out.append("")
+    if any(SENSED_SUPPLY in nodes for _, nodes, _ in lines):
+        out.append(f"{SENSE_SOURCE} VDD {SENSED_SUPPLY} 0")
         out.append("")
     name_width = max(len(name) for name, _, _ in lines)
     for name, nodes, cell in lines:

@@ -42,13 +42,20 @@ def instance_lines(spice):
 
 def test_kit_pin_order(kit, netlist):
     lines = instance_lines(gates_to_spice.translate(netlist, kit))
-    assert lines["xclock_gate"] == ["CLK", "clock_enable", "VSS", "VSS", "VDD", "VDD",
-                                    "gated_clock", "sky130_fd_sc_hd__dlclkp_1"]
+    assert lines["xclock_gate"] == ["CLK", "clock_enable", "VSS", "VSS", "clock_gate_vdd",
+                                    "clock_gate_vdd", "gated_clock", "sky130_fd_sc_hd__dlclkp_1"]
     assert lines["x_14_"] == ["EN", "POWER_GOOD", "VSS", "VSS", "VDD", "VDD", "clear_n",
                               "sky130_fd_sc_hd__and2_1"]
     assert lines["xcount_0___DFFE_PN0P_"] == ["gated_clock", "READY", "clear_n", "VSS", "VSS",
                                              "VDD", "VDD", "count_0_",
                                              "sky130_fd_sc_hd__dfrtp_1"]
+
+
+def test_clock_gate_supply_is_sensed(kit, netlist):
+    spice = gates_to_spice.translate(netlist, kit)
+    assert "vclock_gate_supply VDD clock_gate_vdd 0" in spice.splitlines()
+    others = [nodes for name, nodes in instance_lines(spice).items() if name != "xclock_gate"]
+    assert all("clock_gate_vdd" not in nodes for nodes in others)
 
 
 def test_subcircuit_ports(kit, netlist):

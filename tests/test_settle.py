@@ -92,7 +92,7 @@ def test_two_edges(tmp_path, writers, run_meas):
     assert result.returncode == 0, result.stderr
     values = result.figures
     assert list(values) == ["settle_us", "settle_cold_us", "settle_reenable_us", "supply_power_mw",
-                            "final_ma", "peak_edge1_ma", "peak_edge2_ma"]
+                            "final_ma", "peak_edge1_ma", "peak_edge2_ma", "peak_ratio"]
     cold = rise_time(TAU, LEVEL, LEVEL) * 1e6
     again = rise_time(100e-9, OVERSHOOT * LEVEL, LEVEL) * 1e6
     assert values["settle_cold_us"] == pytest.approx(cold, abs=0.002)
@@ -102,6 +102,7 @@ def test_two_edges(tmp_path, writers, run_meas):
     assert values["final_ma"] == pytest.approx(LEVEL * 1e3, rel=1e-4)
     assert values["peak_edge1_ma"] == pytest.approx(LEVEL * 1e3, rel=1e-3)
     assert values["peak_edge2_ma"] == pytest.approx((1 + OVERSHOOT) * LEVEL * 1e3, rel=1e-3)
+    assert values["peak_ratio"] == pytest.approx(1 + OVERSHOOT, rel=1e-3)
 
 
 @pytest.mark.parametrize("cold_tau, again_tau, worst", [
@@ -172,6 +173,20 @@ def test_middle_edge_gives_peak_only(tmp_path, writers):
     assert values["settle_reenable_us"] == pytest.approx(
         rise_time(100e-9, OVERSHOOT * LEVEL, LEVEL) * 1e6, abs=0.002)
     assert values["settle_us"] == pytest.approx(rise_time(TAU, LEVEL, LEVEL) * 1e6, abs=0.002)
+
+
+def test_held_middle_edge_is_settled(tmp_path, writers):
+    # a span that lasts held_s is settled too, and its slow rise sets settle_us
+    edges = (T_EN, T_OFF, T_AGAIN, T_AGAIN + 1.6e-6, T_AGAIN + 1.7e-6)
+    end = T_AGAIN + 1.7e-6 + 2.0e-6
+    time = time_axis(end)
+    current = (rise(time, T_EN, T_OFF) + rise(time, T_AGAIN, T_AGAIN + 1.6e-6, tau=180e-9)
+               + rise(time, T_AGAIN + 1.7e-6, np.inf))
+    values = dict(measure(*write_run(tmp_path, writers, time, enable(time, edges), current,
+                                     dict(SETUP, enable_edges=3, held_s=1.5e-6))))
+    assert values["settle_edge2_us"] == pytest.approx(rise_time(180e-9, LEVEL, LEVEL) * 1e6, abs=0.01)
+    assert values["settle_us"] == pytest.approx(values["settle_edge2_us"], abs=1e-9)
+    assert values["settle_cold_us"] == pytest.approx(rise_time(TAU, LEVEL, LEVEL) * 1e6, abs=0.002)
 
 
 def test_repeated_last_time(tmp_path, writers):

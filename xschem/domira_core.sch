@@ -83,20 +83,20 @@ C {devices/lab_pin.sym} 1120 -380 0 1 {name=l38 lab=VB}
 C {devices/lab_pin.sym} 1080 -350 0 0 {name=l39 lab=ENB}
 C {devices/lab_pin.sym} 1120 -320 0 1 {name=l40 lab=VSS}
 C {devices/lab_pin.sym} 1120 -350 0 1 {name=l41 lab=VSS}
-T {VB off} 1160 -370 0 0 0.25 0.25 {}
+T {VB off, empties CVB within a 25 ns EN drop} 1160 -370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -250 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -280 0 1 {name=l42 lab=VCAS}
 C {devices/lab_pin.sym} 1080 -250 0 0 {name=l43 lab=ENB}
 C {devices/lab_pin.sym} 1120 -220 0 1 {name=l44 lab=VSS}
 C {devices/lab_pin.sym} 1120 -250 0 1 {name=l45 lab=VSS}
-T {VCAS off} 1160 -270 0 0 0.25 0.25 {}
+T {VCAS off, empties CVC within a 25 ns EN drop} 1160 -270 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=M16 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -330 0 1 {name=l70 lab=X}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l71 lab=ENB}
 C {devices/lab_pin.sym} 1320 -270 0 1 {name=l72 lab=VSS}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l73 lab=VSS}
-T {X off, so a re-enable starts from zero like a cold one} 1360 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {X off, empties CB within a 25 ns EN drop, so a re-enable starts from zero} 1360 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=M10 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -70 0 1 {name=l46 lab=BYPASSB}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l47 lab=BYPASS}
 C {devices/lab_pin.sym} 920 -130 0 1 {name=l48 lab=VDD}
@@ -106,26 +106,178 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=l50 lab=BYPASSB}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l51 lab=BYPASS}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l52 lab=VSS}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l53 lab=VSS}
-T {BYPASS inverter} 960 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=M12 L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {BYPASS inverter, L = 1 um cuts the leak with BYPASS held high} 960 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=M12 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=l54 lab=VB}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l55 lab=BYPASS}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l56 lab=X}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=l57 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 50 0 0 {name=M13 L=0.15 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 50 0 0 {name=M13 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 80 0 1 {name=l58 lab=X}
 C {devices/lab_pin.sym} 1280 50 0 0 {name=l59 lab=BYPASSB}
 C {devices/lab_pin.sym} 1320 20 0 1 {name=l60 lab=VB}
 C {devices/lab_pin.sym} 1320 50 0 1 {name=l61 lab=VDD}
-T {bypass gate, X follows VB within 20 ns} 1360 -90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 -100 0 0 {name=M14 L=0.15 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {bypass gate, three copies so it conducts at mid-rail with slow cold PMOS} 1360 -90 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1550 -100 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1570 -130 0 1 {name=l62 lab=X}
 C {devices/lab_pin.sym} 1530 -100 0 0 {name=l63 lab=BYPASSB}
 C {devices/lab_pin.sym} 1570 -70 0 1 {name=l64 lab=X}
 C {devices/lab_pin.sym} 1570 -100 0 1 {name=l65 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 50 0 0 {name=M15 L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 50 0 0 {name=M15 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1570 80 0 1 {name=l66 lab=X}
 C {devices/lab_pin.sym} 1530 50 0 0 {name=l67 lab=BYPASS}
 C {devices/lab_pin.sym} 1570 20 0 1 {name=l68 lab=X}
 C {devices/lab_pin.sym} 1570 50 0 1 {name=l69 lab=VDD}
-T {half-size dummies on X take back the injected charge} 1610 -90 0 0 0.25 0.25 {}
+T {half-size dummies on X take back the injected charge, three copies} 1610 -90 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 250 0 0 {name=M12B
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 220 0 1 {name=l401 lab=VB}
+C {devices/lab_pin.sym} 1320 280 0 1 {name=l402 lab=X}
+C {devices/lab_pin.sym} 1280 250 0 0 {name=l403 lab=BYPASS}
+C {devices/lab_pin.sym} 1320 250 0 1 {name=l404 lab=VSS}
+T {bypass gate, repeated} 1240 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=M13B
+L=0.15
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 370 0 1 {name=l405 lab=VB}
+C {devices/lab_pin.sym} 1320 430 0 1 {name=l406 lab=X}
+C {devices/lab_pin.sym} 1280 400 0 0 {name=l407 lab=BYPASSB}
+C {devices/lab_pin.sym} 1320 400 0 1 {name=l408 lab=VDD}
+T {bypass gate, repeated} 1240 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 250 0 0 {name=M14B
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 220 0 1 {name=l409 lab=X}
+C {devices/lab_pin.sym} 1820 280 0 1 {name=l410 lab=X}
+C {devices/lab_pin.sym} 1780 250 0 0 {name=l411 lab=BYPASSB}
+C {devices/lab_pin.sym} 1820 250 0 1 {name=l412 lab=VSS}
+T {dummy, repeated} 1740 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=M15B
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 370 0 1 {name=l413 lab=X}
+C {devices/lab_pin.sym} 1820 430 0 1 {name=l414 lab=X}
+C {devices/lab_pin.sym} 1780 400 0 0 {name=l415 lab=BYPASS}
+C {devices/lab_pin.sym} 1820 400 0 1 {name=l416 lab=VDD}
+T {dummy, repeated} 1740 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1550 250 0 0 {name=M12C
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1570 220 0 1 {name=l417 lab=VB}
+C {devices/lab_pin.sym} 1570 280 0 1 {name=l418 lab=X}
+C {devices/lab_pin.sym} 1530 250 0 0 {name=l419 lab=BYPASS}
+C {devices/lab_pin.sym} 1570 250 0 1 {name=l420 lab=VSS}
+T {bypass gate, repeated} 1490 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 400 0 0 {name=M13C
+L=0.15
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1570 370 0 1 {name=l421 lab=VB}
+C {devices/lab_pin.sym} 1570 430 0 1 {name=l422 lab=X}
+C {devices/lab_pin.sym} 1530 400 0 0 {name=l423 lab=BYPASSB}
+C {devices/lab_pin.sym} 1570 400 0 1 {name=l424 lab=VDD}
+T {bypass gate, repeated} 1490 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2050 250 0 0 {name=M14C
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2070 220 0 1 {name=l425 lab=X}
+C {devices/lab_pin.sym} 2070 280 0 1 {name=l426 lab=X}
+C {devices/lab_pin.sym} 2030 250 0 0 {name=l427 lab=BYPASSB}
+C {devices/lab_pin.sym} 2070 250 0 1 {name=l428 lab=VSS}
+T {dummy, repeated} 1990 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2050 400 0 0 {name=M15C
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2070 370 0 1 {name=l429 lab=X}
+C {devices/lab_pin.sym} 2070 430 0 1 {name=l430 lab=X}
+C {devices/lab_pin.sym} 2030 400 0 0 {name=l431 lab=BYPASS}
+C {devices/lab_pin.sym} 2070 400 0 1 {name=l432 lab=VDD}
+T {dummy, repeated} 1990 460 0 0 0.2 0.2 {}
