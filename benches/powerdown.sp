@@ -49,15 +49,33 @@ xdut supply 0 rf_in rf_out en clk ready domira
 * Run and measures
 * ------------------------------------------------------------------
 
-.control
-save i(vsupply) @m.xdut.xanalog.xbias.xmsup.msky130_fd_pr__pfet_01v8[id]
+.save i(vsupply) @m.xdut.xanalog.xbias.xmsup.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xanalog.xbias.xminj.msky130_fd_pr__nfet_01v8[id]
++ i(v.xdut.vanalog_supply) i(v.xdut.vclock_pin_supply) i(v.xdut.xsequencer.vclock_gate_supply)
+
+.control
 tran 1n $&window_stop_s 0 2n
 
 let isupply = -i(vsupply)
 meas tran idd avg isupply from=$&window_start_s to=$&window_stop_s
 let idd_ua = idd * 1e6
 echo "idd_ua = $&idd_ua"
+
+* shares: amplifier, CLK pin buffer, clock gate and the rest of the logic
+let ianalog = i(v.xdut.vanalog_supply)
+let iclock_pin = i(v.xdut.vclock_pin_supply)
+let iclock_gate = i(v.xdut.xsequencer.vclock_gate_supply)
+meas tran analog avg ianalog from=$&window_start_s to=$&window_stop_s
+meas tran clock_pin avg iclock_pin from=$&window_start_s to=$&window_stop_s
+meas tran clock_gate avg iclock_gate from=$&window_start_s to=$&window_stop_s
+let analog_ua = analog * 1e6
+let clock_pin_ua = clock_pin * 1e6
+let clock_gate_ua = clock_gate * 1e6
+let logic_ua = idd_ua - analog_ua - clock_pin_ua - clock_gate_ua
+echo "analog_ua = $&analog_ua"
+echo "clock_pin_ua = $&clock_pin_ua"
+echo "clock_gate_ua = $&clock_gate_ua"
+echo "logic_ua = $&logic_ua"
 
 * start-up branch of the bias, pull-up and injector
 let ipullup = abs(@m.xdut.xanalog.xbias.xmsup.msky130_fd_pr__pfet_01v8[id])

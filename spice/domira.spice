@@ -19,14 +19,18 @@
 * Amplifier
 * ------------------------------------------------------------------
 
-xanalog VDD VSS RF_IN RF_OUT EN BYPASS power_good domira_analog
+* The amplifier and the clock pin buffer draw through 0 V sources, so the
+* powerdown bench can give their shares of the supply current.
+vanalog_supply VDD analog_vdd 0
+xanalog analog_vdd VSS RF_IN RF_OUT EN BYPASS power_good domira_analog
 
 * ------------------------------------------------------------------
 * Sequencer pins
 * ------------------------------------------------------------------
 
 * pin buffers
-xclock_buffer      CLK        VSS VSS VDD VDD clock_buffered      sky130_fd_sc_hd__clkbuf_1
+vclock_pin_supply  VDD clock_pin_vdd 0
+xclock_buffer      CLK        VSS VSS clock_pin_vdd clock_pin_vdd clock_buffered sky130_fd_sc_hd__clkbuf_1
 xenable_buffer     EN         VSS VSS VDD VDD enable_buffered     sky130_fd_sc_hd__buf_1
 xpower_good_buffer power_good VSS VSS VDD VDD power_good_buffered sky130_fd_sc_hd__buf_1
 

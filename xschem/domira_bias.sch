@@ -482,7 +482,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2420 -180 0 1 {name=l217 lab=ok}
-C {devices/lab_pin.sym} 2420 -120 0 1 {name=l218 lab=foot}
+C {devices/lab_pin.sym} 2420 -120 0 1 {name=l218 lab=VSS}
 C {devices/lab_pin.sym} 2380 -150 0 0 {name=l219 lab=half}
 C {devices/lab_pin.sym} 2420 -150 0 1 {name=l220 lab=VSS}
 T {weak pull-down, under 1 uA} 2340 -90 0 0 0.2 0.2 {}
