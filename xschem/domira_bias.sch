@@ -649,3 +649,6 @@ C {devices/lab_pin.sym} 1820 -620 0 1 {name=l302 lab=ICAS}
 C {devices/lab_pin.sym} 1780 -650 0 0 {name=l303 lab=sn}
 C {devices/lab_pin.sym} 1820 -650 0 1 {name=l304 lab=VSS}
 T {lifts ICAS while starting} 1740 -590 0 0 0.2 0.2 {}
+T {MKC drives ICAS from sn while the start-up runs, so that VCAS leads VB.
+With VCAS late the replica M4 is off, IREF has no path but the VB
+decoupling, and VB overshot to 1.15 V before it settled.} 1700 -760 0 0 0.25 0.25 {}
