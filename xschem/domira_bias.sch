@@ -563,8 +563,8 @@ C {devices/lab_pin.sym} 2980 -150 0 0 {name=l235 lab=ok}
 C {devices/lab_pin.sym} 3020 -150 0 1 {name=l236 lab=VSS}
 T {long L, off in power-down} 2940 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -400 0 0 {name=MIP2
-L=1
-W=0.42
+L=0.5
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -580,7 +580,7 @@ C {devices/lab_pin.sym} 3220 -430 0 1 {name=l237 lab=VDD}
 C {devices/lab_pin.sym} 3220 -370 0 1 {name=l238 lab=POWER_GOOD}
 C {devices/lab_pin.sym} 3180 -400 0 0 {name=l239 lab=pgb}
 C {devices/lab_pin.sym} 3220 -400 0 1 {name=l240 lab=VDD}
-T {long L, off in power-down} 3140 -340 0 0 0.2 0.2 {}
+T {beats RPG at the clear level} 3140 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -150 0 0 {name=MIN2
 L=0.15
 W=0.42
@@ -652,3 +652,16 @@ T {lifts ICAS while starting} 1740 -590 0 0 0.2 0.2 {}
 T {MKC drives ICAS from sn while the start-up runs, so that VCAS leads VB.
 With VCAS late the replica M4 is off, IREF has no path but the VB
 decoupling, and VB overshot to 1.15 V before it settled.} 1700 -760 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 3800 -150 0 0 {name=RPG
+W=0.35
+L=300
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3800 -180 0 1 {name=l501 lab=POWER_GOOD}
+C {devices/lab_pin.sym} 3800 -120 0 1 {name=l502 lab=VSS}
+C {devices/lab_pin.sym} 3780 -150 0 0 {name=l503 lab=VSS}
+T {pull-down, 290 kohm} 3820 -150 0 0 0.2 0.2 {}
+T {RPG holds POWER_GOOD at VSS on a supply under the threshold of
+every device, where the inverters alone leave it floating near half the
+supply (0.55 of VDD at 0.4 to 0.8 V at ss_cold).} 2800 -30 0 0 0.25 0.25 {}
