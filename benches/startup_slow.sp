@@ -50,7 +50,7 @@ xslow vdd_slow 0 rf_in rf_out en_slow clk ready_slow domira
 .save v(vdd_slow) v(ready_slow) v(xslow.bypass) v(xslow.power_good) l.xslow.xanalog.xls.l1#branch
 
 .control
-tran 1n $&stop_time_s 0 2n
+tran 5n $&stop_time_s 0 10n
 
 let drain_slow = l.xslow.xanalog.xls.l1#branch
 meas tran drain_settled avg drain_slow from=$&settled_s to=$&stop_time_s

@@ -239,3 +239,156 @@ which opens 1 us after EN. Once the count started at POWER_GOOD, READY rose 621
 ns after EN at tt and 652 ns at ss_cold, and the bench printed no gain at any
 corner. The guard is now 250 ns, so READY may come up to 750 ns after EN. The
 supply current is still held to 2% by 1 us after EN by the wakeup bench.
+
+14. Dummy fingers of the segmented rows
+=======================================
+
+The rows were redrawn as five segments of 18 fingers each, with a dummy
+finger at each end. Three faults were met on ``signoff run
+signoff/domira_core.toml`` and the sparam bench.
+
+.. table:: Faults met on the dummy fingers
+
+   ===============================================  ===========================================================
+   Fault                                            Fix
+   ===============================================  ===========================================================
+   Dummies with their gate on VSS over S or CAS     Each dummy's gate is tied through a poly jog and li1 to
+   diffusion stayed in LVS, because netgen drops    its own outer strip, so every terminal is on one net
+   only devices with every terminal on one net
+   The kit's generator at L = 0.15 um contacts      The script draws the dummy fingers itself beside an
+   every gate, and the dummy contacts met the G,    18-finger generator device
+   IREF and VCAS bars
+   Dummy diffusion on the cascode node cost 0.17    The cascode row's segments end on their drains
+   dB of S21 at tt
+   ===============================================  ===========================================================
+
+15. Cascode strips opened by their trim
+=======================================
+
+The first trim of M2's strips to their via halves opened every M2 finger in
+LVS (110 devices unmatched), because the generator's source and drain via
+anchors fall on the opposite strips to those assumed. The signs were swapped.
+Trimming M1's strips as well would take the cascode node to 107 fF, but would
+leave half of each source strip on li1 in series with M1's source, so M1 is
+not trimmed.
+
+16. Stacked-gate cascode refused by LVS
+=======================================
+
+M1 and M2 were drawn as stacked gates in one diffusion (source, a 0.15 um
+gate, 0.21 um of shared diffusion, a 0.25 um gate, drain) in a two-pair test
+cell, clean in Magic's DRC at a pitch of 1.78 um for two pairs. Its extraction
+gives each pair its own middle node, so the whole device would hold 72 cascode
+nodes and the replica 18, against one CAS and one MIR in the schematic, which
+LVS cannot match. Drawing it would need the schematic as per-finger stacks and
+the probes of the compression and startup benches moved. M2's strips were
+trimmed instead (note 15), which takes the cascode node from 161.2 to 137.4 fF
+and its coupling to D from 59.3 to 28.6 fF.
+
+17. Gain lost to the longer rows
+================================
+
+At tt the segmented rows gave S21 of 12.65 dB against 12.90 dB and a noise
+figure of 2.23 dB against 2.18 dB (``signoff sim signoff/domira.toml sparam``
+and ``noise``, core extracted, before the passives moved in). Swapping sets
+of extracted capacitors in plain ngspice decks put 0.08 dB on the G to S
+coupling (32.9 to 39.5 fF) and the rest on G to VSS, S to VSS, CAS to VCAS
+and the dummies on S. Removing the middle G strips (+0.02 dB) and combing the
+S and CAS sheets over the gate bars (+0.01 dB) were tried and not kept. The
+loss is within every row's margin.
+
+18. Output match moved by the drawn passives and rows
+=====================================================
+
+Once the passives were drawn inside the core, S22 at ss_hot and ss_cold was
+-8.30 and -8.53 dB, because the extracted capacitance at D and RF_OUT (metal 5
+over CVC, the MIMs' plates to the substrate and to the metal around them)
+pulled the output match down to about 2.3 GHz. A grid search on that
+extraction (scripts/tune_output.py) set C1 to four units of 17.5 um, CD to
+28 um and C2 to 17 um. The segmented rows then took about 18 fF off D and
+halved its coupling to CAS, and on the merged drawing S22 at ss_hot and
+ss_cold was -9.45 and -9.72 dB. The same search on the merged extraction set
+CD to 27 um and C2 to 18 um with C1 unchanged, for a worst S22 of -10.78 dB at
+ff_hot (``signoff sim signoff/domira.toml sparam`` at the four corners). Lg
+and Ls were not retuned, and S11 is at most -25.3 dB.
+
+19. Faults in the first drawing of the passives
+===============================================
+
+.. table:: Faults met while the passives were drawn
+
+   ===============================================  ===========================================================
+   Fault                                            Fix
+   ===============================================  ===========================================================
+   Magic's capm.11 (a MIM within 1.34 um of         The output column moved 1 um away, and C1's RF_OUT metal 3
+   unrelated metal 3) at C1 beside the VSS spine    stops 1.4 um into C2's bar
+   Both ends of RB open in LVS, because 0.26 um     0.4 um stacks
+   stacks were under the via 2 minimum and Magic
+   wrote no cut
+   The sourced layout script stopped on a Tcl       The passives are drawn inside a procedure of their own
+   variable of the core script's (global scope)
+   Metal 5 spacing between D's route and the        D's stack stands 2.4 um off the transistor area's edge
+   VCAS rail of the segmented rows
+   ===============================================  ===========================================================
+
+20. Power-good circuits that failed
+===================================
+
+POWER_GOOD must stay low at any supply until the bias loop carries current
+and the supply is high enough for the kit cells to run 32 MHz at ss_cold. The
+circuits below were tried on the ``startup`` bench at tt and ss_cold before the
+one in the bias (a copy of the output current, qualified by 0.56 of the supply
+against an NMOS threshold, with resistor pull-up and pull-down).
+
+.. table:: Power-good attempts
+
+   ===============================================  ===========================================================
+   Attempt                                          Failure
+   ===============================================  ===========================================================
+   NOR of the start-up sense node and inverted EN   Followed VDD below the start-up's threshold (R28)
+   Long NMOS pull-down with its gate on VDD         Coupled the ramp into the node it held low, which rose
+                                                    with VDD from 0.1 V
+   Series NMOS diode as the supply qualifier        Lost about 0.9 V to body effect, so the trip came near
+                                                    1.8 V at tt
+   NMOS and PMOS threshold stack                    The trip came above 1.8 V at ss_cold, where the PMOS
+                                                    threshold is high
+   PMOS pull-up on the comparator                   Weaker than the NMOS's subthreshold current below its own
+                                                    threshold, so it tripped at 0.76 V at ss_cold
+   PMOS switch at the top of the divider            Dropped 0.5 V at low supply
+   Pull-down returned to the divider's foot         The divider drew 4.3 uA with EN low at ff_hot
+   Inverters alone after the sense node             POWER_GOOD floated near 0.55 of VDD between 0.4 and 0.8 V
+                                                    at ss_cold, fixed by a resistor to VSS
+   ===============================================  ===========================================================
+
+21. Start-up overshoot of VB
+============================
+
+VB reached 1.15 V at cold corners because VCAS lagged, so the replica cascode
+M4 was off and IREF could only charge the VB decoupling. Three attempts were
+made on the ``wakeup`` bench at ss_cold.
+
+.. table:: Overshoot attempts
+
+   =================================================  ============================================================
+   Attempt                                            Result
+   =================================================  ============================================================
+   1. Start-up injector from 3 um to 0.5 um            Worse, VB reached 1.30 V and the current did not settle in
+                                                       the window
+   2. Kick device that drives ICAS while the start-up  No overshoot, settling 0.656 us against 0.781 us
+   runs, so VCAS leads VB                              (schematic)
+   3. Attempt 2 with the bypass gate in three copies   0.448 us on the schematic and 0.465 us with the core
+   and wider discharge switches                        extracted, kept
+   =================================================  ============================================================
+
+22. Three-finger bypass devices
+===============================
+
+The bypass gate and its dummies were first tripled as nf = 3 devices, which
+failed LVS and DRC because the core's script joins only the first gate of a
+small device. Each is now three single-finger copies.
+
+23. Crossings stopped at once
+=============================
+
+The crossings' powerdown bench needs the sequencer's gate-level netlist, which
+``make crossings`` did not build. The target now depends on ``gates``.

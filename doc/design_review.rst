@@ -94,7 +94,115 @@ findings below were each shown with a failing case.
                                                                        least 10.0.
    ====  ==================================================  ========  ===========================================================  ==============================================
 
-3. Open points
+3. Review of the drawn core, the model, the logic and the datasheet
+===================================================================
+
+The landing with the core drawn, the model, the sequencer's bench and flow,
+and the datasheet was reviewed by reading the layout scripts, the extracted
+netlist and the benches, and by runs at the four corners and at crossing
+corners. Each finding below was shown with a failing case. R24 and R25 concern
+the model and stay open.
+
+.. table:: Findings on the drawn core
+
+   ====  ==================================================  ========  ===========================================================  ==============================================
+   No.   Failing case                                        Severity  Fix                                                          Covering test or run
+   ====  ==================================================  ========  ===========================================================  ==============================================
+   R20   The mirror's diffusions had unequal lengths and     serious   Each row is five equal segments of 18 fingers (M1 M1 M3 M1   ``make stress`` at the four corners, table 3
+         stand-off dummies, so the drawn SA and SB moved               M1, and M2 M2 M4 M2 M2 above), each ended by a dummy finger  below.
+         I(M1)/(4 IREF) by 3.2 to 5.2%.                                abutted at the finger pitch.
+   R21   IREF ran through single via cuts 2.1 to 2.9 times   serious   Via arrays on every DC path, sized from its worst current    Table 2 below, from the ``wakeup`` bench at
+         over the kit's rating.                                        at ff_hot, with the rating and the count beside each stack.  ff_hot.
+   R22   M1's gate stacks and the VCAS bars were fed         serious   Arrays of 9 via 1 and 4 via 2 cuts on each of M1's six      ``sparam`` and ``noise`` benches at the four
+         through single cuts (gate resistance near 4.1 ohm,            gate stacks (3.03 ohm in the netlist, arithmetic beside      corners with 3.03 ohm, core extracted. The VCAS
+         VCAS feed near 20 ohm and 65 pH).                             rgate). The VCAS bars are fed from both ends (1.4 ohm and 6  feed is an estimate that no run holds (section
+                                                                       pH), and CVC lands at the row's right end.                   5).
+   R23   The cascode node carried 161 fF of wiring.          moderate  A stacked-gate cascode in one diffusion was drawn and         CAS capacitance of the extraction, 161.2 fF
+                                                                       refused by LVS (design_failures.rst, note 16). M2's strips   before and 137.4 fF after, D to CAS 59.3 and
+                                                                       are trimmed to their via halves instead.                     28.6 fF.
+   R24   The model's wake-up is fitted from a record that    serious   Open.                                                        signoff/pending, model_settle_fit.
+         has not settled.
+   R25   gain_error_db is measured on the fitted stimuli.    moderate  Open.                                                        signoff/pending, model_gain_held_out.
+   R26   Two off PMOS with VDD across them leaked 0.18 uA    moderate  The power-good NOR and its series PMOS are gone, and the     ``powerdown`` bench at ff_hot prints analog_ua,
+         each at ff_hot.                                               bypass inverter's PMOS M10 is 1 um long.                     clock_pin_ua, clock_gate_ua and logic_ua beside
+                                                                                                                                    idd_ua, with a goal of 1 uA.
+   R27   The crossing record predated the power-on clear.    moderate  The crossings are rerun with the wakeup and function         ``make crossings``, doc/crossings_table.rst.
+                                                                       benches, and the table names its commit.
+   R28   POWER_GOOD followed VDD below the start-up's        serious   POWER_GOOD is a copy of the bias loop's output current       ``startup`` bench (100 ns and 10 us ramps) and
+         threshold, so READY rose twice on a supply ramp.              (25 uA) against weak pull-downs, gated by a supply           ``startup_slow`` (100 us) with the gate-level
+                                                                       comparator, cleared by EN low and held at VSS by a resistor  sequencer as kit cells, rows
+                                                                       below every threshold.                                       startup_ready_rises and startup_bypass_end.
+   R29   After a short EN drop VB and X were part-          moderate  A start-up kick device lifts VCAS ahead of VB, so VB rises   ``wakeup`` bench with a 25 ns EN drop inside
+         discharged, VB overshot to 1.15 V and settling                without overshoot. The discharge switches are wider and the  the bypass, goal wakeup_us at most 0.5 us.
+         reached 0.93 to 0.98 us.                                      bypass gate is three copies.
+   R30   The peak supply current after an edge was four      moderate  The overshoot's removal (R29).                               ``wakeup`` bench, stretch row
+         times the settled current.                                                                                                 wakeup_peak_ratio with a goal under 2.
+   R31   POWER_GOOD read good for 8 to 12 ns at each EN      minor     The current-based POWER_GOOD of R28, which falls within 1    ``startup`` and ``wakeup`` benches.
+         rise.                                                         ns of EN.
+   R32   At ss_cold on a 100 us ramp the clear ended at      serious   The supply comparator holds the clear until 0.56 of the      ``startup_slow`` at ss_cold and tt; the
+         1.05 V, where the logic misses clock edges, and               supply passes an NMOS threshold (1.33 V at ss_cold). READY   ``sequencer`` bench's reset test prints
+         BYPASS and READY ended both high.                             is the sequencer's one state bit and BYPASS its complement.  illegal_outputs.
+   ====  ==================================================  ========  ===========================================================  ==============================================
+
+4. Current in the drawn core
+============================
+
+Every DC path of the core was sized from its worst current at ff_hot (1.9 V,
+125 C) against half the kit's ratings at 90 C, which give no figure at 125 C.
+The currents come from the ``wakeup`` bench at ff_hot with a 0 V sense source
+at each of the core's pins, on the schematic core, and the cuts were counted
+in the GDS with KLayout.
+
+.. table:: DC paths of the core
+
+   =======  ========================  ======================================  =====================================  =====================================
+   Path     Worst current (settled,   Cuts                                    Narrowest metal                        Kit rating at 90 C
+            peak after a wake-up)
+   =======  ========================  ======================================  =====================================  =====================================
+   S        5.41 mA, 17.2 mA          200 via 1, 288 via 2, 429 via 3         40 metal 1 strips 0.26 um, metal 4     via 1 0.29 mA, via 2 and 3 0.48 mA
+                                                                              strap 2.0 um                           a cut, metal 4 6.8 mA/um
+   D        5.41 mA, 17.2 mA          200 via 1, 432 via 2                    40 metal 1 strips 0.26 um, metal 3     via 1 0.29 mA, via 2 0.48 mA a cut,
+                                                                              bus 1.8 um                             metal 3 6.8 mA/um
+   CAS      5.41 mA, 17.2 mA          180 via 1 from M1, 180 via 1 to M2      metal 2 sheet 9.6 um a column          via 1 0.29 mA a cut, metal 2
+                                                                                                                     2.8 mA/um
+   VDD      0.2 uA, 0.20 mA           1 via 1 and 1 via 2 a stub              metal 3 track 0.4 um                   via 1 0.29 mA, via 2 0.48 mA a cut,
+                                                                                                                     metal 3 6.8 mA/um
+   VSS      1.51 mA, 2.96 mA          50 via 1 at M3, 624 via 1 along the     metal 2 sheet 9.6 um, ring band        via 1 0.29 mA a cut, metal 1 and 2
+                                      ring band                               metal 1 1.0 um                         2.8 mA/um
+   IREF     1.37 mA, 1.42 mA          50 via 1 at M4's drains                 metal 2 track 1.2 um                   via 1 0.29 mA a cut, metal 2
+                                                                                                                     2.8 mA/um
+   ICAS     0.135 mA, 0.14 mA         2 via 1 at M5's gate stub               metal 2 track 0.4 um                   via 1 0.29 mA a cut, metal 2
+                                                                                                                     2.8 mA/um
+   VCAS     0, 0.47 mA (M7 with EN    31 via 1, 10 via 2, 10 via 3 and 3      metal 1 side strips 0.8 um, metal 5    via 1 0.29 mA, via 2 and 3 0.48 mA
+            low)                      via 4 at each end                       rail and metal 4 strap 5.1 um          a cut, metal 1 2.8 mA/um
+   =======  ========================  ======================================  =====================================  =====================================
+
+The currents were taken before the bypass gate and the discharge switches were
+widened, so the VCAS and VB discharge peaks with EN low are from the smaller
+switches. The drain path's peak after a wake-up is now near 7.5 mA at ff_hot
+(``wakeup`` bench), below the 17.2 mA that the S, D and CAS cuts carry.
+
+The mirror ratio with each extracted finger's drawn SA and SB is printed by
+``make stress`` beside the ratio without them, from a DC operating point with
+the core extracted and the bias as a schematic. The table gives its figures on
+this drawing, from the run at the commit that merged the power-on clear.
+
+.. table:: Mirror ratio I(M1)/(4 IREF) with and without the drawn SA and SB
+
+   =======  =======  =======  =============  ==========  ======
+   Corner   ID       IREF     Without SA/SB  With SA/SB  Change
+            (mA)     (mA)
+   =======  =======  =======  =============  ==========  ======
+   tt       3.973    1.022    0.9716         0.9718      +0.02%
+   ss_hot   3.747    0.962    0.9736         0.9738      +0.02%
+   ss_cold  2.877    0.740    0.9714         0.9715      +0.01%
+   ff_hot   5.405    1.372    0.9851         0.9865      +0.14%
+   =======  =======  =======  =============  ==========  ======
+
+The same script on the previous drawing gave +3.2 to +5.2%, which reproduces
+R20.
+
+5. Open points
 ==============
 
 R3 asked that ID1 / (N IREF) agree with 1 within 2%. On the schematic the
@@ -107,3 +215,10 @@ the eleven crossing corners (``make crossings``), with the drain current read
 in Ls, since RD takes a share of Ld's DC path. No row is affected, since the
 startup and mismatch rows are met on the extracted core. R5 stays open until
 the gate-level run exists.
+
+The VCAS feed between CVC and M2's gate bars is estimated at 1.4 ohm and 6 pH
+in the comments of spice/domira_analog.spice. Both ends of it are inside the
+core, and the capacitance-only extraction leaves it out, so no run holds it.
+The previous feed of about 20 ohm and 65 pH moved K from 10 to 6 and S22 at
+ss_hot by 0.3 dB, so this one is expected to move them by a tenth of that
+(scaled, not run). It is listed in signoff/pending as vcas_feed.

@@ -17,7 +17,10 @@ CONFIG = "crossings/domira_crossings.toml"
 OUT = ROOT / "build" / "crossings"
 TABLE = ROOT / "doc" / "crossings_table.rst"
 PARTIAL = ROOT / "build" / "crossings" / "crossings_table.rst"
-BENCHES = ["sparam", "noise", "compression", "powerdown", "startup", "wakeup", "function"]
+# The startup benches run two macros with the logic as kit cells for 13 us
+# and longer, about 11 minutes a corner, so they are left to the sign-off
+# run at the four corners.
+BENCHES = ["sparam", "noise", "compression", "powerdown", "wakeup", "function"]
 REFERENCE = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}
 CORNER_WORKERS = 4
 
@@ -29,7 +32,6 @@ ROWS = [
     ("p1db_dbm",     "P1dB",     "dBm", "{:.1f}", True),
     ("wakeup_us",    "Settle",   "us",  "{:.2f}", True),
     ("function_db",  "Function", "dB",  "{:.2f}", True),
-    ("startup_ma",   "Startup",  "mA",  "{:.2f}", True),
     ("power_mw",     "Power",    "mW",  "{:.2f}", False),
     ("powerdown_ua", "EN low",   "uA",  "{:.2g}", False),
 ]
@@ -39,12 +41,11 @@ SUPPORT = [
     ("sparam",      "idd_op_ma",     "IDD",       "mA", "{:.2f}"),
     ("sparam",      "k_min",         "K min",     "",   "{:.1f}"),
     ("sparam",      "s22_max_db",    "S22",       "dB", "{:.1f}"),
-    ("startup",     "mirror_ratio",  "Ratio",     "",   "{:.3f}"),
-    ("startup",     "vds1_v",        "VDS1",      "V",  "{:.3f}"),
     ("compression", "gain_small_db", "Gain",      "dB", "{:.2f}"),
     ("compression", "v_xdut_d_swing_v", "D swing", "V", "{:.3f}"),
     ("wakeup",      "ready_ns",      "READY",     "ns", "{:.0f}"),
     ("wakeup",      "vb_minus_x_mv", "VB - X",    "mV", "{:.2f}"),
+    ("wakeup",      "peak_ratio",    "Peak",      "",   "{:.2f}"),
 ]
 
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (\S+) .* at (\S+?)(;|$)")

@@ -68,7 +68,7 @@ WAKEUP = [
     ("final_ma",           "Supply current, settled",                  "mA", "{:.2f}", "printed"),
     ("supply_power_mw",    "Supply power, settled",                    "mW", "{:.2f}", "at most 15 at tt"),
     ("peak_edge1_ma",      "Peak supply current, cold wake-up",        "mA", "{:.1f}", "printed"),
-    ("peak_edge3_ma",      "Peak supply current, re-enable",           "mA", "{:.1f}", "printed"),
+    ("peak_edge5_ma",      "Peak supply current, re-enable",           "mA", "{:.1f}", "printed"),
 ]
 
 BENCHES = """\
