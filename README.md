@@ -45,16 +45,39 @@ corners, and it keeps K above 1 against the drain-to-source coupling of the
 drawn M2. The inductors are lumped models with a Q of 10 at 2.44 GHz, and every
 capacitor is cap_mim_m3_1.
 
-The core (cascode pair, mirror, VCAS diode, bypass gate and switches) is drawn
-in Magic by layout/domira_core.tcl, 62.8 by 43.4 um. M3 lies between the two
-halves of M1 in one row and M4 between those of M2 in the row above, each pair
-on one centroid, with dummy fingers at the row ends and a substrate tap ring.
-M1's gates are contacted at both ends, which gives 2.74 ohm of gate
-resistance, and the drawn source and gate buses add about 6 pH each, which are
-taken out of the lumped Ls and Lg (spice/domira_analog.spice gives both
-estimates). Lg and Ls were tuned once for 50 ohm at tt on the extracted core
-(`make tune`) and frozen at 8.998 nH and 0.463 nH. The picture is
-doc/plots/domira_core_layout.png.
+The sequencer is released by POWER_GOOD from the bias. POWER_GOOD is a copy of
+the bias loop's output current (25 uA) against weak pull-downs, gated by a
+comparator that holds it low until 0.56 of the supply passes an NMOS
+threshold, so the logic is held clear until the loop runs and the supply is
+above the level at which the kit cells count at 32 MHz (1.33 V at ss_cold,
+1.22 V at tt, 1.09 V at ff_hot on a 100 us ramp). It falls within 1 ns of EN.
+READY is the sequencer's one state bit and BYPASS its complement, so the two
+can never agree. While the start-up runs, a kick device drives ICAS, so that
+VCAS leads VB and VB rises without overshoot.
+
+The core is drawn in Magic by layout/domira_core.tcl, with the passives placed
+by layout/domira_core_passives.tcl. It holds the cascode pair, the mirror, the
+VCAS diode, the bypass gate and switches, and the signal-path passives CB, RB,
+CVB, CVC, CD, RD, C1 and C2, in 207.8 by 144.5 um, of which the transistors
+take 67.0 by 44.2 um. M1 and M3 share one row as five segments of 18 fingers
+(M1 M1 M3 M1 M1), and M2 and M4 the row above (M2 M2 M4 M2 M2). Every segment
+is ended by a dummy finger abutted at the finger pitch, so M3 and each part of
+M1 see the same drawn SA and SB (`make stress` prints the mirror ratio with and
+without them). Every DC path has via arrays sized from its current at ff_hot,
+with the rating and the count beside each stack. M1's six gate stacks carry
+arrays of cuts, which gives 3.03 ohm of gate resistance, and the VCAS bars are
+fed from both ends with CVC at the row's end. M2's strips are trimmed to their
+via halves, which takes the cascode node from 161 to 137 fF. CB and CVB lie
+above the transistors, CVC beside the cascode row, RB in a channel at the left
+between VB and X, and RD, CD, C1 and C2 in a column at the right. The drawn
+source and gate buses add about 2.8 pH and 3.5 pH, which are taken out of the
+lumped Ls and Lg (spice/domira_analog.spice gives the arithmetic for these and
+for the gate resistance). Lg and Ls were tuned once for 50 ohm at tt on the
+extracted core (`make tune`) and frozen at 8.998 nH and 0.463 nH, and were
+not retuned for this drawing. C1, CD and C2 were retuned on its extraction
+for S22 (doc/design_failures.rst, note 18). The core's pins are VDD, VSS, EN,
+BYPASS, IREF, ICAS, RF_IN, RF_OUT and the coil terminals X, G, S and D. The
+picture is doc/plots/domira_core_layout.png.
 
 ## 2. Results
 
