@@ -92,7 +92,7 @@ print ready_ns
 print vb_minus_x_mv
 
 * VB and X at the end of the short drop
-meas tran vb_after_drop find v(xdut.xanalog.vb) at=$&drop_end_s
+meas tran vb_after_drop find v(xdut.xanalog.xcore.vb) at=$&drop_end_s
 meas tran x_after_drop find v(xdut.xanalog.x) at=$&drop_end_s
 let vb_after_drop_mv = vb_after_drop*1e3
 let x_after_drop_mv = x_after_drop*1e3

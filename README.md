@@ -135,14 +135,15 @@ that passes without it. They are listed below.
 | Fault | Slip | Caught by |
 |---|---|---|
 | startup_not_gated | the bias start-up branch is not gated by EN | power-down row at ff_hot |
-| source_via_one_half | the via row from M1's source sheet to the S bus is drawn under one half of M1 only | mismatch row, drain current near 2 mA |
+| source_via_one_half | the via rows from M1's source sheets to the S bus are drawn under the two left segments only | mismatch row, drain current near 2 mA |
 | mirror_short_finger | M3 is drawn with 17 fingers | LVS of the drawn core |
 | replica_gate_on_vdd | the replica cascode's gate is on VDD in the schematic | LVS of the drawn core |
 | bypass_count_short | the sequencer's terminal count is one short, so READY comes a clock early | sequencer testbench |
 
-The layout slip source_via_one_half also moves the model: at tt its gain falls
-from 12.90 to 9.60 dB and its supply current from 5.24 to 3.36 mA (model bench
-on a patched copy, core extracted, doc/model.rst).
+On the previous drawing of the core, the layout slip source_via_one_half also
+moved the model: at tt its gain fell from 12.90 to 9.60 dB and its supply
+current from 5.24 to 3.36 mA (model bench on a patched copy, core extracted,
+doc/model.rst). It has not been rerun on this drawing.
 
 The eleven crossing corners allowed by the specification's ranges are run
 outside CI by `make crossings` on the extracted core, and every binding row is
@@ -189,10 +190,11 @@ The design runs below are kept out of CI.
 
 | Target | Run |
 |---|---|
-| `make layout` | draws the core in Magic into build/layout/domira_core.gds |
+| `make layout` | draws the core and its passives in Magic into build/layout/domira_core.gds |
 | `make layout-plot` | draws doc/plots/domira_core_layout.png from the GDS with KLayout's Python module ($PYTHON_EXE) |
 | `make tune` | extracts the core and prints Lg and Ls for a 50 ohm input at tt, for freezing in spice/domira_analog.spice |
 | `make pcno` | repeats the noise-figure sweep against M1's width and rewrites doc/noise_optimisation_table.rst |
+| `make stress` | extracts the core and prints the mirror ratio with and without each finger's drawn SA and SB at the four corners |
 | `make crossings` | runs the short benches at the eleven crossing corners and rewrites doc/crossings_table.rst |
 | `make plots` | copies the plots of the last `make typical` into doc/plots |
 
@@ -208,8 +210,8 @@ The sources are laid out as follows.
 | Path | Contents |
 |---|---|
 | xschem/ | domira_bias and domira_core leaf cells with their symbols |
-| layout/ | the Magic script that draws domira_core, and its drawing procedures |
-| spice/domira_analog.spice | bias and core with RB, CB, the matching network and its damping, decoupling, inductors, gate resistance and bus inductance |
+| layout/ | the Magic scripts that draw domira_core and its passives, and their drawing procedures |
+| spice/domira_analog.spice | bias and core with the inductors, the gate resistance and the bus inductance |
 | spice/domira.spice | domira_analog beside the sequencer, with kit buffer cells |
 | spice/domira_sequencer_cosim.spice | the sequencer's RTL in Icarus through d_cosim |
 | rtl/domira_sequencer.sv | power-on clear, kit clock gate, EN synchroniser, bypass counter and READY |
@@ -218,7 +220,7 @@ The sources are laid out as follows.
 | flow/ | the sequencer through the stock OpenROAD flow on sky130hd |
 | benches/ | ngspice testbenches, one for each figure group |
 | domira_meas/ | S-parameter, noise figure, compression and settling figures from the bench outputs |
-| scripts/ | the width sweep, the extracted tune, the crossings, the typical-corner run and the layout picture |
+| scripts/ | the width sweep, the extracted tunes of the input and output, the drawn-stress run, the crossings, the typical-corner run and the layout picture |
 | signoff/ | sign-off configurations of the amplifier and the drawn core, the locked limits and the pending list |
 | crossings/ | the crossing corners, kept out of signoff/ so that CI does not run them |
 | tests/ | tests of the measurement code, their known-answer decks, and the planted faults |
@@ -226,8 +228,12 @@ The sources are laid out as follows.
 
 ## 6. Open items
 
-signoff/pending is empty: every row of the specification is met and every part
-is built. The spur run (benches/spur.sp) has no row and is run with `signoff
-sim` outside the sign-off run. The wakeup and function benches keep the
-sequencer in d_cosim, so the logic's own supply current is left out of their
-supply current; the powerdown and spur benches use its gate-level netlist.
+signoff/pending lists what is not built yet: the bias's drawing and its own
+sign-off, the assembled macro with its pins and LEF, the model's fit from a
+settled record and its judgement on stimuli it was not fitted from (R24, R25),
+the datasheet's power-down breakdown (R26), and the VCAS feed inside the core,
+which no run holds. The spur run (benches/spur.sp) has no row and is run with
+`signoff sim` outside the sign-off run. The wakeup and function benches keep
+the sequencer in d_cosim, so the logic's own supply current is left out of
+their supply current. The powerdown, startup and spur benches use its
+gate-level netlist as kit cells.
