@@ -76,22 +76,22 @@ figure comes from the amplifier with domira_core extracted from its layout
 
 .. table:: Benches run at each crossing
 
-   ===========  ===============================  ===========================================
-   Bench        Circuit                          Rows read
-   ===========  ===============================  ===========================================
-   sparam       domira_analog                    S21, S11 (K, S22 and IDD as supporting figures)
-   noise        domira_analog                    noise figure
-   compression  domira_analog                    input P1dB
-   powerdown    domira_analog, EN low            supply current with EN low
-   startup      domira_analog, slow supply ramp  drain current after the ramp (bias start-up)
-   wakeup       domira, sequencer acting         settling after EN, supply power
-   ===========  ===============================  ===========================================
+   ===========  ===================================  ===========================================
+   Bench        Circuit                              Rows read
+   ===========  ===================================  ===========================================
+   sparam       domira_analog                        S21, S11 (K, S22 and IDD as supporting figures)
+   noise        domira_analog                        noise figure
+   compression  domira_analog                        input P1dB
+   powerdown    domira, EN low, CLK running          supply current with EN low
+   wakeup       domira, sequencer acting             settling after EN, supply power
+   function     domira, sequenced wake-up and tone   transducer gain
+   ===========  ===================================  ===========================================
 
-The function and mismatch benches are not run at the crossings. The function
-bench is one of the two longest runs (a sequenced wake-up followed by a
-2.44 GHz tone), and its gain is covered at each crossing by S21 and by the
-wakeup bench, which runs the same sequenced wake-up. The mismatch row is a 30-sample statistic that
-the specification gives at typical.
+The startup benches are not run at the crossings. They run two macros with the
+sequencer as kit cells on supply ramps of 100 ns and 10 us (and one on a ramp
+of 100 us), which takes about 11 minutes a corner for the short ramps and 20
+for the long one, and they are run at the four sign-off corners in CI. The
+mismatch row is a 30-sample statistic that the specification gives at typical.
 
 The supply power row binds only at tt and the power-down row only at ff_hot.
 At the crossings both are printed for information, with signoff's verdict
@@ -140,6 +140,4 @@ at tt only, and the current with EN low reaches 0.02 uA at sf_hot, against the
 5. Not covered
 ==============
 
-The powerdown bench runs the analog part only, without the sequencer's kit
-cells or a running clock, as at the sign-off corners. The function and mismatch
-benches are not run at the crossings (section 2).
+The startup and mismatch benches are not run at the crossings (section 2).

@@ -10,23 +10,10 @@
 namespace eval passives {
 
 # ------------------------------------------------------------------
-# Paint and probes (um)
+# Probes (um)
 # ------------------------------------------------------------------
 
-proc iu {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc um {value} {
-    return [expr {$value / 200.0}]
-}
-
-proc paint_box {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box [iu $x1] [iu $y1] [iu $x2] [iu $y2]
-    paint $layer
-}
+# iu, um and rect come from domira_core_draw.tcl.
 
 proc bbox_of {cell layers} {
     pushstack $cell
@@ -66,10 +53,10 @@ proc stack {x1 y1 x2 y2 bottom top} {
     set metals {metal1 metal2 metal3 metal4 metal5}
     for {set level $bottom} {$level <= $top} {incr level} {
         if {$level < $top} {
-            paint_box [lindex $vias [expr {$level - 1}]] $x1 $y1 $x2 $y2
+            rect [lindex $vias [expr {$level - 1}]] $x1 $y1 $x2 $y2
         }
         set margin [expr {$level == 5 ? 0.31 : 0.06}]
-        paint_box [lindex $metals [expr {$level - 1}]] [expr {$x1 - $margin}] \
+        rect [lindex $metals [expr {$level - 1}]] [expr {$x1 - $margin}] \
             [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
     }
 }
@@ -111,17 +98,17 @@ proc mim_bank {name size columns rows x y bar} {
         set ex1 [expr {$ox + $tx1 + 0.2}]
         set ex2 [expr {$ox + $tx2 - 0.2}]
         if {$bar eq "bottom"} {
-            paint_box metal4 $ex1 [lindex $bar_y 0] $ex2 [expr {$oy + $ty1 + 0.5}]
+            rect metal4 $ex1 [lindex $bar_y 0] $ex2 [expr {$oy + $ty1 + 0.5}]
         } else {
-            paint_box metal4 $ex1 [expr {$oy + $ty2 - 0.5}] $ex2 [lindex $bar_y 1]
+            rect metal4 $ex1 [expr {$oy + $ty2 - 0.5}] $ex2 [lindex $bar_y 1]
         }
         if {$i == 0} {set bar_x1 $ex1}
         set bar_x2 $ex2
     }
     set sheet [list $x [expr {$oy + $my1}] [expr {$x + $width}] [expr {$oy + $my2}]]
-    paint_box metal3 {*}$sheet
+    rect metal3 {*}$sheet
     set bar_box [list $bar_x1 [lindex $bar_y 0] $bar_x2 [lindex $bar_y 1]]
-    paint_box metal4 {*}$bar_box
+    rect metal4 {*}$bar_box
 
     set y1 [expr {min([lindex $sheet 1], [lindex $bar_y 0])}]
     set y2 [expr {max([lindex $sheet 3], [lindex $bar_y 1])}]
@@ -233,42 +220,42 @@ proc draw {} {
     # X: its track out to RB's upper head and up into CB's bottom plate
     lassign $area(X) lx1 ly1 lx2 ly2
     set x_y [expr {($ly1 + $ly2) / 2.0}]
-    paint_box metal3 [expr {$x_rb - 0.5}] $ly1 $lx2 $ly2
-    paint_box metal3 [expr {$x_x - 0.5}] $ly1 [expr {$x_x + 0.5}] [lindex [dict get $cb sheet] 1]
+    rect metal3 [expr {$x_rb - 0.5}] $ly1 $lx2 $ly2
+    rect metal3 [expr {$x_x - 0.5}] $ly1 [expr {$x_x + 0.5}] [lindex [dict get $cb sheet] 1]
 
     # upper head under X's track
     set rb [resistor RB sky130_fd_pr__res_high_po_0p35 {w 0.35 l 20.5 guard 0} \
         $x_rb [expr {$x_y - 23.9}]]
     lassign [dict get $rb high] hx1 hy1 hx2 hy2
     stack [expr {$x_rb - 0.2}] [expr {$x_y - 0.25}] [expr {$x_rb + 0.2}] [expr {$x_y + 0.25}] 1 3
-    paint_box metal1 [expr {$x_rb - 0.2}] $hy1 [expr {$x_rb + 0.2}] [expr {$x_y + 0.3}]
+    rect metal1 [expr {$x_rb - 0.2}] $hy1 [expr {$x_rb + 0.2}] [expr {$x_y + 0.3}]
 
     # VB: its track out to the riser, down to RB's lower head, up to CVB
     lassign $area(VB) lx1 ly1 lx2 ly2
-    paint_box metal3 [expr {$x_vb - 0.3}] $ly1 $lx2 $ly2
+    rect metal3 [expr {$x_vb - 0.3}] $ly1 $lx2 $ly2
     lassign [dict get $rb low] rx1 ry1 rx2 ry2
     set rb_low_y [expr {($ry1 + $ry2) / 2.0}]
     stack [expr {$x_vb - 0.2}] $ly1 [expr {$x_vb + 0.2}] $ly2 3 4
     stack [expr {$x_rb - 0.2}] [expr {$rb_low_y - 0.25}] [expr {$x_rb + 0.2}] [expr {$rb_low_y + 0.25}] 1 4
-    paint_box metal4 [expr {$x_rb - 0.4}] [expr {$rb_low_y - 0.5}] [expr {$x_vb + 0.5}] [expr {$rb_low_y + 0.5}]
+    rect metal4 [expr {$x_rb - 0.4}] [expr {$rb_low_y - 0.5}] [expr {$x_vb + 0.5}] [expr {$rb_low_y + 0.5}]
     set vb_band [list [expr {$band_y + 3.0}] [expr {$band_y + 4.5}]]
-    paint_box metal4 [expr {$x_vb - 0.5}] [expr {$rb_low_y - 0.5}] [expr {$x_vb + 0.5}] [lindex $vb_band 1]
+    rect metal4 [expr {$x_vb - 0.5}] [expr {$rb_low_y - 0.5}] [expr {$x_vb + 0.5}] [lindex $vb_band 1]
     lassign [dict get $cvb bar] bx1 by1 bx2 by2
-    paint_box metal4 [expr {$x_vb - 0.5}] [lindex $vb_band 0] [expr {$bx1 + 3.0}] [lindex $vb_band 1]
-    paint_box metal4 $bx1 [lindex $vb_band 0] [expr {$bx1 + 3.0}] $by2
+    rect metal4 [expr {$x_vb - 0.5}] [lindex $vb_band 0] [expr {$bx1 + 3.0}] [lindex $vb_band 1]
+    rect metal4 $bx1 [lindex $vb_band 0] [expr {$bx1 + 3.0}] $by2
 
     # VDD: its track out to the riser, along the band and down to RD
     lassign $area(VDD) lx1 ly1 lx2 ly2
-    paint_box metal3 [expr {$x_vdd - 0.3}] $ly1 $lx2 $ly2
+    rect metal3 [expr {$x_vdd - 0.3}] $ly1 $lx2 $ly2
     stack [expr {$x_vdd - 0.2}] $ly1 [expr {$x_vdd + 0.2}] $ly2 3 4
     set vdd_band [list [expr {$band_y + 0.5}] [expr {$band_y + 1.5}]]
-    paint_box metal4 [expr {$x_vdd - 0.5}] $ly1 [expr {$x_vdd + 0.5}] [lindex $vdd_band 1]
-    paint_box metal4 [expr {$x_vdd - 0.5}] [lindex $vdd_band 0] [expr {$x_vdd_drop + 0.5}] [lindex $vdd_band 1]
+    rect metal4 [expr {$x_vdd - 0.5}] $ly1 [expr {$x_vdd + 0.5}] [lindex $vdd_band 1]
+    rect metal4 [expr {$x_vdd - 0.5}] [lindex $vdd_band 0] [expr {$x_vdd_drop + 0.5}] [lindex $vdd_band 1]
     lassign [dict get $rd low] rx1 ry1 rx2 ry2
     set rd_x [expr {($rx1 + $rx2) / 2.0}]
     set rd_low_y [expr {($ry1 + $ry2) / 2.0}]
-    paint_box metal4 [expr {$x_vdd_drop - 0.5}] [expr {$rd_low_y - 0.5}] [expr {$x_vdd_drop + 0.5}] [lindex $vdd_band 1]
-    paint_box metal4 [expr {$x_vdd_drop - 0.5}] [expr {$rd_low_y - 0.5}] $rd_x [expr {$rd_low_y + 0.5}]
+    rect metal4 [expr {$x_vdd_drop - 0.5}] [expr {$rd_low_y - 0.5}] [expr {$x_vdd_drop + 0.5}] [lindex $vdd_band 1]
+    rect metal4 [expr {$x_vdd_drop - 0.5}] [expr {$rd_low_y - 0.5}] $rd_x [expr {$rd_low_y + 0.5}]
     stack [expr {$rd_x - 0.9}] [expr {$rd_low_y - 0.2}] [expr {$rd_x + 0.9}] [expr {$rd_low_y + 0.2}] 1 4
 
     # VCAS: its track into the gap and onto CVC's first top plate
@@ -276,13 +263,13 @@ proc draw {} {
     set tab_x [expr {$right + $gap - 2.0}]
     set vcas_y [expr {($ly1 + $ly2) / 2.0}]
     if {$layer(VCAS) eq "metal3"} {
-        paint_box metal3 $lx1 $ly1 [expr {$tab_x + 0.3}] $ly2
+        rect metal3 $lx1 $ly1 [expr {$tab_x + 0.3}] $ly2
         stack [expr {$tab_x - 0.2}] $ly1 [expr {$tab_x + 0.2}] $ly2 3 4
     } else {
-        paint_box metal4 $lx1 [expr {$vcas_y - 0.5}] $tab_x [expr {$vcas_y + 0.5}]
+        rect metal4 $lx1 [expr {$vcas_y - 0.5}] $tab_x [expr {$vcas_y + 0.5}]
     }
     set plate_x1 [lindex [dict get $cvc plate_x] 0]
-    paint_box metal4 [expr {$tab_x - 0.5}] [expr {$vcas_y - 0.5}] \
+    rect metal4 [expr {$tab_x - 0.5}] [expr {$vcas_y - 0.5}] \
         [expr {$plate_x1 + 2.0}] [expr {$vcas_y + 0.5}]
 
     # The tab may fall between two units, where the top plates meet only
@@ -290,7 +277,7 @@ proc draw {} {
     set centres [dict get $cvc centres]
     set unit_y [lindex [lsort -real -command [list apply {{y a b} {
         expr {abs($a - $y) < abs($b - $y) ? -1 : 1}}} $vcas_y] $centres] 0]
-    paint_box metal4 [expr {$plate_x1 + 0.2}] $vcas_y [expr {$plate_x1 + 2.0}] $unit_y
+    rect metal4 [expr {$plate_x1 + 0.2}] $vcas_y [expr {$plate_x1 + 2.0}] $unit_y
 
     # D: its bus out to a stack in the gap, on metal 5 over CVC to the column
     lassign $area(D) lx1 ly1 lx2 ly2
@@ -298,9 +285,9 @@ proc draw {} {
     set d_y [expr {($d_y1 + $ly2) / 2.0}]
     # The stack stands 2.4 um off the edge, clear of the core's VCAS rail
     # on metal 5, which ends at the edge 0.2 um below D's bus.
-    paint_box metal3 $lx1 $d_y1 [expr {$right + 4.2}] $ly2
+    rect metal3 $lx1 $d_y1 [expr {$right + 4.2}] $ly2
     stack [expr {$right + 2.4}] [expr {$d_y - 0.6}] [expr {$right + 3.6}] [expr {$d_y + 0.6}] 3 5
-    paint_box metal5 [expr {$right + 2.1}] [expr {$d_y - 1.0}] [expr {$rd_x + 2.0}] [expr {$d_y + 1.0}]
+    rect metal5 [expr {$right + 2.1}] [expr {$d_y - 1.0}] [expr {$rd_x + 2.0}] [expr {$d_y + 1.0}]
 
     # D on the column: RD's upper head, CD's top bar joined to C1's bottom bar
     lassign [dict get $rd high] hx1 hy1 hx2 hy2
@@ -308,26 +295,26 @@ proc draw {} {
     stack [expr {$rd_x - 0.6}] [expr {$rd_high_y - 0.6}] [expr {$rd_x + 0.6}] [expr {$rd_high_y + 0.6}] 1 5
     lassign [dict get $cd bar] cx1 cy1 cx2 cy2
     lassign [dict get $c1 bar] dx1 dy1 dx2 dy2
-    paint_box metal4 $cx1 $cy1 [expr {min($cx2, $dx2)}] $dy2
+    rect metal4 $cx1 $cy1 [expr {min($cx2, $dx2)}] $dy2
     stack [expr {$rd_x - 1.0}] [expr {$cy1 + 0.4}] [expr {$rd_x + 1.0}] [expr {$dy2 - 0.4}] 4 5
-    paint_box metal5 [expr {$rd_x - 2.0}] [expr {$rd_high_y - 1.0}] [expr {$rd_x + 2.0}] $dy2
+    rect metal5 [expr {$rd_x - 2.0}] [expr {$rd_high_y - 1.0}] [expr {$rd_x + 2.0}] $dy2
 
     # ------------------------------------------------------------------
     # VSS: bus under the transistors and CVC, spine up the column's side
     # ------------------------------------------------------------------
 
     lassign $area(VSS) lx1 ly1 lx2 ly2
-    paint_box metal1 $lx1 [lindex $bus_y 0] $lx2 $ly2
+    rect metal1 $lx1 [lindex $bus_y 0] $lx2 $ly2
     stack [expr {$lx1 + 0.2}] [expr {[lindex $bus_y 0] + 0.3}] [expr {$lx2 - 0.2}] \
         [expr {[lindex $bus_y 1] - 0.3}] 1 3
-    paint_box metal3 $lx1 [lindex $bus_y 0] [lindex $spine 2] [lindex $bus_y 1]
-    paint_box metal3 {*}$spine
+    rect metal3 $lx1 [lindex $bus_y 0] [lindex $spine 2] [lindex $bus_y 1]
+    rect metal3 {*}$spine
 
     lassign [dict get $cvc sheet] sx1 sy1 sx2 sy2
-    paint_box metal3 $sx1 [lindex $bus_y 0] $sx2 $sy1
+    rect metal3 $sx1 [lindex $bus_y 0] $sx2 $sy1
     foreach bank [list $cvb $cd $c2] {
         lassign [dict get $bank sheet] sx1 sy1 sx2 sy2
-        paint_box metal3 [expr {min($sx2, [lindex $spine 0])}] $sy1 [expr {max($sx1, [lindex $spine 2])}] $sy2
+        rect metal3 [expr {min($sx2, [lindex $spine 0])}] $sy1 [expr {max($sx1, [lindex $spine 2])}] $sy2
     }
 
     # ------------------------------------------------------------------
@@ -336,10 +323,10 @@ proc draw {} {
 
     lassign [dict get $c1 sheet] sx1 sy1 sx2 sy2
     lassign [dict get $c2 bar] bx1 by1 bx2 by2
-    paint_box metal3 $sx1 $sy2 $sx2 [expr {$by1 + 1.4}]
+    rect metal3 $sx1 $sy2 $sx2 [expr {$by1 + 1.4}]
     stack [expr {$bx1 + 0.3}] [expr {$by1 + 0.3}] [expr {$bx2 - 0.3}] [expr {$by1 + 1.2}] 3 4
     set out_x [lindex [dict get $c1 box] 2]
-    paint_box metal4 $bx1 $by1 $out_x $by2
+    rect metal4 $bx1 $by1 $out_x $by2
 
     # ------------------------------------------------------------------
     # Ports
