@@ -114,28 +114,27 @@ and the wall time are given in the generated text.
 
 Every binding row is met at every crossing, and no block stops working. The
 notes below give the figures nearest their limits and what sets them, all from
-the run in section 3 (core extracted).
+the run in section 3 (core and its passives extracted, bias as a schematic).
 
-The drain current after the supply ramp is least at sf_cold (2.87 mA),
-ff_cold_rchigh (2.95 mA) and ss_cold_hv (2.97 mA), against the 2 mA row. All
-three are cold corners with high resistors, and the process letter hardly
-matters, so the low current is the beta multiplier's own dependence on R and
-temperature and not a partial start-up. The mirror ratio ID1 / (4 IREF) stays
-between 0.961 and 0.993 at every crossing.
+The lowest S21 is 11.45 dB at ff_hot_rchigh and 11.76 dB at sf_hot, where the
+capacitors are high and the devices hot, and the function bench's gain after a
+sequenced wake-up follows S21 within 0.03 dB at every corner. The output
+network is damped by RD, so its resonance moves with the MIM corner without
+leaving the band, and S22 is no worse than -10.9 dB in band at any crossing.
+K is at least 20.6 (ff_cold). The noise figure is highest at the hot corners
+(3.08 dB at ff_hot_rchigh and 3.06 dB at sf_hot). The lowest P1dB is -10.6 dBm
+(ss_cold_rclow), 11.4 dB above the -22 dBm row.
 
-The lowest S21 is 11.66 dB at ff_hot_rchigh and 11.96 dB at sf_hot, where the
-capacitors are high and the devices hot. The output network is damped by RD,
-so its resonance moves with the MIM corner without leaving the band, and S22 is
-no worse than -10.7 dB in band at any crossing. K is least at ff_hot_rchigh
-(8.7). The noise figure is highest at the hot corners (2.94 dB at
-ff_hot_rchigh and 2.92 dB at sf_hot). The lowest P1dB is -10.4 dBm
-(ss_cold_rclow), 11.6 dB above the -22 dBm row, and the latest settling is
-0.52 us (ss_cold_rclow) against the 1 us row, the worse of a cold wake-up and a
-re-enable 100 ns after READY.
+The latest settling is 0.43 us at sf_hot against the 1 us row, the worst of a
+cold wake-up, a wake-up after a 25 ns EN drop inside the bypass and a re-enable
+100 ns after READY. The peak supply current after any EN edge is at most 1.09
+times the settled current (ff_cold_rchigh), and READY rises 590 or 621 ns after
+EN.
 
-The supply power reaches 13.40 mW at fs_hot, against the 15 mW limit that binds
-at tt only, and the current with EN low reaches 0.02 uA at sf_hot, against the
-5 uA limit that binds at ff_hot only.
+The supply power reaches 13.47 mW at fs_hot, against the 15 mW limit that binds
+at tt only. The current with EN low, on the whole macro with the sequencer as
+kit cells and CLK running, reaches 0.82 uA at ff_hot_rchigh, against the 5 uA
+limit that binds at ff_hot only.
 
 5. Not covered
 ==============
