@@ -144,6 +144,13 @@ the model and stay open.
          BYPASS and READY ended both high.                             is the sequencer's one state bit and BYPASS its complement.  illegal_outputs.
    ====  ==================================================  ========  ===========================================================  ==============================================
 
+The 100 us supply ramp runs in CI at ss_cold and tt only, because it takes
+about 20 minutes a corner. It was run once at ss_hot and ff_hot with
+``signoff sim signoff/domira.toml startup_slow --corner ss_hot,ff_hot`` on the
+merged design (core extracted, bias as a schematic). READY rose exactly once
+at both, BYPASS ended at 0, and POWER_GOOD rose at 1.12 V (ss_hot) and 1.09 V
+(ff_hot), with the drain current at READY's rise 1.29 and 1.34 mA.
+
 4. Current in the drawn core
 ============================
 
