@@ -15,7 +15,7 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlist sequencer gates typical plots pcno tune stress crossings datasheet datasheet-plots layout layout-plot test check clean
+.PHONY: all venv netlist sequencer gates typical plots pcno tune stress slow-ramp crossings datasheet datasheet-plots layout layout-plot test check clean
 
 all: netlist sequencer
 
@@ -103,6 +103,11 @@ tune: venv netlist layout
 stress: venv netlist layout
 	signoff extract signoff/domira_core.toml domira_core
 	$${PYTHON_EXE:-python3} scripts/layout_stress.py
+
+# 100 us supply ramp with EN tied high at the four corners, outside CI
+slow-ramp: venv netlist gates layout
+	signoff sim -j 4 --out build/slow_ramp signoff/domira.toml startup_slow \
+	    --corner tt,ss_hot,ss_cold,ff_hot
 
 # short benches at the crossing corners, outside CI, writes doc/crossings_table.rst
 crossings: venv netlist sequencer gates layout
