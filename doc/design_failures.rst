@@ -6,9 +6,12 @@
 Domira design failures
 ========================
 
-Notes 1 to 5 were met on the schematic while the first cut was built, and
-notes 6 to 11 while the core was repaired, drawn and extracted. The runs are ``signoff sim signoff/domira.toml BENCH`` at the corner named,
-or a scratch copy of a bench with more nodes saved.
+Notes 1 to 5 were met on the schematic while the first cut was built, notes 6
+to 13 while the core was repaired, drawn and extracted and the sequencer was
+added, and notes 14 to 23 while the core was redrawn with its passives and the
+power-on clear was rebuilt. The runs are ``signoff sim signoff/domira.toml
+BENCH`` at the corner named, or a scratch copy of a bench with more nodes
+saved.
 
 1. Wake-up overshoot of VB and X
 ================================
@@ -310,7 +313,8 @@ halved its coupling to CAS, and on the merged drawing S22 at ss_hot and
 ss_cold was -9.45 and -9.72 dB. The same search on the merged extraction set
 CD to 27 um and C2 to 18 um with C1 unchanged, for a worst S22 of -10.78 dB at
 ff_hot (``signoff sim signoff/domira.toml sparam`` at the four corners). Lg
-and Ls were not retuned, and S11 is at most -25.3 dB.
+and Ls were not retuned. Once the bypass gate was tripled, S11 in the CI
+sign-off run was at most -22.2 dB (ff_hot) and S22 at most -10.8 dB.
 
 19. Faults in the first drawing of the passives
 ===============================================

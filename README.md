@@ -81,53 +81,51 @@ picture is doc/plots/domira_core_layout.png.
 
 ## 2. Results
 
-The table below gives the figures at the four corners. Each cell gives the
-schematic figure first and the figure with the core extracted second. They come
-from `signoff sim signoff/domira.toml BENCH --corner tt,ss_hot,ss_cold,ff_hot`,
-run once with `--schematic` and once without, on the same netlists. In
-both, domira_bias is a schematic. The ss corners run at 1.7 V and the ff corner
-at 1.9 V. Lg and Ls are tuned for the extracted core, so the schematic's input
-match is the poorer one.
+The table below gives the figures at the four corners with the core and its
+passives extracted and domira_bias as a schematic. They come from the CI
+sign-off run of commit 0ea08f8 (`signoff run signoff/domira.toml` on a clean
+clone), which ended in SIGNOFF PASS, with every goal of the project's own held.
+The ss corners run at 1.7 V and the ff corner at 1.9 V. A cell left empty is a
+row that the specification judges at one corner only.
 
 | Parameter | tt | ss_hot | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | 13.45 / 12.90 | 12.55 / 11.88 | 12.95 / 12.32 | 12.98 / 12.51 | at least 9 |
-| S11, worst in band (dB) | -11.0 / -27.2 | -10.6 / -25.9 | -11.1 / -26.0 | -10.6 / -24.4 | at most -7 |
-| S22, worst in band (dB) | -15.5 / -16.8 | -11.9 / -10.6 | -12.2 / -10.9 | -9.8 / -10.6 | at most -10 (goal) |
-| K, least over 0.1 to 10 GHz | 31.0 / 11.1 | 36.4 / 10.1 | 36.2 / 10.5 | 28.2 / 11.8 | above 1 (stretch) |
-| Noise figure at 2.44 GHz (dB) | 2.11 / 2.18 | 2.88 / 2.99 | 1.77 / 1.84 | 2.62 / 2.70 | at most 5, 3.5 at tt (stretch) |
-| Input P1dB (dBm) | -10.1 / -8.2 | -10.3 / -8.6 | -11.3 / -9.2 | -8.9 / -7.2 | at least -22 |
-| M2 peak VDS at the 1 dB point (V) | 1.78 / 1.87 | 1.54 / 1.58 | 1.68 / 1.74 | 1.84 / 1.94 | printed |
-| Settling after EN, worst of cold and re-enable (us) | not rerun / 0.38 | 0.56 / 0.57 | 0.70 / 0.74 | 0.32 / 0.33 | at most 1 |
-| Peak supply current after a re-enable (mA) | not rerun / 17.7 | 14.7 / 15.0 | 5.7 / 5.8 | not rerun / 19.7 | printed |
-| Supply power (mW) | 9.42 / 9.42 | 8.40 / 8.39 | 6.45 / 6.44 | 13.47 / 13.48 | at most 15 at tt |
-| Drain current after a slow supply ramp (mA) | 3.98 / 3.97 | 3.75 / 3.75 | 2.88 / 2.88 | 5.40 / 5.41 | at least 2 |
-| Gain after a sequenced wake-up (dB) | 13.45 / 12.90 | 12.55 / 11.88 | 12.94 / 12.29 | 13.00 / 12.52 | at least 9 |
+| S21 at 2.44 GHz (dB) | 12.63 | 11.62 | 12.06 | 12.25 | at least 9 |
+| S11, worst in band (dB) | -23.1 | -22.8 | -24.3 | -22.2 | at most -7 |
+| S22, worst in band (dB) | -17.4 | -11.3 | -11.6 | -10.8 | at most -10 (goal) |
+| K, least over 0.1 to 10 GHz | 23.9 | 27.0 | 27.0 | 22.3 | above 1 (stretch) |
+| Noise figure at 2.44 GHz (dB) | 2.30 | 3.14 | 1.94 | 2.84 | at most 5, 3.5 at tt (stretch) |
+| Input P1dB (dBm) | -8.3 | -8.6 | -9.3 | -7.3 | at least -22 |
+| M2 peak VDS at the 1 dB point (V) | 1.86 | 1.59 | 1.75 | 1.91 | printed |
+| Settling after EN, worst of the wake-ups (us) | 0.32 | 0.45 | 0.49 | 0.27 | at most 1, goal 0.5 |
+| Peak over settled supply current after an EN edge | 1.05 | 1.04 | 1.04 | 1.05 | under 2 (goal) |
+| READY after EN (ns) | 590 | 621 | 621 | 590 | printed |
+| Supply power (mW) | 9.48 | | | | at most 15 at tt |
+| Power-down current, CLK running (uA) | | | | 0.816 | at most 5 at ff_hot, goal 1 |
+| Drain current after a 10 us supply ramp (mA) | 3.97 | 3.75 | 2.88 | 5.41 | at least 2 |
+| READY rises on 100 ns and 10 us ramps | 1 | 1 | 1 | 1 | exactly 1 |
+| Gain after a sequenced wake-up (dB) | 12.62 | 11.59 | 12.03 | 12.25 | at least 9 |
+| Model gain error (dB) | 0.05 | 0.03 | 0.05 | 0.00 | at most 0.5 |
 
-The settling and peak-current rows were rerun after the sequencer gained its
-power-on clear and its bypass held closed through the clear (doc/design_failures.rst,
-note 12): the extracted figures come from `make datasheet` and the schematic ones
-from `signoff sim signoff/domira.toml wakeup --schematic` at three corners.
-With EN low, the supply current at ff_hot is 1.18 uA on both netlists, on the
-whole macro with the sequencer's gate-level netlist as kit cells and CLK
-running (powerdown bench, limit 5 uA). Over 30 fixed-seed mismatch samples at tt, the
-drain current stays between 3.82 and 4.31 mA on the schematic (sigma 0.093 mA,
-`signoff sim signoff/domira.toml mismatch --samples 30 --schematic`, before the
-bias gained its POWER_GOOD devices) and between 3.80 and 4.24 mA with the core
-extracted (sigma 0.090 mA, the CI sign-off run of this landing), against the
-limit of 3.6 to 4.4 mA.
-The extraction draws each finger with its own mismatch, so its spread is not
-the schematic's. K stays above 10 on the extracted core because of RD
-(doc/design_failures.rst, note 8). The drawn core has its own sign-off,
-`signoff run signoff/domira_core.toml`, with DRC in KLayout and Magic, LVS,
-extraction, and S21 with the core extracted at the four corners. The
-behavioural model (model/domira_model.sv, doc/model.rst) agrees with the
-transistors' gain within 0.06 dB at every corner with the core extracted (model
-bench, limit 0.5 dB). The sequencer's self-checking testbench and reset test
-report no failure and no unknown output, and the sequencer goes through the
+The settling figure is the worst of a cold wake-up, a wake-up after a 25 ns EN
+drop inside the bypass, and a re-enable 100 ns after READY. With EN low and CLK
+running, the whole macro draws 0.816 uA at ff_hot, of which the amplifier and
+bias take 0.018 uA, the CLK pin buffer 0.429 uA, the clock gate 0.299 uA and
+the rest of the logic 0.069 uA (powerdown bench, the same run). Over 30
+fixed-seed mismatch samples at tt the drain current stays between 3.83 and
+4.09 mA, against the limit of 3.6 to 4.4 mA. The 100 us supply ramp runs
+outside CI (`make slow-ramp`), and READY rose exactly once with BYPASS low at
+the end at each corner where it was run (doc/design_review.rst, section 3).
+The drawn core has its own sign-off, `signoff run signoff/domira_core.toml`,
+with DRC in KLayout and Magic, LVS, extraction, and S21 with the core
+extracted at the four corners, which ended in SIGNOFF PASS in the same CI run.
+The behavioural model (model/domira_model.sv, doc/model.rst) agrees with the
+transistors' gain within 0.06 dB at every corner. The sequencer's
+self-checking testbench and reset test report no failure, no unknown output
+and no read with BYPASS equal to READY, and the sequencer goes through the
 stock OpenROAD flow (flow/run.sh) with no routing violation and positive setup
 and hold slack at the slow and fast Liberty corners with a 5% derate. The
-datasheet is doc/datasheet.rst.
+datasheet is doc/datasheet.rst, whose figures predate this drawing.
 
 Five faults are planted in copies of the project, and each must fail a check
 that passes without it. They are listed below.
@@ -195,13 +193,15 @@ The design runs below are kept out of CI.
 | `make tune` | extracts the core and prints Lg and Ls for a 50 ohm input at tt, for freezing in spice/domira_analog.spice |
 | `make pcno` | repeats the noise-figure sweep against M1's width and rewrites doc/noise_optimisation_table.rst |
 | `make stress` | extracts the core and prints the mirror ratio with and without each finger's drawn SA and SB at the four corners |
+| `make slow-ramp` | runs the 100 us supply ramp with EN tied high and the sequencer as kit cells at the four corners, about 20 minutes a corner |
 | `make crossings` | runs the short benches at the eleven crossing corners and rewrites doc/crossings_table.rst |
 | `make plots` | copies the plots of the last `make typical` into doc/plots |
 
-With the core extracted finger by finger, the longest single runs are the
-function bench (195 s of CPU at ss_hot) and the compression bench (149 s at
-ff_hot and 164 s at ss_cold). The seven benches of the table above at the four
-corners took 7.0 min of wall time and 25.6 min of CPU with `-j 4`.
+With the core and its passives extracted finger by finger, the longest single
+runs are the startup bench (about 11 minutes of CPU a corner, two macros with
+the sequencer as kit cells over 13 us) and the 100 us ramp of `make
+slow-ramp` (about 20 minutes a corner), then the function and compression
+benches.
 
 ## 5. Files
 
