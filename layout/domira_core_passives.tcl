@@ -13,18 +13,7 @@ namespace eval passives {
 # Probes (um)
 # ------------------------------------------------------------------
 
-# iu, um and rect come from domira_core_draw.tcl.
-
-proc bbox_of {cell layers} {
-    pushstack $cell
-    select top cell
-    select clear
-    select area $layers
-    set bbox [select bbox]
-    select clear
-    popstack
-    return [lmap value $bbox {um $value}]
-}
+# iu, um, rect and probe come from domira_core_draw.tcl.
 
 proc cell_bbox {} {
     select top cell
@@ -72,9 +61,9 @@ proc stack {x1 y1 x2 y2 bottom top} {
 proc mim_bank {name size columns rows x y bar} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
         w $size l $size nx 1 ny $rows]
-    lassign [bbox_of $cell metal3] mx1 my1 mx2 my2
-    lassign [bbox_of $cell metal4] m4x1 m4y1 m4x2 m4y2
-    lassign [bbox_of $cell mimcapcontact] tx1 ty1 tx2 ty2
+    lassign [probe $cell metal3] mx1 my1 mx2 my2
+    lassign [probe $cell metal4] m4x1 m4y1 m4x2 m4y2
+    lassign [probe $cell mimcapcontact] tx1 ty1 tx2 ty2
     set pitch [expr {$mx2 - $mx1 + 1.5}]
     set width [expr {($columns - 1) * $pitch + $mx2 - $mx1}]
 
@@ -126,9 +115,9 @@ proc mim_bank {name size columns rows x y bar} {
 # centre line at x. Returns the metal 1 heads.
 proc resistor {name device params x y} {
     set cell [magic::gencell_makecell sky130::$device {*}$params]
-    lassign [bbox_of $cell xpolycontact] hx1 hy1 hx2 hy2
-    lassign [bbox_of $cell ppolyres] bx1 by1 bx2 by2
-    lassign [bbox_of $cell metal1] mx1 my1 mx2 my2
+    lassign [probe $cell xpolycontact] hx1 hy1 hx2 hy2
+    lassign [probe $cell ppolyres] bx1 by1 bx2 by2
+    lassign [probe $cell metal1] mx1 my1 mx2 my2
     set ox [expr {$x - ($hx1 + $hx2) / 2.0}]
     set oy [expr {$y - $hy1}]
     box [iu $ox] [iu $oy] [iu $ox] [iu $oy]
