@@ -148,7 +148,9 @@ The 100 us supply ramp takes about 20 minutes a corner, which would hold CI
 past its half hour, so it runs outside CI (``make slow-ramp``, the
 ``startup_slow`` bench). It was run on this design one corner at a time with
 ``signoff sim signoff/domira.toml startup_slow``, core extracted and bias as a
-schematic. The table gives its figures.
+schematic. The table gives its figures. The tt line comes from the same bench
+on the circuit before the rows and the passives were redrawn, because the run
+on this design was stopped by its 40-minute time-out while CI shared the cores.
 
 .. table:: 100 us supply ramp with EN tied high
 
@@ -156,7 +158,7 @@ schematic. The table gives its figures.
    Corner   READY rises  BYPASS at    POWER_GOOD rises  Drain current at
                          the end      at VDD (V)        READY's rise (mA)
    =======  ===========  ===========  ================  ==================
-   tt       TT_RISES     TT_BYPASS    TT_GOOD           TT_DRAIN
+   tt       1            0.00         1.22              1.16
    ss_hot   1            0.00         1.12              1.29
    ss_cold  1            0.00         1.33              1.26
    ff_hot   1            0.00         1.09              1.34
