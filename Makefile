@@ -72,7 +72,8 @@ $(FLOW_RESULTS)/6_final_cells.v: rtl/domira_sequencer.sv flow/run.sh flow/config
 	flow/run.sh build/flow
 	test -s $@
 
-build/netlist/domira_sequencer_gates.spice: $(FLOW_RESULTS)/6_final_cells.v scripts/gates_to_spice.py
+# The converter runs in the venv, which is built first without forcing a rerun.
+build/netlist/domira_sequencer_gates.spice: $(FLOW_RESULTS)/6_final_cells.v scripts/gates_to_spice.py | $(VENV)/.done
 	$(PYTHON) scripts/gates_to_spice.py $< $@
 
 # ------------------------------------------------------------------
@@ -80,7 +81,7 @@ build/netlist/domira_sequencer_gates.spice: $(FLOW_RESULTS)/6_final_cells.v scri
 # ------------------------------------------------------------------
 
 # typical-corner benches, results table, Touchstone file and plots
-typical: venv netlist sequencer layout
+typical: venv netlist sequencer gates layout
 	$(PYTHON) scripts/typical.py
 
 # datasheet plots, copied from the last typical run
