@@ -19,6 +19,11 @@ KINDS = {
     "startup":     ["startup.cfg", "startup.dat"],
 }
 
+# files read only when the others ask for them, for example the deck that holds CD
+OPTIONAL = {
+    "compression": ["run.sp"],
+}
+
 USAGE = ("usage: python3 -m domira_meas KIND [FILE ...], KIND one of "
          + ", ".join(f"{kind} ({' '.join(files)})" for kind, files in KINDS.items()))
 
@@ -34,14 +39,15 @@ def main(arguments):
         return 2
     kind, files = arguments[0], arguments[1:]
     defaults = KINDS[kind]
+    optional = OPTIONAL.get(kind, [])
 
     # input files
     if not files:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             return fail(kind, "SIGNOFF_DIR is not set and no FILE is given", 2)
-        files = [Path(folder) / name for name in defaults]
-    elif len(files) != len(defaults):
+        files = [Path(folder) / name for name in defaults + optional]
+    elif not len(defaults) <= len(files) <= len(defaults) + len(optional):
         return fail(kind, f"expected {len(defaults)} files ({' '.join(defaults)}), "
                           f"got {len(files)}", 2)
 

@@ -145,7 +145,8 @@ def transistor_figures(cpu):
         (" vds_m2_peak i_drain", " i_drain"),
     ]
     ngspice(write_deck("transistor_compression", ROOT / "benches/compression.sp", inner_probe), cpu)
-    figures.update(compression.measure(folder / "compression.cfg", folder / "compression.dat"))
+    figures.update(compression.measure(folder / "compression.cfg", folder / "compression.dat",
+                                       folder / "transistor_compression.sp"))
 
     # sequenced wake-up and the -40 dBm tone
     supply_edits = [

@@ -265,3 +265,120 @@ def test_clashing_figure_names(tmp_path, writers):
     names = ["time", "v(out)", "v(xdut.g)", "v(xdut_g)", "i(vdd)"]
     with pytest.raises(MeasurementError, match=r"same figure name twice"):
         measure(*write_run(tmp_path, writers, columns, names=names))
+
+
+# ------------------------------------------------------------------
+# tank currents at the 1 dB point
+# ------------------------------------------------------------------
+
+MIM_SETUP = dict(SETUP, mim_ca_f_per_um2=2e-15, mim_dw_um=0.15)
+TANK_NAMES = ["time", "v(out)", "v(xdut.g)", "v(xdut.d)", "ld_rms"]
+
+# CD as two MIMs on D, one to each supply, beside C1, CB and a decoupling MIM
+# that must not count: 2e-15 (20.15^2 + 10.15 * 30.15) F = 1.4241 pF
+CORE = """* core with its tank MIMs
+.subckt domira_core VDD VSS RF_IN RF_OUT X D
+X1 D VSS sky130_fd_pr__cap_mim_m3_1 l=20 w=20
+X2 VDD D sky130_fd_pr__cap_mim_m3_1 l=10
++ w=30
+X3 D RF_OUT sky130_fd_pr__cap_mim_m3_1 l=17.5 w=17.5
+X4 RF_IN X sky130_fd_pr__cap_mim_m3_1 l=23.4 w=23.4
+X5 vcas VSS sky130_fd_pr__cap_mim_m3_1 l=24.86 w=24.86
+R1 D VDD 250
+.ends domira_core
+"""
+CD_FARAD = 2e-15 * (20.15**2 + 10.15 * 30.15)
+LD_DC    = 4e-3
+LD_SHARE = 0.01
+
+
+def write_deck(folder, core=CORE):
+    (folder / "cells.spice").write_text(core)
+    (folder / "run.sp").write_text("* compression at tt\n.include /opt/pdk/sky130A/libs.tech/"
+                                   "combined/sky130.lib.spice\n.include cells.spice\n.end\n")
+    return folder / "run.sp"
+
+
+def tank_columns(setup=MIM_SETUP):
+    columns = stepped_tone(setup, cubic())
+    time, output = columns[0], columns[1]
+    coil = LD_DC + LD_SHARE * output
+    return [time, output, columns[2], columns[3], coil]
+
+
+def tank_answer():
+    """RMS of C dV/dt on D and of the coil current at the 1 dB point of the cubic amplifier."""
+    amplitude = np.sqrt(A1DB_SQUARE)
+    first = A1 * amplitude - 3 / 4 * A3 * amplitude**3
+    third = A3 * amplitude**3 / 4
+    omega = 2 * np.pi * SETUP["f0_hz"]
+    cd = CD_FARAD * 0.5 * omega * np.sqrt((first**2 + (3 * third)**2) / 2)
+    ld = np.sqrt(LD_DC**2 + LD_SHARE**2 * (first**2 + third**2) / 2)
+    return cd * 1e3, ld * 1e3
+
+
+def test_tank_known_answer(tmp_path, writers, run_meas):
+    write_run(tmp_path, writers, tank_columns(), MIM_SETUP, TANK_NAMES)
+    write_deck(tmp_path)
+    result = run_meas("compression", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = result.figures
+    assert list(values) == ["p1db_in_dbm", "gain_small_db", "v_xdut_g_swing_v",
+                            "v_xdut_d_swing_v", "ld_rms_ma", "cd_rms_ma"]
+    cd_ma, ld_ma = tank_answer()
+    assert values["cd_rms_ma"] == pytest.approx(cd_ma, rel=0.01)
+    assert values["ld_rms_ma"] == pytest.approx(ld_ma, rel=0.01)
+
+
+def test_tank_follows_the_capacitance(tmp_path, writers):
+    files = write_run(tmp_path, writers, tank_columns(), MIM_SETUP, TANK_NAMES)
+    single = CORE.replace("X2 VDD D", "X2 VDD vcas")
+    reference = dict(measure(*files, write_deck(tmp_path)))
+    halved = dict(measure(*files, write_deck(tmp_path, single)))
+    ratio = 20.15**2 / (20.15**2 + 10.15 * 30.15)
+    assert halved["cd_rms_ma"] / reference["cd_rms_ma"] == pytest.approx(ratio, rel=1e-6)
+
+
+@pytest.mark.parametrize("change, pattern", [
+    ({"mim_dw_um": None}, r"must be given together"),
+    ({"mim_ca_f_per_um2": 0.0}, r"mim_ca_f_per_um2 must be positive"),
+], ids=["one_key", "zero_capacitance"])
+def test_tank_bad_setup(tmp_path, writers, change, pattern):
+    setup = {key: value for key, value in dict(MIM_SETUP, **change).items() if value is not None}
+    files = write_run(tmp_path, writers, tank_columns(), setup, TANK_NAMES)
+    with pytest.raises(MeasurementError, match=pattern):
+        measure(*files, write_deck(tmp_path))
+
+
+def test_tank_missing_deck(tmp_path, writers, run_meas, expect_failure):
+    write_run(tmp_path, writers, tank_columns(), MIM_SETUP, TANK_NAMES)
+    expect_failure(run_meas("compression", folder=tmp_path), r"run\.sp: no such file")
+
+
+def test_tank_missing_include(tmp_path, writers, run_meas, expect_failure):
+    write_run(tmp_path, writers, tank_columns(), MIM_SETUP, TANK_NAMES)
+    write_deck(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    expect_failure(run_meas("compression", folder=tmp_path), r"cells\.spice: no such file")
+
+
+def test_tank_without_drain_vector(tmp_path, writers):
+    names = ["time", "v(out)", "v(xdut.g)", "v(xdut.dd)", "ld_rms"]
+    files = write_run(tmp_path, writers, tank_columns(), MIM_SETUP, names)
+    with pytest.raises(MeasurementError, match=r"no vector v\(xdut\.d\)"):
+        measure(*files, write_deck(tmp_path))
+
+
+@pytest.mark.parametrize("core, pattern", [
+    (CORE.replace("domira_core", "domira_other"), r"0 definitions of subcircuit domira_core"),
+    (CORE + CORE, r"2 definitions of subcircuit domira_core"),
+    (CORE.replace("X1 D VSS", "X1 D vx").replace("X2 VDD D", "X2 VDD vx"),
+     r"no MIM between D and VDD or VSS"),
+    (CORE.replace("l=20 w=20", "l=20"), r"MIM X1 has no numeric w, l and m"),
+    (CORE.replace("l=20 w=20", "l=20 w={cd_width}"), r"MIM X1 has no numeric w, l and m"),
+    (CORE.replace("X1 D VSS", "X1 D VSS VDD"), r"MIM X1 has 3 terminals"),
+], ids=["no_core", "two_cores", "no_tank_mim", "no_width", "expression", "three_terminals"])
+def test_tank_garbled_netlist(tmp_path, writers, core, pattern):
+    files = write_run(tmp_path, writers, tank_columns(), MIM_SETUP, TANK_NAMES)
+    with pytest.raises(MeasurementError, match=pattern):
+        measure(*files, write_deck(tmp_path, core))
