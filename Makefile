@@ -15,7 +15,7 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlist sequencer gates typical plots pcno tune stress slow-ramp crossings datasheet datasheet-plots layout layout-plot test check clean
+.PHONY: all venv netlist sequencer gates typical plots pcno tune stress route-runs slow-ramp crossings datasheet datasheet-plots layout layout-plot test check clean
 
 all: netlist sequencer
 
@@ -104,6 +104,12 @@ tune: venv netlist layout
 stress: venv netlist layout
 	signoff extract signoff/domira_core.toml domira_core
 	$${PYTHON_EXE:-python3} scripts/layout_stress.py
+
+# routes that the extraction leaves out, typed into copies of the extracted
+# core, with the sparam and noise benches at tt and ss_hot, outside CI
+route-runs: venv netlist layout
+	signoff extract signoff/domira_core.toml domira_core
+	$(PYTHON) scripts/route_runs.py
 
 # 100 us supply ramp with EN tied high at the four corners, outside CI
 slow-ramp: venv netlist gates layout
