@@ -8,8 +8,9 @@ Domira design failures
 
 Notes 1 to 5 were met on the schematic while the first cut was built, notes 6
 to 13 while the core was repaired, drawn and extracted and the sequencer was
-added, and notes 14 to 23 while the core was redrawn with its passives and the
-power-on clear was rebuilt. The runs are ``signoff sim signoff/domira.toml
+added, notes 14 to 23 while the core was redrawn with its passives and the
+power-on clear was rebuilt, and notes 24 and 25 in the design runs on that
+drawing. The runs are ``signoff sim signoff/domira.toml
 BENCH`` at the corner named, or a scratch copy of a bench with more nodes
 saved.
 
@@ -396,3 +397,28 @@ small device. Each is now three single-finger copies.
 
 The crossings' powerdown bench needs the sequencer's gate-level netlist, which
 ``make crossings`` did not build. The target now depends on ``gates``.
+
+24. Typical run stopped on a fresh clone
+========================================
+
+``make typical`` failed on a fresh clone, because its powerdown and startup
+benches include the sequencer's gate-level netlist, which the target did not
+build. ``make gates`` alone failed as well, since its converter runs in the
+venv. The typical target now depends on ``gates``, the converted netlist waits
+for the venv, and CI runs ``make typical`` on its clean clone before ``make
+check``. On a fresh clone with an empty HOME, ``make typical`` then ran in
+642 s, of which the startup bench took about 530 s.
+
+25. Extracted tune without a match
+==================================
+
+``make tune`` stopped with "input match did not converge" on the redrawn
+core. Its Newton step, taken from ``make pcno``, moves Lg from the reactance
+alone and Ls from the resistance alone, with the slope of R against Ls taken
+from the previous step, which had moved both. On the extraction Ls moves the
+reactance by about -51 ohm/nH and Lg the resistance by about +8.5 ohm/nH, so
+the slope took Lg's share for Ls's, fell to its floor of 20 ohm/nH, and the
+resistance swung between 31 and 63 ohm for twelve steps. The tune now steps on
+the whole Jacobian of Zin, probed at every step, bounded to 0.5 nH of Lg and
+0.1 nH of Ls, and halved until the mismatch falls. It converges in one step.
+``make pcno`` keeps its own step, so its table does not change.

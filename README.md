@@ -74,7 +74,10 @@ source and gate buses add about 2.8 pH and 3.5 pH, which are taken out of the
 lumped Ls and Lg (spice/domira_analog.spice gives the arithmetic for these and
 for the gate resistance). Lg and Ls were tuned once for 50 ohm at tt on the
 extracted core (`make tune`) and frozen at 8.998 nH and 0.463 nH, and were
-not retuned for this drawing. C1, CD and C2 were retuned on its extraction
+not retuned for this drawing. On this drawing's extraction `make tune` finds
+its optimum at 9.012 nH and 0.402 nH, where S21 at tt would be 13.00 dB
+against 12.63 dB and the noise figure 2.277 dB against 2.297 dB (run at commit
+729d8d5, core extracted). C1, CD and C2 were retuned on its extraction
 for S22 (doc/design_failures.rst, note 18). The core's pins are VDD, VSS, EN,
 BYPASS, IREF, ICAS, RF_IN, RF_OUT and the coil terminals X, G, S and D. The
 picture is doc/plots/domira_core_layout.png.
@@ -184,13 +187,18 @@ and print signoff/pending:
 
     make check
 
+CI (.ci/run) runs `make typical` on its clean clone and then `make check`, and
+prints the wall time of the Python install, of each of the two commands, and
+of the whole run.
+
 The design runs below are kept out of CI.
 
 | Target | Run |
 |---|---|
 | `make layout` | draws the core and its passives in Magic into build/layout/domira_core.gds |
 | `make layout-plot` | draws doc/plots/domira_core_layout.png from the GDS with KLayout's Python module ($PYTHON_EXE) |
-| `make tune` | extracts the core and prints Lg and Ls for a 50 ohm input at tt, for freezing in spice/domira_analog.spice |
+| `make tune` | extracts the core and prints its optimum Lg and Ls for a 50 ohm input at tt beside the frozen values, with S21, S11 and the noise figure at both; it never writes spice/domira_analog.spice |
+| `make route-runs` | extracts the core, types each route of the table in scripts/route_runs.py into a copy of it, and prints S21, S22, K and the noise figure at tt and ss_hot beside the unchanged copy, which must equal the sparam and noise benches |
 | `make pcno` | repeats the noise-figure sweep against M1's width and rewrites doc/noise_optimisation_table.rst |
 | `make stress` | extracts the core and prints the mirror ratio with and without each finger's drawn SA and SB at the four corners |
 | `make slow-ramp` | runs the 100 us supply ramp with EN tied high and the sequencer as kit cells at the four corners, about 20 minutes a corner |
@@ -232,7 +240,8 @@ signoff/pending lists what is not built yet: the bias's drawing and its own
 sign-off, the assembled macro with its pins and LEF, the model's fit from a
 settled record and its judgement on stimuli it was not fitted from (R24, R25),
 the datasheet's power-down breakdown (R26), and the VCAS feed inside the core,
-which no run holds. The spur run (benches/spur.sp) has no row and is run with
+which only `make route-runs` holds, as an estimate typed into a copy of the
+extraction. The spur run (benches/spur.sp) has no row and is run with
 `signoff sim` outside the sign-off run. The wakeup and function benches keep
 the sequencer in d_cosim, so the logic's own supply current is left out of
 their supply current. The powerdown, startup and spur benches use its
