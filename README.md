@@ -119,6 +119,12 @@ fixed-seed mismatch samples at tt the drain current stays between 3.83 and
 4.09 mA, against the limit of 3.6 to 4.4 mA. The 100 us supply ramp runs
 outside CI (`make slow-ramp`), and READY rose exactly once with BYPASS low at
 the end at each corner where it was run (doc/design_review.rst, section 3).
+At the input 1 dB point the compression bench also prints the RMS current in
+Ld, read in the coil, and in CD, taken as C dV/dt of D with CD found by
+connection in the simulated netlist. At ff_hot they are 24.3 mA and 10.4 mA
+(`signoff sim signoff/domira.toml compression --corner ff_hot` at commit
+0b48e61, core extracted). At tt the C dV/dt figure, 10.59 mA, is within 0.04%
+of the MIM's own current vector read in a copy of the deck.
 The drawn core has its own sign-off, `signoff run signoff/domira_core.toml`,
 with DRC in KLayout and Magic, LVS, extraction, and S21 with the core
 extracted at the four corners, which ended in SIGNOFF PASS in the same CI run.
