@@ -23,7 +23,7 @@ set finger_w      4.26
 
 set ring_left   -3.0
 set ring_right  64.0
-set ring_bottom -8.0
+set ring_bottom -10.6
 
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
@@ -57,6 +57,9 @@ foreach {name fingers} $row_b_plan {
 set row_a_names [dict keys $row_a_plan]
 set row_b_names [dict keys $row_b_plan]
 
+foreach name {M1A M1B M1C M1D} {
+    dict set dev($name) tapped 1
+}
 foreach name [concat $row_a_names $row_b_names] {
     strips $dev($name)
     split_vias $dev($name)
@@ -65,6 +68,18 @@ set middle [expr {$column_first + 2 * $column_pitch}]
 
 foreach name [concat $row_a_names $row_b_names] {
     dummy_gates $dev($name)
+}
+
+# Dummies are off devices on VSS. Their outer strips join a substrate
+# tap beside the segment (row A) or rise on metal 2 to the tap over row
+# B, so that no device has every terminal on one signal net: Magic would
+# give such a device the net's whole diffusion on top of every finger's
+# own share. M3's dummies are on VSS through its source sheet.
+foreach name {M1A M1B M1C M1D} {
+    end_taps $dev($name)
+}
+foreach name {M2A M2B M4 M2C M2D} {
+    end_stubs $dev($name) 9.4
 }
 
 # ------------------------------------------------------------------
@@ -77,8 +92,9 @@ foreach name [concat $row_a_names $row_b_names] {
 # 6.8 mA/um). The ratings give no figure at 125 C, hence the half.
 
 # M1: two bars over each pair of segments, tied by side strips that drop
-# to the G bus. The strips sit beside each pair and in its middle gap.
-set g_bus {-3.6 -2.4}
+# past the S bus to the G bus. The strips sit beside each pair and in its
+# middle gap, and widen below the bars.
+set g_bus {-8.2 -7.0}
 set g_strips {}
 foreach {left right} {M1A M1B M1C M1D} {
     lassign [dict get $dev($left) diff] x1
@@ -90,10 +106,12 @@ foreach {left right} {M1A M1B M1C M1D} {
         gate_bars $dev($name) [expr {$x1 - 1.3}] [expr {$x2 + 1.3}] 2
     }
     foreach centre $centres {
-        rect metal1 [expr {$centre - 0.4}] -3.5 [expr {$centre + 0.4}] 2.7
-        rect metal1 [expr {$centre - 0.55}] -3.55 [expr {$centre + 0.55}] -2.45
+        rect metal1 [expr {$centre - 0.4}] -3.1 [expr {$centre + 0.4}] 2.7
+        rect metal1 [expr {$centre - 0.6}] [expr {[lindex $g_bus 0] - 0.05}] \
+            [expr {$centre + 0.6}] -2.45
         # G stack: 9 via 1 and 4 via 2 cuts, for gate resistance (no DC)
-        stack [expr {$centre - 0.5}] -3.5 [expr {$centre + 0.5}] -2.5 1 3
+        stack [expr {$centre - 0.5}] [expr {[lindex $g_bus 0] + 0.1}] \
+            [expr {$centre + 0.5}] [expr {[lindex $g_bus 1] - 0.1}] 1 3
         lappend g_strips $centre
     }
 }
@@ -128,13 +146,14 @@ foreach x [list $vcas_left $vcas_right] {
 # Source, cascode and drain sheets
 # ------------------------------------------------------------------
 
-# S: metal 2 under each segment of M1, down to the metal 3 bus.
-# 5.41 mA at ff_hot: 72 via 2 cuts a segment, 288 in all (0.019 mA a cut,
-# 0.06 mA in the 17 mA peak after a wake-up), and 50 via 1 cuts a segment.
-set s_bus {-6.0 -4.4}
+# S: metal 2 under each segment of M1, down to the metal 3 bus, which
+# runs just under the gate bars so that the G bus can stand 2 um below it.
+# 5.41 mA at ff_hot: S_VIA2 via 2 cuts a segment, S_VIA2_ALL in all, and 48 via 1
+# cuts a segment.
+set s_bus {-5.0 -3.4}
 foreach name {M1A M1B M1C M1D} {
-    lassign [sheet_x $dev($name)] x1 x2
-    rect metal2 $x1 -6.0 $x2 -0.2
+    lassign [inner_x $dev($name)] x1 x2
+    rect metal2 $x1 [lindex $s_bus 0] $x2 -0.2
     rect via2 [expr {$x1 + 0.1}] [expr {[lindex $s_bus 0] + 0.1}] \
         [expr {$x2 - 0.1}] [expr {[lindex $s_bus 1] - 0.1}]
 }
@@ -148,18 +167,18 @@ rect metal2 $x1 [expr {$ring_bottom + 0.2}] $x2 -0.2
 # metal 3. 5.41 mA at ff_hot: 180 via 1 cuts from M1 and 180 to M2.
 set cas_bus {2.4 3.6}
 foreach {lower upper} {M1A M2A M1B M2B M1C M2C M1D M2D} {
-    lassign [sheet_x $dev($lower)] x1 x2
+    lassign [inner_x $dev($lower)] x1 x2
     rect metal2 $x1 0.2 $x2 5.8
-    lassign [sheet_x $dev($upper)] x1 x2
+    lassign [inner_x $dev($upper)] x1 x2
     rect metal2 $x1 2.13 $x2 5.8
     rect via2 [expr {$x1 + 0.1}] [expr {[lindex $cas_bus 0] + 0.1}] \
         [expr {$x2 - 0.1}] [expr {[lindex $cas_bus 1] - 0.1}]
 }
 
 # MIR: M3 drains and M4 sources
-lassign [sheet_x $dev(M3)] x1 x2
+lassign [inner_x $dev(M3)] x1 x2
 rect metal2 $x1 0.2 $x2 5.8
-lassign [sheet_x $dev(M4)] x1 x2
+lassign [inner_x $dev(M4)] x1 x2
 rect metal2 $x1 2.13 $x2 5.8
 
 # D: M2 drains up to the metal 3 bus, which runs 1.8 um wide to the port
@@ -167,7 +186,7 @@ rect metal2 $x1 2.13 $x2 5.8
 # 50 via 1 cuts a segment.
 set d_bus {8.8 10.6}
 foreach name {M2A M2B M2C M2D} {
-    lassign [sheet_x $dev($name)] x1 x2
+    lassign [inner_x $dev($name)] x1 x2
     rect metal2 $x1 6.2 $x2 10.6
     rect via2 [expr {$x1 + 0.1}] [expr {[lindex $d_bus 0] + 0.1}] \
         [expr {$x2 - 0.1}] [expr {[lindex $d_bus 1] - 0.1}]
@@ -176,28 +195,29 @@ foreach name {M2A M2B M2C M2D} {
 # IREF: M4's drain sheet rises on metal 2 into the IREF track of the
 # lower channel, so IREF's DC path has no cut above via 1. 1.37 mA at
 # ff_hot: 50 via 1 cuts (0.03 mA a cut), and a 1.2 um track (3.4 mA).
-lassign [sheet_x $dev(M4)] iref_sheet_x1 iref_sheet_x2
+lassign [inner_x $dev(M4)] iref_sheet_x1 iref_sheet_x2
 rect metal2 $iref_sheet_x1 6.2 $iref_sheet_x2 12.8
 
-# Buses on metal 3, and on metal 4 as well for S and G. The G port strap
-# crosses the S bus on metal 4, where the S bus is metal 3 alone.
-lassign [sheet_x $dev(M1A)] s_x1 x2
-lassign [sheet_x $dev(M1D)] x1 s_x2
-set g_x1 [expr {[lindex $g_strips 0] - 0.55}]
-set g_x2 [expr {[lindex $g_strips end] + 0.55}]
+# Buses on metal 3 and 4. The G bus stands 2 um below the S bus and off
+# the S sheets. The S port strap crosses the G bus on metal 4, where the
+# G bus is metal 3 alone.
+lassign [inner_x $dev(M1A)] s_x1 x2
+lassign [inner_x $dev(M1D)] x1 s_x2
+set g_x1 [expr {[lindex $g_strips 0] - 0.6}]
+set g_x2 [expr {[lindex $g_strips end] + 0.6}]
 set g_strap [list [expr {$middle - 2.5}] [expr {$middle - 0.5}]]
 set s_strap [list [expr {$middle + 0.5}] [expr {$middle + 2.5}]]
 lassign $s_bus y1 y2
 rect metal3 $s_x1 $y1 $s_x2 $y2
-foreach {x1 x2} [list $s_x1 [expr {[lindex $g_strap 0] - 0.3}] \
-        [expr {[lindex $g_strap 1] + 0.3}] $s_x2] {
+rect metal4 $s_x1 $y1 $s_x2 $y2
+rect via3 [expr {$s_x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$s_x2 - 0.1}] [expr {$y2 - 0.1}]
+lassign $g_bus y1 y2
+rect metal3 $g_x1 $y1 $g_x2 $y2
+foreach {x1 x2} [list $g_x1 [expr {[lindex $s_strap 0] - 0.3}] \
+        [expr {[lindex $s_strap 1] + 0.3}] $g_x2] {
     rect metal4 $x1 $y1 $x2 $y2
     rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
-lassign $g_bus y1 y2
-rect metal3 $g_x1 $y1 $g_x2 $y2
-rect metal4 $g_x1 $y1 $g_x2 $y2
-rect via3 [expr {$g_x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$g_x2 - 0.1}] [expr {$y2 - 0.1}]
 
 # port straps down to the lower edge
 rect metal4 [lindex $g_strap 0] $ring_bottom [lindex $g_strap 1] [lindex $g_bus 1]
@@ -381,9 +401,9 @@ rect metal4 $iref_x -1.26 [expr {$iref_x + 1.0}] \
 lower_landing $x IREF
 track_use lower IREF $iref_sheet_x2
 
-# VCAS: a metal 5 rail over row B joins the two ends of the gate bars,
-# and a metal 4 strap takes the right end to the cell's right edge, where
-# the decoupling MIM lands. A riser from that end feeds the switches.
+# VCAS: a metal 5 rail over row B joins the two ends of the gate bars
+# and runs on past the left edge to the decoupling MIM. A riser from the
+# right end feeds the switches.
 set vcas_strap {3.5 8.6}
 lassign $vcas_strap y1 y2
 rect metal4 [expr {$ring_left + 0.1}] $y1 [expr {$vcas_left + 0.76}] $y2
@@ -391,7 +411,7 @@ rect metal4 [expr {$vcas_right + 0.04}] $y1 $ring_right $y2
 foreach x [list [expr {$ring_left + 0.2}] [expr {$ring_right - 2.0}]] {
     rect via4 $x [expr {$y1 + 0.1}] [expr {$x + 1.8}] [expr {$y2 - 0.1}]
 }
-rect metal5 [expr {$ring_left + 0.1}] $y1 $ring_right $y2
+rect metal5 $ring_left $y1 $ring_right $y2
 riser [expr {$vcas_right + 0.4}] 4.1 VCAS
 
 # ------------------------------------------------------------------
@@ -482,8 +502,8 @@ port_label S metal4 [lindex $s_strap 0] $ring_bottom \
     [lindex $s_strap 1] [expr {$ring_bottom + 0.6}] 10
 port_label D metal3 [expr {$ring_right - 0.6}] [lindex $d_bus 0] \
     $ring_right [lindex $d_bus 1] 11
-port_label VCAS metal4 [expr {$ring_right - 0.6}] [lindex $vcas_strap 0] \
-    $ring_right [lindex $vcas_strap 1] 12
+port_label VCAS metal5 $ring_left [lindex $vcas_strap 0] \
+    [expr {$ring_left + 1.6}] [lindex $vcas_strap 1] 12
 
 source [file join $root layout domira_core_passives.tcl]
 

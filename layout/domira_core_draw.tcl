@@ -103,7 +103,7 @@ proc place_mos {name device params x y {anchor centre}} {
 # drawn at each end at the finger pitch, so that every segment has the
 # same diffusion. The generator is not asked for the dummies, because at
 # L = 0.15 um it contacts every gate and the dummies' contacts would meet
-# the gate bars. The outer strips (ends) join the source side.
+# the gate bars. The outer strips (ends) are drawn like the source strips.
 proc place_segment {name device params x y {side lower}} {
     set dev [place_mos $name $device $params $x $y]
     lassign [dict get $dev diff] dx1 dy1 dx2 dy2
@@ -145,10 +145,9 @@ proc place_segment {name device params x y {side lower}} {
     return $dev
 }
 
-# Each dummy's gate is tied to its outer strip, which is on the
-# segment's source, so that LVS drops the dummy as a shorted device. A
-# poly jog under the row takes the gate out past the diffusion's end to a
-# contact, and li1 joins it to the strip.
+# Each dummy's gate is tied to its outer strip, which the caller takes
+# to VSS. A poly jog under the row takes the gate out past the
+# diffusion's end to a contact, and li1 joins it to the strip.
 proc dummy_gates {dev} {
     lassign [dict get $dev diff] dx1 dy1 dx2 dy2
     set half [dict get $dev half]
@@ -236,7 +235,14 @@ proc strips {dev} {
 proc split_vias {dev} {
     lassign [dict get $dev diff] x1 y1 x2 y2
     set halves [strip_halves $dev]
+    set skip {}
+    if {[dict exists $dev tapped]} {
+        set skip [dict get $dev ends]
+    }
     foreach {x odd} [strip_list $dev] {
+        if {$x in $skip} {
+            continue
+        }
         lassign [lindex $halves $odd] bottom top
         if {$bottom == $y1} {
             set top [expr {$top - 0.35}]
@@ -284,6 +290,51 @@ proc sheet_x {dev} {
         set strips [dict get $dev ends]
     }
     return [list [expr {[lindex $strips 0] - 0.13}] [expr {[lindex $strips end] + 0.13}]]
+}
+
+# Span of the device's own strips, leaving out the dummies' outer strips
+proc inner_x {dev} {
+    set strips [dict get $dev strips]
+    return [list [expr {[lindex $strips 0] - 0.13}] [expr {[lindex $strips end] + 0.13}]]
+}
+
+# A substrate tap 0.27 um beyond each end of the diffusion, joined on li1
+# to the outer strip. Used where a metal 2 stub would stand too close to
+# the wide source sheet.
+proc end_taps {dev} {
+    lassign [dict get $dev diff] x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    foreach x [dict get $dev ends] edge [list $x1 $x2] side {-1 1} {
+        set near [expr {$edge + $side * 0.27}]
+        set far  [expr {$edge + $side * 0.77}]
+        rect psd $near [expr {$y - 1.5}] $far [expr {$y + 1.5}]
+        rect locali $near [expr {$y - 1.5}] $far [expr {$y + 1.5}]
+        set centre [expr {($near + $far) / 2.0}]
+        rect psc [expr {$centre - 0.085}] [expr {$y - 1.3}] [expr {$centre + 0.085}] \
+            [expr {$y + 1.3}]
+        rect locali $x [expr {$y - 0.6}] $far [expr {$y + 0.6}]
+    }
+}
+
+# Metal 2 from each outer strip's via to VSS at height y, where a via 1
+# lands on metal 1 if the stub rises
+proc end_stubs {dev y} {
+    lassign [strip_halves $dev] halves
+    lassign $halves bottom top
+    lassign [dict get $dev diff] x1 y1 x2 y2
+    if {$bottom == $y1} {
+        set via [list [expr {$bottom + 0.13}] [expr {$top - 0.35}]]
+    } else {
+        set via [list [expr {$bottom + 0.35}] [expr {$top - 0.13}]]
+    }
+    foreach x [dict get $dev ends] {
+        if {$y < [lindex $via 0]} {
+            rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [lindex $via 1]
+        } else {
+            rect metal2 [expr {$x - 0.13}] [lindex $via 0] [expr {$x + 0.13}] [expr {$y + 0.4}]
+            rect via1 [expr {$x - 0.13}] [expr {$y - 0.26}] [expr {$x + 0.13}] [expr {$y + 0.26}]
+        }
+    }
 }
 
 # ------------------------------------------------------------------

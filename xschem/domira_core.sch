@@ -281,6 +281,25 @@ C {devices/lab_pin.sym} 2070 430 0 1 {name=l430 lab=X}
 C {devices/lab_pin.sym} 2030 400 0 0 {name=l431 lab=BYPASS}
 C {devices/lab_pin.sym} 2070 400 0 1 {name=l432 lab=VDD}
 T {dummy, repeated} 1990 460 0 0 0.2 0.2 {}
+T {Row dummies} 300 60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=MD1 L=0.15 W=34.08 nf=8 mult=1 ad="'8 * 0.165 * 4.26'" pd="'8 * (2 * 0.165 + 4.26)'" as="'8 * 0.31 * 4.26'" ps="'8 * (2 * 0.31 + 4.26)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 120 0 1 {name=l_md1d lab=S}
+C {devices/lab_pin.sym} 380 150 0 0 {name=l_md1g lab=VSS}
+C {devices/lab_pin.sym} 420 180 0 1 {name=l_md1s lab=VSS}
+C {devices/lab_pin.sym} 420 150 0 1 {name=l_md1b lab=VSS}
+T {M1's eight end fingers, off, outer diffusion and gate on VSS} 300 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 650 150 0 0 {name=MD2 L=0.25 W=34.08 nf=8 mult=1 ad="'8 * 0.145 * 4.26'" pd="'8 * (2 * 0.145 + 4.26)'" as="'8 * 0.29 * 4.26'" ps="'8 * (2 * 0.29 + 4.26)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 670 120 0 1 {name=l_md2d lab=D}
+C {devices/lab_pin.sym} 630 150 0 0 {name=l_md2g lab=VSS}
+C {devices/lab_pin.sym} 670 180 0 1 {name=l_md2s lab=VSS}
+C {devices/lab_pin.sym} 670 150 0 1 {name=l_md2b lab=VSS}
+T {M2's eight end fingers, off} 550 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 850 150 0 0 {name=MD4 L=0.25 W=8.52 nf=2 mult=1 ad="'2 * 0.145 * 4.26'" pd="'2 * (2 * 0.145 + 4.26)'" as="'2 * 0.29 * 4.26'" ps="'2 * (2 * 0.29 + 4.26)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 870 120 0 1 {name=l_md4d lab=IREF}
+C {devices/lab_pin.sym} 830 150 0 0 {name=l_md4g lab=VSS}
+C {devices/lab_pin.sym} 870 180 0 1 {name=l_md4s lab=VSS}
+C {devices/lab_pin.sym} 870 150 0 1 {name=l_md4b lab=VSS}
+T {M4's two end fingers, off; on a signal net alone, Magic would double its diffusion} 750 200 0 0 0.25 0.25 {}
 T {Signal-path passives} -600 200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -600 300 0 0 {name=CB1 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -600 270 0 0 {name=l_cb1t lab=RF_IN}
@@ -366,8 +385,8 @@ C {devices/lab_pin.sym} 580 330 0 0 {name=l_c1db lab=RF_OUT}
 T {C1, 4 x 17.5 um square, 2.5 pF series, output match} 640 290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 450 0 0 {name=CD model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 420 0 0 {name=l_cdt lab=D}
-C {devices/lab_pin.sym} 400 480 0 0 {name=l_cdb lab=VSS}
-T {CD, 1.48 pF, tunes Ld with the drawn D parasitics} 420 440 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 400 480 0 0 {name=l_cdb lab=VDD}
+T {CD, 1.48 pF, tunes Ld with the drawn D parasitics; on VDD so the tank closes at Ld} 420 440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=C2 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 570 0 0 {name=l_c2t lab=RF_OUT}
 C {devices/lab_pin.sym} 400 630 0 0 {name=l_c2b lab=VSS}
