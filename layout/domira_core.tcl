@@ -148,8 +148,8 @@ foreach x [list $vcas_left $vcas_right] {
 
 # S: metal 2 under each segment of M1, down to the metal 3 bus, which
 # runs just under the gate bars so that the G bus can stand 2 um below it.
-# 5.41 mA at ff_hot: S_VIA2 via 2 cuts a segment, S_VIA2_ALL in all, and 48 via 1
-# cuts a segment.
+# 5.41 mA at ff_hot: 66 via 2 cuts a segment, 264 in all (0.02 mA a cut,
+# 0.06 mA in the 17 mA peak after a wake-up), and 50 via 1 cuts a segment.
 set s_bus {-5.0 -3.4}
 foreach name {M1A M1B M1C M1D} {
     lassign [inner_x $dev($name)] x1 x2
@@ -181,8 +181,8 @@ rect metal2 $x1 0.2 $x2 5.8
 lassign [inner_x $dev(M4)] x1 x2
 rect metal2 $x1 2.13 $x2 5.8
 
-# D: M2 drains up to the metal 3 bus, which runs 1.8 um wide to the port
-# (12 mA). 5.41 mA at ff_hot: 108 via 2 cuts a segment, 432 in all, and
+# D: M2 drains up to the metal 3 bus, which runs 1.8 um wide to the hub
+# (12 mA). 5.41 mA at ff_hot: 96 via 2 cuts a segment, 384 in all, and
 # 50 via 1 cuts a segment.
 set d_bus {8.8 10.6}
 foreach name {M2A M2B M2C M2D} {

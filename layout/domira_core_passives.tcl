@@ -217,14 +217,16 @@ proc draw {} {
     # Output column at the end of the D bus
     # ------------------------------------------------------------------
 
-    # CD above the hub and C1 below it, their bars in the hub; RD stands
-    # beyond CD, across the hub's upper edge.
-    set cd [mim_bank CD 27.0 1 1 $bank_x [expr {[lindex $hub_y 1] - 2.0}] bottom]
+    # C1 below the hub and CD above it, their bars in the hub. CD and RD
+    # stand at the hub's outer end, next to the pins, and RD crosses the
+    # hub's upper edge.
     set c1 [mim_bank C1 17.5 2 2 $bank_x [lindex $hub_y 0] top bar]
-    set rd_x [expr {[lindex [dict get $cd sheet] 2] + 2.5}]
+    set edge [lindex [dict get $c1 box] 2]
+    set rd_x [expr {$edge - 2.4}]
+    set cd [mim_bank CD 27.8 1 1 [expr {$rd_x - 2.5}] [expr {[lindex $hub_y 1] - 2.0}] \
+        bottom sheet right]
     set rd [resistor RD sky130_fd_pr__res_high_po_2p85 {w 2.85 l 1.0 guard 0} \
         $rd_x [lindex $hub_y 1] high]
-    set edge [expr {max([lindex [dict get $c1 box] 2], $rd_x + 2.4)}]
 
     # C2 under the right end of the rows, its plate on the VSS bus and its
     # bar on the lower edge
@@ -249,7 +251,7 @@ proc draw {} {
     # The pin stands on the left edge at the foot of CB's plate, on a
     # strap of metal 3 and 4 that carries Lg's current into the plate.
     lassign [dict get $cb sheet] sx1 sy1 sx2 sy2
-    set x_strap [list [expr {$sx1 - 3.0}] [expr {$sy1 + 1.0}] $sx1 [expr {$sy1 + 11.0}]]
+    set x_strap [list [expr {$sx1 - 2.0}] [expr {$sy1 + 1.0}] $sx1 [expr {$sy1 + 9.0}]]
     lassign $x_strap xs1 ys1 xs2 ys2
     rect metal3 $xs1 $ys1 [expr {$xs2 + 0.5}] $ys2
     rect metal4 $xs1 $ys1 [expr {$xs2 - 0.4}] $ys2
@@ -290,14 +292,15 @@ proc draw {} {
 
     lassign $area(VCAS) lx1 ly1 lx2 ly2
     lassign [dict get $cvc last_plate_x] px1 px2
-    rect metal5 [expr {$px2 - 3.2}] $ly1 $lx2 $ly2
+    set tab_x [expr {$px2 - 5.2}]
+    rect metal5 $tab_x $ly1 $lx2 $ly2
     set centres [dict get $cvc centres]
     set vcas_y [expr {($ly1 + $ly2) / 2.0}]
     set unit_y [lindex [lsort -real -command [list apply {{y a b} {
         expr {abs($a - $y) < abs($b - $y) ? -1 : 1}}} $vcas_y] $centres] 0]
-    rect metal4 [expr {$px2 - 3.2}] $ly1 [expr {$px2 - 0.4}] $ly2
-    rect metal4 [expr {$px2 - 3.2}] $vcas_y [expr {$px2 - 0.4}] $unit_y
-    rect via4 [expr {$px2 - 3.0}] [expr {$ly1 + 0.35}] [expr {$px2 - 0.6}] [expr {$ly2 - 0.35}]
+    rect metal4 $tab_x $ly1 [expr {$px2 - 0.4}] $ly2
+    rect metal4 $tab_x $vcas_y [expr {$px2 - 0.4}] $unit_y
+    rect via4 [expr {$tab_x + 0.2}] [expr {$ly1 + 0.35}] [expr {$px2 - 0.6}] [expr {$ly2 - 0.35}]
 
     # ------------------------------------------------------------------
     # D: one hub for M2's drains, CD, C1, RD and the pin

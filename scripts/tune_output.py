@@ -26,7 +26,7 @@ WORKERS   = 2
 # MIM banks by their plates, and the parameter that sets their unit side
 BANKS = {
     ("d", "rf_out"):   "c1_side",
-    ("d", "vss"):      "cd_side",
+    ("d", "vdd"):      "cd_side",
     ("rf_out", "vss"): "c2_side",
 }
 MIM = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+l=(\S+)\s+w=(\S+)\s*$",
@@ -153,6 +153,8 @@ def main():
     parser.add_argument("--c1", default="15.5:18.5:0.5", help="C1 unit side, start:stop:step (um)")
     parser.add_argument("--cd", default="24:30:1", help="CD side, start:stop:step (um)")
     parser.add_argument("--c2", default="13:19:1", help="C2 side, start:stop:step (um)")
+    parser.add_argument("--s22-max", type=float,
+                        help="list the points with S22 under this bound (dB) by least S21")
     args = parser.parse_args()
 
     for path in (EXTRACTED, BIAS):
@@ -174,6 +176,11 @@ def main():
         s11 = [result[key][2] for result in results]
         table.append((max(s22), key, s22, min(s21), max(s11)))
     table.sort()
+    if args.s22_max is not None:
+        table = [row for row in table if row[0] <= args.s22_max]
+        table.sort(key=lambda row: -row[3])
+        if not table:
+            sys.exit(f"tune_output: no point has S22 under {args.s22_max} dB at every corner")
 
     print("C1 side  CD side  C2 side  worst S22  " + "  ".join(f"{name:>8}" for name in names)
           + "  least S21  worst S11")

@@ -383,10 +383,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 580 300 0 0 {name=C1D model=cap_mim_m3_1 W=17.
 C {devices/lab_pin.sym} 580 270 0 0 {name=l_c1dt lab=D}
 C {devices/lab_pin.sym} 580 330 0 0 {name=l_c1db lab=RF_OUT}
 T {C1, 4 x 17.5 um square, 2.5 pF series, output match} 640 290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 450 0 0 {name=CD model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 450 0 0 {name=CD model=cap_mim_m3_1 W=27.8 L=27.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 420 0 0 {name=l_cdt lab=D}
 C {devices/lab_pin.sym} 400 480 0 0 {name=l_cdb lab=VDD}
-T {CD, 1.48 pF, tunes Ld with the drawn D parasitics; on VDD so the tank closes at Ld} 420 440 0 0 0.25 0.25 {}
+T {CD, 1.57 pF, tunes Ld with the drawn D parasitics; on VDD so the tank closes at Ld} 420 440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=C2 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 570 0 0 {name=l_c2t lab=RF_OUT}
 C {devices/lab_pin.sym} 400 630 0 0 {name=l_c2b lab=VSS}
