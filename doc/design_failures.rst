@@ -396,3 +396,44 @@ small device. Each is now three single-finger copies.
 
 The crossings' powerdown bench needs the sequencer's gate-level netlist, which
 ``make crossings`` did not build. The target now depends on ``gates``.
+
+24. Dummy stubs beside the wide source sheets
+=============================================
+
+Once the dummies were tied to VSS, the first drawing took each outer strip
+of M1 to the ring on a metal 2 stub. The stubs stood 0.22 um from the
+source sheets, which are wider than 3 um and need 0.28 um (KLayout m2.3ab,
+Magic met2.3b). In row A each outer strip now joins a substrate tap 0.27 um
+beyond the diffusion on li1, and has no via. Row B's pitch leaves exactly
+0.28 um, so its stubs rise on metal 2 to the tap over the row.
+
+25. G wiring moved from S to VSS
+================================
+
+With the G bus 2 um below the S bus and off the S sheets, the extracted G
+to S capacitance fell from 39.5 to 22.9 fF, but G to VSS rose from 23.6 to
+38.6 fF, because the bus and the longer gate strips now stand over field
+and the M3 source sheet. The G wiring as a whole fell only from 90.3 to
+85.9 fF (core extracted, commits 4e3783f and 1296a3d).
+
+26. Output goals against the tank estimate
+==========================================
+
+On the redrawn core alone S21 at ss_hot was 11.94 dB. With the tank hub's
+estimate (0.10 ohm and 8.6 pH from the pins to CD) in series with Ld, it
+fell to 11.85 dB, and with CD at 27 um S22 at ff_hot was -9.65 dB. A grid
+search of C1, CD and C2 on the extraction (scripts/tune_output.py) found no
+point with S22 under -11 dB at every corner and S21 above 11.76 dB. CD was
+set to 27.8 um, with C1 and C2 unchanged. The ``sparam`` run at the four
+corners on commit 1296a3d (core extracted) gives S21 from 11.755 dB
+(ss_hot) to 12.778 dB (tt) and S22 at most -11.05 dB (ss_hot). The noise
+figure at tt is 2.287 dB. S21 of 11.9 dB at ss_hot and a noise figure of
+2.2 dB at tt are not met.
+
+27. Bypass compensation devices still doubled on X
+==================================================
+
+M14 and M15 have source and drain on X by function. Magic gives one copy of
+each the whole of X's n diffusion (8.12 um2) and p diffusion (13.92 um2) as
+its source area, so X is simulated with 38.9 um2 of junction against
+22.0 um2 drawn. This is left open.
