@@ -399,7 +399,7 @@ The crossings' powerdown bench needs the sequencer's gate-level netlist, which
 ``make crossings`` did not build. The target now depends on ``gates``.
 
 24. Typical run stopped on a fresh clone
-========================================
+=================================
 
 ``make typical`` failed on a fresh clone, because its powerdown and startup
 benches include the sequencer's gate-level netlist, which the target did not
@@ -409,7 +409,7 @@ for the venv, and CI runs ``make typical`` on its clean clone before ``make
 check``. On a fresh clone with an empty HOME, ``make typical`` then ran in
 642 s, of which the startup bench took about 530 s.
 
-25. Extracted tune without a match
+27. Extracted tune without a match
 ==================================
 
 ``make tune`` stopped with "input match did not converge" on the redrawn
@@ -422,3 +422,44 @@ resistance swung between 31 and 63 ohm for twelve steps. The tune now steps on
 the whole Jacobian of Zin, probed at every step, bounded to 0.5 nH of Lg and
 0.1 nH of Ls, and halved until the mismatch falls. It converges in one step.
 ``make pcno`` keeps its own step, so its table does not change.
+=======
+26. Dummy stubs beside the wide source sheets
+=============================================
+
+Once the dummies were tied to VSS, the first drawing took each outer strip
+of M1 to the ring on a metal 2 stub. The stubs stood 0.22 um from the
+source sheets, which are wider than 3 um and need 0.28 um (KLayout m2.3ab,
+Magic met2.3b). In row A each outer strip now joins a substrate tap 0.27 um
+beyond the diffusion on li1, and has no via. Row B's pitch leaves exactly
+0.28 um, so its stubs rise on metal 2 to the tap over the row.
+
+27. G wiring moved from S to VSS
+================================
+
+With the G bus 2 um below the S bus and off the S sheets, the extracted G
+to S capacitance fell from 39.5 to 22.9 fF, but G to VSS rose from 23.6 to
+38.6 fF, because the bus and the longer gate strips now stand over field
+and the M3 source sheet. The G wiring as a whole fell only from 90.3 to
+85.9 fF (core extracted, commits 4e3783f and 1296a3d).
+
+28. Output goals against the tank estimate
+==========================================
+
+On the redrawn core alone S21 at ss_hot was 11.94 dB. With the tank hub's
+estimate (0.10 ohm and 8.6 pH from the pins to CD) in series with Ld, it
+fell to 11.85 dB, and with CD at 27 um S22 at ff_hot was -9.65 dB. A grid
+search of C1, CD and C2 on the extraction (scripts/tune_output.py) found no
+point with S22 under -11 dB at every corner and S21 above 11.76 dB. CD was
+set to 27.8 um, with C1 and C2 unchanged. The ``sparam`` run at the four
+corners on commit 1296a3d (core extracted) gives S21 from 11.755 dB
+(ss_hot) to 12.778 dB (tt) and S22 at most -11.05 dB (ss_hot). The noise
+figure at tt is 2.287 dB. S21 of 11.9 dB at ss_hot and a noise figure of
+2.2 dB at tt are not met.
+
+29. Bypass compensation devices still doubled on X
+==================================================
+
+M14 and M15 have source and drain on X by function. Magic gives one copy of
+each the whole of X's n diffusion (8.12 um2) and p diffusion (13.92 um2) as
+its source area, so X is simulated with 38.9 um2 of junction against
+22.0 um2 drawn. This is left open.
