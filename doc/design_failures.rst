@@ -399,7 +399,7 @@ The crossings' powerdown bench needs the sequencer's gate-level netlist, which
 ``make crossings`` did not build. The target now depends on ``gates``.
 
 24. Typical run stopped on a fresh clone
-=================================
+========================================
 
 ``make typical`` failed on a fresh clone, because its powerdown and startup
 benches include the sequencer's gate-level netlist, which the target did not
@@ -409,7 +409,7 @@ for the venv, and CI runs ``make typical`` on its clean clone before ``make
 check``. On a fresh clone with an empty HOME, ``make typical`` then ran in
 642 s, of which the startup bench took about 530 s.
 
-27. Extracted tune without a match
+25. Extracted tune without a match
 ==================================
 
 ``make tune`` stopped with "input match did not converge" on the redrawn
@@ -422,7 +422,7 @@ resistance swung between 31 and 63 ohm for twelve steps. The tune now steps on
 the whole Jacobian of Zin, probed at every step, bounded to 0.5 nH of Lg and
 0.1 nH of Ls, and halved until the mismatch falls. It converges in one step.
 ``make pcno`` keeps its own step, so its table does not change.
-=======
+
 26. Dummy stubs beside the wide source sheets
 =============================================
 
