@@ -31,9 +31,16 @@ from scripts.model_bench import BenchError, inline             # noqa: E402
 # The net's extracted wiring capacitance stays on the original node.
 ROUTES = [
     # name        net     moved to the new node                                       R (ohm)  L (pH)
-    ("d_column",  "D",    ["mim to=VSS|VDD", "mim to=RF_OUT", "res to=VDD"],            1.36,    87.0),
-    ("x_strap",   "X",    ["mim to=RF_IN"],                                             1.97,    21.0),
-    ("vcas_feed", "vcas", ["nfet g l=0.25"],                                            1.4,     6.0),
+    ("d_bus",     "D",    ["nfet d l=0.25"],                                            0.74,    30.0),
+    ("vcas_feed", "vcas", ["nfet g l=0.25"],                                            1.5,     14.0),
+]
+
+# Routes that the analog level already simulates are shown by a copy with
+# the element shorted, so that their cost reads against the unchanged run.
+#   name          elements of spice/domira_analog.spice shorted        R (ohm)  L (pH)
+LEVEL_ROUTES = [
+    ("tank_hub",  ["ltank", "rtank"],                                    0.10,    8.6),
+    ("x_pin",     ["rxpin"],                                             0.04,    0.0),
 ]
 
 CORNERS   = ["tt", "ss_hot"]
@@ -153,8 +160,28 @@ def split(netlist, name, net, selectors, r_ohm, l_ph):
 # One corner, under signoff sim
 # ------------------------------------------------------------------
 
-def write_deck(folder, bench, cells):
+def shorted(lines, elements):
+    """Deck lines with each named two-terminal element replaced by a short."""
+    found = set()
+    result = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() in elements:
+            found.add(words[0].lower())
+            kind = words[0][0].lower()
+            value = "1e-6" if kind == "r" else "1e-18"
+            line = " ".join(words[:3] + [value])
+        result.append(line)
+    missing = sorted(set(elements) - found)
+    if missing:
+        raise RouteError(f"no element {missing[0]} in the analog level")
+    return result
+
+
+def write_deck(folder, bench, cells, elements=()):
     body = inline(bench)
+    if elements:
+        body = shorted(body, elements)
     title, body = body[0], "\n".join(body[1:])
     end = body.rstrip().rfind("\n.end")
     if end < 0:
@@ -194,12 +221,14 @@ def run_corner(netlist_path):
     # the other cells come from signoff's netlist, the core from the given file
     match = core_text(simulated, "SIGNOFF_NETLIST")
     base = simulated[:match.start()] + core_text(given, netlist_path).group(0) + simulated[match.end():]
-    variants = [(UNCHANGED, base, {})]
+    variants = [(UNCHANGED, base, {}, ())]
     for name, net, selectors, r_ohm, l_ph in ROUTES:
         text, counts = split(base, name, net, selectors, r_ohm, l_ph)
-        variants.append((name, text, counts))
+        variants.append((name, text, counts, ()))
+    for name, elements, r_ohm, l_ph in LEVEL_ROUTES:
+        variants.append((f"no_{name}", base, {}, tuple(element.lower() for element in elements)))
 
-    for label, text, counts in variants:
+    for label, text, counts, elements in variants:
         work = folder / label
         work.mkdir(exist_ok=True)
         (work / ".spiceinit").write_text((Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit").read_text()
@@ -208,7 +237,7 @@ def run_corner(netlist_path):
         cells = work / "cells.spice"
         cells.write_text(text)
         for bench in ("sparam", "noise"):
-            ngspice(work, write_deck(work, ROOT / "benches" / f"{bench}.sp", cells))
+            ngspice(work, write_deck(work, ROOT / "benches" / f"{bench}.sp", cells, elements))
         values = dict(sparam.measure(work / "sparam.s2p")) | dict(noise.measure(work / "noise.dat"))
         if counts:
             print(f"{label}_moved_terminals = {sum(counts.values())}")
@@ -258,7 +287,8 @@ def table():
             if "exited with" in line or "failed" in line:
                 print(line)
 
-    labels = [UNCHANGED] + [route[0] for route in ROUTES]
+    labels = ([UNCHANGED] + [route[0] for route in ROUTES]
+              + [f"no_{route[0]}" for route in LEVEL_ROUTES])
     faults = []
     rows = []
     moved = {}
@@ -290,6 +320,7 @@ def table():
     print(f"{'Corner':8s} {'Route':12s} {'R (ohm)':>8s} {'L (pH)':>7s} "
           + " ".join(f"{heading:>9s}" for _, _, heading in FIGURES))
     values = {route[0]: route[3:] for route in ROUTES}
+    values |= {f"no_{route[0]}": (-route[2], -route[3]) for route in LEVEL_ROUTES}
     for corner, label, *figures in rows:
         r_ohm, l_ph = values.get(label, (0, 0))
         cells = [f"{value:9.3f}" if value is not None else f"{'none':>9s}" for value in figures]
@@ -299,6 +330,9 @@ def table():
         count = moved.get(label)
         count = "no" if count is None else f"{count:.0f}"
         print(f"{label}: {net} split, {count} terminals moved by {', '.join(selectors)}")
+    for name, elements, r_ohm, l_ph in LEVEL_ROUTES:
+        print(f"no_{name}: {', '.join(elements)} shorted in the analog level, "
+              "which the other runs simulate")
     if faults:
         print()
         for fault in faults:

@@ -4,7 +4,7 @@
 
 import pytest
 
-from scripts.route_runs import RouteError, split
+from scripts.route_runs import RouteError, shorted, split
 
 CORE = """* cells
 .subckt domira_bias VDD VSS
@@ -85,3 +85,26 @@ def test_unknown_selector():
 def test_missing_core():
     with pytest.raises(RouteError, match=r"no subcircuit domira_core"):
         split(CORE.replace("domira_core", "domira_other"), "d_column", "D", ["mim to=VSS"], 1.0, 1.0)
+
+
+# ------------------------------------------------------------------
+# Elements shorted in the analog level
+# ------------------------------------------------------------------
+
+LEVEL = ["xld   VDD d_coil domira_inductor lval=1.5n",
+         "ltank d_coil d_hub 8.6p",
+         "rtank d_hub d 0.10",
+         "rxpin x_coil x 0.04"]
+
+
+def test_shorted_elements():
+    lines = shorted(LEVEL, ("ltank", "rtank"))
+    assert lines[0] == LEVEL[0]
+    assert lines[1] == "ltank d_coil d_hub 1e-18"
+    assert lines[2] == "rtank d_hub d 1e-6"
+    assert lines[3] == LEVEL[3]
+
+
+def test_shorted_missing_element():
+    with pytest.raises(RouteError, match=r"no element rgone in the analog level"):
+        shorted(LEVEL, ("rxpin", "rgone"))
