@@ -86,10 +86,13 @@ rgate lg_bus g 3.07
 *   VDD pad on metal 4 (162 via 3 cuts)                      0.021 ohm
 *   VDD landing on metal 3 to CD's plate, 3.9 x 8 um         0.023 ohm  0.3 pH
 * C1's bar centre stands 19.8 um from the D pin and RD's head 1.4 um.
-* The D bus (metal 3, 1.8 um wide, 65 via 3 cuts into the hub) is in
-* series with M2's drains only, about 0.66 ohm for the drain current
-* taken off along it; it is not between a coil and its tank, and is not
-* simulated.
+* The D bus (metal 3, 1.8 um wide, 65 via 3 cuts into the hub) and the
+* hub from its foot to CD are in series with M2's drains only, so they
+* are not between a coil and its tank and are not simulated here:
+*   bus 63 um, drain current taken off along it        0.66 ohm   18 pH
+*   hub foot to CD's bar, 26 x 5.8 um                   0.08 ohm   12 pH
+* Typed into a copy of the extraction (make route-runs) they move S21
+* by 0.002 dB at tt and ss_hot.
 xld   VDD d_coil domira_inductor lval=1.5n
 ltank d_coil d_hub 8.6p
 rtank d_hub d 0.10
