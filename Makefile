@@ -179,10 +179,21 @@ layout-plot: layout
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: venv netlist sequencer gates layout test
-	@status=0; \
+# The tests and every configuration run side by side, each into its own
+# log, which is printed once all have ended.
+check: venv netlist sequencer gates layout
+	@mkdir -p build/check; status=0; \
+	$(PYTHON) -m pytest -q tests > build/check/tests.log 2>&1 & jobs="$$!:tests"; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/check/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	done; \
+	for job in $$jobs; do \
+	    wait $${job%%:*} || status=1; \
+	    echo "------------------------------------------------------------------"; \
+	    echo "$${job#*:}"; \
+	    echo "------------------------------------------------------------------"; \
+	    cat build/check/$${job#*:}.log; \
 	done; \
 	echo "------------------------------------------------------------------"; \
 	echo "signoff/pending"; \
