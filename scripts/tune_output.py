@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# tune_output.py : C1, CD and C2 for S22 on the extracted core
+# tune_output.py : RD, C1, CD and C2 for S22 on the extracted core
 # ------------------------------------------------------------------
 
 import argparse
@@ -29,6 +29,8 @@ BANKS = {
     ("d", "vdd"):      "cd_side",
     ("rf_out", "vss"): "c2_side",
 }
+RD_LINE = re.compile(r"^(x\S+\s+vdd\s+d\s+\S+\s+sky130_fd_pr__res_high_po_\S+\s+l=)(\S+)(.*)$",
+                     re.IGNORECASE | re.MULTILINE)
 MIM = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+l=(\S+)\s+w=(\S+)\s*$",
                  re.IGNORECASE | re.MULTILINE)
 
@@ -79,14 +81,21 @@ def parameterised_core():
     missing = set(BANKS.values()) - found
     if missing:
         sys.exit(f"tune_output: no MIM for {', '.join(sorted(missing))} in {EXTRACTED.name}")
+
+    # RD across Ld, by its drawn length at the kit's fixed width
+    text, count = RD_LINE.subn(lambda match: f"{match.group(1)}{{rd_length}}{match.group(3)}", text)
+    if count != 1:
+        sys.exit(f"tune_output: {count} resistors from VDD to D in {EXTRACTED.name}, one expected")
     return text
 
 
 def deck(corner, grid):
-    c1, cd, c2 = grid
-    loops = [f"foreach c1 {' '.join(map(str, c1))}",
+    rd, c1, cd, c2 = grid
+    loops = [f"foreach rd {' '.join(map(str, rd))}",
+             f"foreach c1 {' '.join(map(str, c1))}",
              f"foreach cd {' '.join(map(str, cd))}",
              f"foreach c2 {' '.join(map(str, c2))}",
+             "alterparam rd_length = $rd",
              "alterparam c1_side = $c1",
              "alterparam cd_side = $cd",
              "alterparam c2_side = $c2",
@@ -95,10 +104,10 @@ def deck(corner, grid):
              "let s22 = vecmax(db(s_2_2))",
              "let s21 = db(s_2_1)[4]",
              "let s11 = vecmax(db(s_1_1))",
-             'echo "point $c1 $cd $c2 $&s22 $&s21 $&s11"',
+             'echo "point $rd $c1 $cd $c2 $&s22 $&s21 $&s11"',
              "destroy all",
-             "end", "end", "end"]
-    return header(corner) + f""".param c1_side={c1[0]} cd_side={cd[0]} c2_side={c2[0]}
+             "end", "end", "end", "end"]
+    return header(corner) + f""".param rd_length={rd[0]} c1_side={c1[0]} cd_side={cd[0]} c2_side={c2[0]}
 .include core.spice
 .include {BIAS}
 .include {ANALOG}
@@ -128,10 +137,10 @@ def run_corner(corner, grid, core):
     points = {}
     for line in run.stdout.splitlines():
         fields = line.split()
-        if fields[:1] == ["point"] and len(fields) == 7:
-            key = tuple(float(value) for value in fields[1:4])
-            points[key] = tuple(float(value) for value in fields[4:])
-    expected = len(grid[0]) * len(grid[1]) * len(grid[2])
+        if fields[:1] == ["point"] and len(fields) == 8:
+            key = tuple(float(value) for value in fields[1:5])
+            points[key] = tuple(float(value) for value in fields[5:])
+    expected = len(grid[0]) * len(grid[1]) * len(grid[2]) * len(grid[3])
     if run.returncode != 0 or len(points) != expected:
         sys.exit(f"tune_output: {corner['name']} gave {len(points)} of {expected} points\n"
                  f"{run.stdout[-2000:]}{run.stderr[-2000:]}")
@@ -150,9 +159,12 @@ def steps(text):
 
 def main():
     parser = argparse.ArgumentParser(description="Grid search of the output MIMs' unit sides.")
+    parser.add_argument("--rd", default="1.0:1.0:1", help="RD length at w = 2.85 um, start:stop:step (um)")
     parser.add_argument("--c1", default="15.5:18.5:0.5", help="C1 unit side, start:stop:step (um)")
     parser.add_argument("--cd", default="24:30:1", help="CD side, start:stop:step (um)")
     parser.add_argument("--c2", default="13:19:1", help="C2 side, start:stop:step (um)")
+    parser.add_argument("--corners", help="corner names, with commas between them (default: every corner)")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="corners run at once")
     parser.add_argument("--s22-max", type=float,
                         help="list the points with S22 under this bound (dB) by least S21")
     args = parser.parse_args()
@@ -162,10 +174,15 @@ def main():
             sys.exit(f"tune_output: {path.relative_to(ROOT)} is missing (make netlist, signoff extract)")
     with open(LIMITS, "rb") as handle:
         corners = tomllib.load(handle)["corner"]
-    grid = (steps(args.c1), steps(args.cd), steps(args.c2))
+    if args.corners:
+        wanted = args.corners.split(",")
+        corners = [corner for corner in corners if corner["name"] in wanted]
+        if len(corners) != len(wanted):
+            sys.exit(f"tune_output: unknown corner in {args.corners}")
+    grid = (steps(args.rd), steps(args.c1), steps(args.cd), steps(args.c2))
     core = parameterised_core()
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
         results = list(pool.map(lambda corner: run_corner(corner, grid, core), corners))
 
     names = [corner["name"] for corner in corners]
@@ -182,10 +199,10 @@ def main():
         if not table:
             sys.exit(f"tune_output: no point has S22 under {args.s22_max} dB at every corner")
 
-    print("C1 side  CD side  C2 side  worst S22  " + "  ".join(f"{name:>8}" for name in names)
+    print("RD length  C1 side  CD side  C2 side  worst S22  " + "  ".join(f"{name:>8}" for name in names)
           + "  least S21  worst S11")
     for worst, key, s22, s21, s11 in table[:15]:
-        print(f"{key[0]:7.2f}  {key[1]:7.2f}  {key[2]:7.2f}  {worst:9.2f}  "
+        print(f"{key[0]:9.2f}  {key[1]:7.2f}  {key[2]:7.2f}  {key[3]:7.2f}  {worst:9.2f}  "
               + "  ".join(f"{value:8.2f}" for value in s22) + f"  {s21:9.2f}  {s11:9.2f}")
 
 
