@@ -93,8 +93,7 @@ foreach name {M2A M2B M4 M2C M2D} {
 
 # M1: two bars over each pair of segments, tied by side strips that drop
 # past the S bus to the G bus. The strips sit beside each pair and in its
-# middle gap, and widen below the bars. The lower bars take a third row
-# of poly contacts, since only they have room below the row.
+# middle gap, and widen below the bars.
 set g_bus {-8.2 -7.0}
 set g_strips {}
 foreach {left right} {M1A M1B M1C M1D} {
@@ -104,7 +103,7 @@ foreach {left right} {M1A M1B M1C M1D} {
     lassign [dict get $dev($right) diff] x4
     set centres [list [expr {$x1 - 0.9}] [expr {($x3 + $x4) / 2.0}] [expr {$x2 + 0.9}]]
     foreach name [list $left $right] {
-        gate_bars $dev($name) [expr {$x1 - 1.3}] [expr {$x2 + 1.3}] 2 3
+        gate_bars $dev($name) [expr {$x1 - 1.3}] [expr {$x2 + 1.3}] 2
     }
     foreach centre $centres {
         rect metal1 [expr {$centre - 0.4}] -3.1 [expr {$centre + 0.4}] 2.7

@@ -258,18 +258,14 @@ proc split_vias {dev} {
 # The generator contacts each gate at one end only, alternating. A poly
 # bar with contacts over every finger at both ends halves the gate
 # resistance, and a metal 1 bar from x1 to x2 runs over it. A poly contact
-# is 152 ohm, so the RF device takes two rows of them, or lower_rows at
-# the lower edge.
-proc gate_bars {dev x1 x2 {rows 1} {lower_rows 0}} {
+# is 152 ohm, so the RF device takes two rows of them.
+proc gate_bars {dev x1 x2 {rows 1}} {
     lassign [dict get $dev diff] dx1 dy1 dx2 dy2
     set gates [dict get $dev gates]
     set g1 [expr {[lindex $gates 0] - 0.165}]
     set g2 [expr {[lindex $gates end] + 0.165}]
-    if {$lower_rows == 0} {
-        set lower_rows $rows
-    }
-    foreach {edge sign rows} [list $dy2 1 $rows $dy1 -1 $lower_rows] {
-        set depth [expr {0.36 * $rows}]
+    set depth [expr {$rows == 1 ? 0.36 : 0.72}]
+    foreach {edge sign} [list $dy2 1 $dy1 -1] {
         rect poly $g1 [expr {$edge + $sign * 0.11}] $g2 \
             [expr {$edge + $sign * ($depth + 0.08)}]
         rect locali $g1 [expr {$edge + $sign * 0.19}] $g2 \

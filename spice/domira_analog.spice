@@ -67,17 +67,14 @@ lgbus lg lg_bus 2.5p
 rxpin x_coil x 0.04
 
 * Gate resistance of M1, which the kit's model leaves out (rgatemod = 0).
-* 72 fingers of 4.26 um with a poly contact bar at each end, of two rows
-* at the upper end (E2) and three at the lower end (E3):
+* 72 fingers of 4.26 um with a two-row poly contact bar at each end:
 *   poly         48 * 4.26 / (12 * 0.15 * 72)                     1.58 ohm
-*   upper ends   E2 = 35 + (152 + 9) || (152 + 36 + 9)           124 ohm
-*   lower ends   E3 = 35 + (152 + 9) || (188 + 9) || (224 + 9)  100 ohm
-*   finger ends  (E2 || E3) / 72                                  0.77 ohm
+*   finger ends  (35 + (152 + 9) || (152 + 36 + 9)) / 144         0.86 ohm
 *   six stacks of 9 via 1 and 4 via 2 cuts, (4.5/9 + 3.41/4) / 6  0.23 ohm
 *   metal 1 bars, and side strips 1.2 um wide down to the G bus   0.18 ohm
 *   G bus on metal 3 and 4, fed at the middle, six taps           0.14 ohm
 *   metal 4 strap to the port                                     0.08 ohm
-rgate lg_bus g 2.98
+rgate lg_bus g 3.07
 
 * Output tank coil. Ld lands on the D pin and on the VDD landing beside
 * it, both at the core's right edge. M2's drains, CD, C1 and RD meet on
