@@ -463,3 +463,79 @@ M14 and M15 have source and drain on X by function. Magic gives one copy of
 each the whole of X's n diffusion (8.12 um2) and p diffusion (13.92 um2) as
 its source area, so X is simulated with 38.9 um2 of junction against
 22.0 um2 drawn. This is left open.
+
+30. Goals on the redrawn core
+=============================
+
+The two goals that note 28 left unmet were given two more attempts each.
+They are S21 of at least 11.9 dB at the worst of tt, ss_hot, ss_cold and
+ff_hot, with S22 kept at most -11 dB in band at every corner, and a noise
+figure of at most 2.2 dB at tt. Attempt 1 is the drawing of note 28. Every
+figure below is from the core extracted at commit d820a13, unless the row
+names another commit. The searches are ``scripts/tune_output.py`` on that extraction and the analog
+level. They leave tt out, because S22 at tt is -18.3 dB and S21 at tt is the
+highest of the four corners. The bench runs are ``signoff sim
+signoff/domira.toml BENCH``.
+
+The table below gives each attempt and what it gave.
+
+.. table:: Attempts on the S21 and noise goals
+
+   =======  ==============================  ===================================  ==============================  ================
+   Attempt  Change                          Figures                              Command                         Commit
+   =======  ==============================  ===================================  ==============================  ================
+   S21 1    Drawing of note 28 (RD          S21 11.755 dB at ss_hot, S22 at      ``sparam``, four corners        d820a13
+            w = 2.85 um, l = 1.0 um; C1     most -11.05 dB (ss_hot), NF 2.287
+            4 x 17.5 um, CD 27.8 um,        dB at tt (extracted)
+            C2 18 um)
+   S21 2    RD's length added to the        No point with RD longer than 1.0 um  ``tune_output.py --rd            a931ba3
+            search of C1, CD and C2. RD     keeps S22 under -11 dB. Best S21     1.0:2.2:0.4 --c1 16.5:18.5:1
+            1.0 to 2.2 um, then 1.0 to      with S22 met is 11.76 dB (RD 1.0,    --cd 25.5:28.5:1 --c2 15:21:2
+            1.3 um in finer steps           C1 17, CD 28.1, C2 16 um; S22        --s22-max -11``, then ``--rd
+                                            -11.02 dB). Not drawn, 0.005 dB      1.0:1.3:0.1 --c1 17:18:0.5
+                                            above attempt 1                      --cd 27.5:28.1:0.3 --c2
+                                                                                 16:20:2``
+   S21 3    Tank hub shortened to nothing,  Best S21 with S22 met is 11.75 dB    Search with ``--rd 0.9:1.0:0.1  a931ba3
+            judged first on a copy of the   (RD 0.9 um). Without the hub's       --c1 16.5:18:0.5 --cd
+            analog level with the hub's     0.10 ohm the tank's Q rises, and     27.2:28.4:0.3 --c2 16:20:2``
+            0.10 ohm and 8.6 pH removed     S22 takes back what the gain wins.   on the copy
+                                            Not drawn
+   NF 2     Third row of poly contacts on   NF 2.284 dB at tt. S21 at ss_hot     ``noise`` at tt, ``sparam`` at  5fe08f6, taken
+            M1's lower gate bars (gate      fell to 11.736 dB, because G to S    ss_hot                          out in 1305de9
+            resistance 3.07 to 2.98 ohm     rose 1.8 fF and G to VSS 1.6 fF.
+            by the analog level's           DRC and LVS passed. Not kept
+            estimate)
+   NF 3     M1 at half the finger width     NF 2.163 dB at tt on the present     ``noise`` at tt on a copy of    a931ba3
+            (144 fingers of 2.13 um), so    extraction with only the gate        the bench with rgate 1.45 ohm
+            that the poly term falls to     resistance changed. The extra
+            0.39 ohm and the finger ends    finger edges and junction
+            to 0.43 ohm, 1.45 ohm in all.   perimeter are not in this figure.
+            Judged by the estimate only     Not drawn
+   =======  ==============================  ===================================  ==============================  ================
+
+Damping by RD is what holds S22 at the capacitor corners, and a longer RD
+raises the tank's Q and narrows the S22 band at once. The kit's other
+capacitor, the VPP, spreads by 13.6% at its corners against 11.5% for the
+MIM, so moving part of the tank onto it would not hold the centre either.
+S21 at ss_hot therefore stays at 11.755 dB, and the goal of 11.9 dB is not
+met.
+
+On a noise run with every device's share (tt, extracted), Lg's loss makes
+45% of the added noise, the gate resistance 10%, Ld's loss 3.9% and RD
+3.6%. The goal needs about 5% of the added noise taken out, which the gate
+resistance can give only once its poly term falls, that is with shorter
+fingers. A third contact row, wider stacks and a bus on metal 4 alone total
+under 0.4 ohm (about 0.03 dB) by the estimate. With CB turned over, so that
+its bottom plate's 102 fF to VSS moves from X to RF_IN, a copy of the
+extraction gave 2.271 dB, and with G's 38.6 fF to VSS removed 2.274 dB.
+M1 at 2.13 um fingers would need row A redrawn at 36 fingers a segment,
+which no longer fits row B's column pitch of 12.69 um. It was not drawn, and
+the noise figure at tt stays at 2.287 dB against the goal of 2.2 dB.
+
+The drawing of note 28 is kept. The four-corner ``sparam`` run on commit
+1305de9 (core extracted, the same drawing) gives S21 of 12.778, 11.755,
+12.193 and 12.42 dB at tt, ss_hot, ss_cold and ff_hot, S22 at most
+-11.046 dB (ss_hot), S11 at most -20.38 dB and K at least 22.7. The noise
+figure at tt is 2.287 dB, and the input P1dB at ss_cold is -9.27 dBm
+(``compression``). ``signoff run signoff/domira_core.toml`` ends in
+SIGNOFF PASS.
