@@ -242,10 +242,10 @@ and one after READY.
    ========  ===================  ===================
    Corner    During bypass (dBm)  After READY (dBm)
    ========  ===================  ===================
-   tt        -64.1               -80.8
-   ss_hot    -66.2               -86.0
-   ss_cold   -70.7               -86.5
-   ff_hot    -59.1               -76.6
+   tt        -64.1                -80.8
+   ss_hot    -66.2                -86.0
+   ss_cold   -70.7                -86.5
+   ff_hot    -59.1                -76.6
    ========  ===================  ===================
 
 Closing the clock gate on READY lowers the spur by 15 to 17 dB. ngspice devices

@@ -374,16 +374,16 @@ made on the ``wakeup`` bench at ss_cold.
 
 .. table:: Overshoot attempts
 
-   =================================================  ============================================================
-   Attempt                                            Result
-   =================================================  ============================================================
+   ==================================================  ============================================================
+   Attempt                                             Result
+   ==================================================  ============================================================
    1. Start-up injector from 3 um to 0.5 um            Worse, VB reached 1.30 V and the current did not settle in
                                                        the window
-   2. Kick device that drives ICAS while the start-up  No overshoot, settling 0.656 us against 0.781 us
-   runs, so VCAS leads VB                              (schematic)
+   2. Kick device that drives ICAS while the start-up  No overshoot, settling 0.656 us against 0.781 us (schematic)
+   runs, so VCAS leads VB
    3. Attempt 2 with the bypass gate in three copies   0.448 us on the schematic and 0.465 us with the core
    and wider discharge switches                        extracted, kept
-   =================================================  ============================================================
+   ==================================================  ============================================================
 
 22. Three-finger bypass devices
 ===============================

@@ -32,8 +32,8 @@ run named in the last column shows the fix on the transistors.
    R4    Constant-gm holds gm, not current, so ss_cold       serious   ss_cold is the sizing corner for compression. 70% of the     ``compression`` bench at tt and ss_cold prints
          loses current and input compression.                          bias loop resistor is n-diffusion, whose positive            the drain current and the gate and drain
                                                                        temperature coefficient holds current at cold.               swings at the 1 dB point.
-   R5    The sequencer's clock keeps running in power-down,  serious   The sequencer's clock is stopped by a latch-based clock      Open: the gate-level powerdown run needs the
-         and seven kit flip-flops draw about 6.6 uA.                   gate while EN is low, and every register is cleared.         flow, and is listed in signoff/pending.
+   R5    The sequencer's clock keeps running in power-down,  serious   The sequencer's clock is stopped by a latch-based clock      ``powerdown`` bench at ff_hot with the flow's
+         and seven kit flip-flops draw about 6.6 uA.                   gate while EN is low, and every register is cleared.         gate-level netlist as kit cells, CLK running.
    R6    An instance temp = 16.85 is read as 317 K, so the   moderate  The noise bench's source and load are noiseless, and the     Known-answer pad decks in tests/cases at 27 C
          noise figure reads about 0.2 dB wrong.                        source's 290 K share is added in the post script.            and 125 C, run by pytest.
    R7    A .sp bench that adds its own 50 ohm terminations   moderate  The two .sp ports are the only terminations. The 100 fF      Known-answer 6 dB pad in tests/cases, run by
@@ -113,11 +113,11 @@ the model and stay open.
          I(M1)/(4 IREF) by 3.2 to 5.2%.                                abutted at the finger pitch.
    R21   IREF ran through single via cuts 2.1 to 2.9 times   serious   Via arrays on every DC path, sized from its worst current    Table 2 below, from the ``wakeup`` bench at
          over the kit's rating.                                        at ff_hot, with the rating and the count beside each stack.  ff_hot.
-   R22   M1's gate stacks and the VCAS bars were fed         serious   Arrays of 9 via 1 and 4 via 2 cuts on each of M1's six      ``sparam`` and ``noise`` benches at the four
-         through single cuts (gate resistance near 4.1 ohm,            gate stacks (3.03 ohm in the netlist, arithmetic beside      corners with 3.03 ohm, core extracted. The VCAS
-         VCAS feed near 20 ohm and 65 pH).                             rgate). The VCAS bars are fed from both ends (1.4 ohm and 6  feed is an estimate that no run holds (section
-                                                                       pH), and CVC lands at the row's right end.                   5).
-   R23   The cascode node carried 161 fF of wiring.          moderate  A stacked-gate cascode in one diffusion was drawn and         CAS capacitance of the extraction, 161.2 fF
+   R22   M1's gate stacks and the VCAS bars were fed         serious   Arrays of 9 via 1 and 4 via 2 cuts on M1's six gate stacks   ``sparam`` and ``noise`` benches at the four
+         through single cuts (gate resistance near 4.1 ohm,            (3.03 ohm in the netlist, arithmetic beside rgate). The      corners with 3.03 ohm, core extracted. The
+         VCAS feed near 20 ohm and 65 pH).                             VCAS bars are fed from both ends (1.4 ohm and 6 pH), and     VCAS feed is typed into a copy of the
+                                                                       CVC lands at the row's end.                                  extraction by ``make route-runs`` (section 6).
+   R23   The cascode node carried 161 fF of wiring.          moderate  A stacked-gate cascode in one diffusion was drawn and        CAS capacitance of the extraction, 161.2 fF
                                                                        refused by LVS (design_failures.rst, note 16). M2's strips   before and 137.4 fF after, D to CAS 59.3 and
                                                                        are trimmed to their via halves instead.                     28.6 fF.
    R24   The model's wake-up is fitted from a record that    serious   Open.                                                        signoff/pending, model_settle_fit.
@@ -132,7 +132,7 @@ the model and stay open.
          threshold, so READY rose twice on a supply ramp.              (25 uA) against weak pull-downs, gated by a supply           the gate-level sequencer as kit cells, rows
                                                                        comparator, cleared by EN low and held at VSS by a resistor  startup_ready_rises and startup_bypass_end;
                                                                        below every threshold.                                       ``make slow-ramp`` (100 us) outside CI.
-   R29   After a short EN drop VB and X were part-          moderate  A start-up kick device lifts VCAS ahead of VB, so VB rises   ``wakeup`` bench with a 25 ns EN drop inside
+   R29   After a short EN drop VB and X were part-           moderate  A start-up kick device lifts VCAS ahead of VB, so VB rises   ``wakeup`` bench with a 25 ns EN drop inside
          discharged, VB overshot to 1.15 V and settling                without overshoot. The discharge switches are wider and the  the bypass, goal wakeup_us at most 0.5 us.
          reached 0.93 to 0.98 us.                                      bypass gate is three copies.
    R30   The peak supply current after an edge was four      moderate  The overshoot's removal (R29).                               ``wakeup`` bench, stretch row
@@ -171,7 +171,11 @@ Every DC path of the core was sized from its worst current at ff_hot (1.9 V,
 125 C) against half the kit's ratings at 90 C, which give no figure at 125 C.
 The currents come from the ``wakeup`` bench at ff_hot with a 0 V sense source
 at each of the core's pins, on the schematic core, and the cuts were counted
-in the GDS with KLayout.
+in the GDS with KLayout. The tank's rows give the RMS currents in Ld and CD at
+the input 1 dB point at ff_hot, from the ``compression`` bench with the core
+extracted (``signoff sim signoff/domira.toml compression --corner ff_hot`` at
+commit 061b07f), where Ld's figure includes its DC current and CD's is
+C dV/dt of D with CD's capacitance. The kit gives via ratings as averages only.
 
 .. table:: DC paths of the core
 
@@ -179,22 +183,28 @@ in the GDS with KLayout.
    Path     Worst current (settled,   Cuts                                    Narrowest metal                        Kit rating at 90 C
             peak after a wake-up)
    =======  ========================  ======================================  =====================================  =====================================
-   S        5.41 mA, 17.2 mA          200 via 1, 288 via 2, 429 via 3         40 metal 1 strips 0.26 um, metal 4     via 1 0.29 mA, via 2 and 3 0.48 mA
-                                                                              strap 2.0 um                           a cut, metal 4 6.8 mA/um
-   D        5.41 mA, 17.2 mA          200 via 1, 432 via 2                    40 metal 1 strips 0.26 um, metal 3     via 1 0.29 mA, via 2 0.48 mA a cut,
-                                                                              bus 1.8 um                             metal 3 6.8 mA/um
-   CAS      5.41 mA, 17.2 mA          180 via 1 from M1, 180 via 1 to M2      metal 2 sheet 9.6 um a column          via 1 0.29 mA a cut, metal 2
-                                                                                                                     2.8 mA/um
+   S        5.41 mA, 17.2 mA          200 via 1, 264 via 2, 444 via 3         40 metal 1 strips 0.26 um, metal 4     via 1 0.29 mA, via 2 and 3 0.48 mA a
+                                                                              strap 2.0 um                           cut, metal 4 6.8 mA/um
+   D        5.41 mA, 17.2 mA          200 via 1, 384 via 2, 65 via 3 into     40 metal 1 strips 0.26 um, metal 3     via 1 0.29 mA, via 2 and 3 0.48 mA a
+                                      the hub                                 bus 1.8 um                             cut, metal 3 6.8 mA/um
+   CAS      5.41 mA, 17.2 mA          180 via 1 from M1, 180 via 1 to M2      metal 2 sheet 9.6 um a column          via 1 0.29 mA a cut, metal 2 2.8
+                                                                                                                     mA/um
    VDD      0.2 uA, 0.20 mA           1 via 1 and 1 via 2 a stub              metal 3 track 0.4 um                   via 1 0.29 mA, via 2 0.48 mA a cut,
                                                                                                                      metal 3 6.8 mA/um
-   VSS      1.51 mA, 2.96 mA          50 via 1 at M3, 624 via 1 along the     metal 2 sheet 9.6 um, ring band        via 1 0.29 mA a cut, metal 1 and 2
-                                      ring band                               metal 1 1.0 um                         2.8 mA/um
-   IREF     1.37 mA, 1.42 mA          50 via 1 at M4's drains                 metal 2 track 1.2 um                   via 1 0.29 mA a cut, metal 2
-                                                                                                                     2.8 mA/um
-   ICAS     0.135 mA, 0.14 mA         2 via 1 at M5's gate stub               metal 2 track 0.4 um                   via 1 0.29 mA a cut, metal 2
-                                                                                                                     2.8 mA/um
-   VCAS     0, 0.47 mA (M7 with EN    31 via 1, 10 via 2, 10 via 3 and 3      metal 1 side strips 0.8 um, metal 5    via 1 0.29 mA, via 2 and 3 0.48 mA
-            low)                      via 4 at each end                       rail and metal 4 strap 5.1 um          a cut, metal 1 2.8 mA/um
+   VSS      1.51 mA, 2.96 mA          50 via 1 at M3, 624 via 1 along the     metal 2 sheet 9.6 um, ring band metal  via 1 0.29 mA a cut, metal 1 and 2
+                                      ring band                               1 1.0 um                               2.8 mA/um
+   IREF     1.37 mA, 1.42 mA          50 via 1 at M4's drains                 metal 2 track 1.2 um                   via 1 0.29 mA a cut, metal 2 2.8
+                                                                                                                     mA/um
+   ICAS     0.135 mA, 0.14 mA         2 via 1 at M5's gate stub               metal 2 track 0.4 um                   via 1 0.29 mA a cut, metal 2 2.8
+                                                                                                                     mA/um
+   VCAS     0, 0.47 mA (M7 with EN    31 via 1, 10 via 2, 10 via 3 and 3 via  metal 1 side strips 0.8 um, metal 5    via 1 0.29 mA, via 2 and 3 0.48 mA,
+            low)                      4 at each end, 9 via 4 at CVC           rail and metal 4 strap 5.1 um          via 4 2.49 mA a cut, metal 1 2.8
+                                                                                                                     mA/um
+   Ld       24.6 mA RMS at the 1 dB   81 via 4 along the hub, 162 via 3       hub of metal 4 and 5, 5.8 um           via 3 0.48 mA, via 4 2.49 mA a cut
+            point, with 10.5 mA DC    under the VDD landing                                                          (average), metal 4 14.9 and metal 5
+                                                                                                                     22.3 mA/um RMS
+   CD       11.1 mA RMS at the 1 dB   81 via 4 along the hub, 162 via 3       CD's metal 4 bar in the hub, metal 3   as for Ld
+            point                     under the VDD landing                   landing 8 um
    =======  ========================  ======================================  =====================================  =====================================
 
 The currents were taken before the bypass gate and the discharge switches were
@@ -205,7 +215,8 @@ switches. The drain path's peak after a wake-up is now near 7.5 mA at ff_hot
 The mirror ratio with each extracted finger's drawn SA and SB is printed by
 ``make stress`` beside the ratio without them, from a DC operating point with
 the core extracted and the bias as a schematic. The table gives its figures on
-this drawing, from the run at the commit that merged the power-on clear.
+this drawing, from ``make stress`` at commit 99191d8, which gave the same
+figures as the run before the tank and the dummies were redrawn.
 
 .. table:: Mirror ratio I(M1)/(4 IREF) with and without the drawn SA and SB
 
@@ -233,12 +244,141 @@ model also carries at DC), whose 2.6 mV drop at 4 mA lowers M1's VGS. With the
 core extracted the ratio is 0.972 at tt and lies between 0.961 and 0.993 over
 the eleven crossing corners (``make crossings``), with the drain current read
 in Ls, since RD takes a share of Ld's DC path. No row is affected, since the
-startup and mismatch rows are met on the extracted core. R5 stays open until
-the gate-level run exists.
+startup and mismatch rows are met on the extracted core. R5 is covered by the
+``powerdown`` bench, which runs the whole macro at ff_hot with the flow's
+gate-level netlist as kit cells and CLK running (0.816 uA in the CI run of
+commit f456e57).
 
-The VCAS feed between CVC and M2's gate bars is estimated at 1.4 ohm and 6 pH
-in the comments of spice/domira_analog.spice. Both ends of it are inside the
-core, and the capacitance-only extraction leaves it out, so no run holds it.
-The previous feed of about 20 ohm and 65 pH moved K from 10 to 6 and S22 at
-ss_hot by 0.3 dB, so this one is expected to move them by a tenth of that
-(scaled, not run). It is listed in signoff/pending as vcas_feed.
+The VCAS feed between CVC and M2's gate bars lies inside the core, where the
+capacitance-only extraction leaves it out and the analog level cannot reach
+it. With CVC at the left end of the cascode row it is estimated at 1.5 ohm and
+14 pH (spice/domira_analog.spice), and the route run of section 6 types it
+into a copy of the extraction.
+
+6. Review of the tank and the input feed
+========================================
+
+The redrawn core was reviewed by simulating single changes typed into copies
+of its extracted netlist. The output tank was split by an unsimulated route,
+the X route and the gate wiring cost noise figure, and Magic counted junction
+area twice on nets with dummies. The findings below were each shown with a
+failing case, and the core was drawn again.
+
+.. table:: Findings on the redrawn core
+
+   ====  ==================================================  ========  ===========================================================  ==============================================
+   No.   Failing case                                        Severity  Fix                                                          Covering test or run
+   ====  ==================================================  ========  ===========================================================  ==============================================
+   R33   Ld landed 94 um from CD, RD and C1, on a metal 5    serious   The output column stands at the end of the D bus. M2's       ``sparam`` and ``noise`` at the four corners.
+         route with single via 4 cuts. Inserted, it took               drains, CD, RD, C1 and the D pin meet on one hub of metal 4  ``make route-runs`` with the hub shorted and
+         S21 at ss_hot from 11.62 to 10.45 dB.                         and 5, with a VDD landing for Ld beside the pin, and CD's    with the D bus inserted.
+                                                                       second plate is VDD, so the tank closes at the coil. The
+                                                                       hub's 0.10 ohm and 8.6 pH are simulated in the analog
+                                                                       level.
+   R34   The X route put 1.97 ohm and 21 pH in series with   serious   The X pin stands at CB's plate on a 2 x 8 um strap of metal  ``make route-runs`` with the strap shorted,
+         Lg (+0.14 dB of noise figure at tt).                          3 and 4 (0.04 ohm, simulated). RB and the switches join the  and the ``noise`` bench at the four corners.
+                                                                       plate on thin track.
+   R35   The G bus ran 0.8 um from the S bus on metal 3 and  serious   The G bus stands 2 um below the S bus, off the S sheets.     Capacitances of G, X and S before and after,
+         4, and ``make tune`` did not converge on the                  The tune steps on the whole Jacobian of Zin and prints the   below. ``make tune``.
+         drawing.                                                      drawing's optimum. Lg and Ls stay frozen.
+   R36   Dummies with every terminal on one signal net       moderate  Each dummy's gate and outer diffusion are on VSS, and the    Junction area of each net in the extraction
+         doubled the junction area of S, D, X and IREF in              dummies are in the schematic. X stays doubled by the         against the drawn area, below.
+         the extraction.                                               bypass's charge-compensation devices, which is listed in
+                                                                       signoff/pending.
+   R37   The tank's RF current crossed single via 4 cuts,    moderate  Via arrays on every tank connection. The compression bench   ``compression`` bench at every corner, the
+         and no table held its current.                                prints the RMS currents in CD and Ld at the 1 dB point.      tank rows of the DC-path table (section 4).
+   R38   ``make typical`` failed on a fresh clone, because   serious   Every design-run target builds what its benches include,     .ci/run, with the wall time of each command.
+         it did not build the gate-level sequencer.                    and .ci/run runs ``make typical`` before ``make check``.
+   ====  ==================================================  ========  ===========================================================  ==============================================
+
+The X pin, the hub and the buses were estimated from the drawing with the
+partial inductance of each strip and the kit's sheet resistances, and the
+arithmetic stands beside each element in spice/domira_analog.spice. The hub
+(0.10 ohm and 8.6 pH from the pins to CD) and the X strap (0.04 ohm) sit in
+the analog level, so every bench simulates them. The D bus and the hub's foot
+carry only M2's drain current and the VCAS feed joins two points inside the
+core, so neither can stand in the analog level. ``make route-runs`` types
+each into a copy of the extracted netlist, splitting the net between the
+devices on either side, and runs the ``sparam`` and ``noise`` benches on it.
+The analog-level routes are shorted in a copy for the same comparison. The
+unchanged copy gives exactly the figures of the two benches. The table gives
+the run on the drawing of commit d820a13 (core extracted).
+
+.. table:: Routes outside the extraction, typed into copies of the extracted core
+
+   ======  ==================  =======  ======  ========  ========  =====  =======
+   Corner  Run                 R (ohm)  L (pH)  S21 (dB)  S22 (dB)  K      NF (dB)
+   ======  ==================  =======  ======  ========  ========  =====  =======
+   tt      as simulated        \-       \-      12.778    -18.28    23.94  2.287
+   tt      D bus inserted      0.74     30      12.780    -18.28    23.93  2.287
+   tt      VCAS feed inserted  1.5      14      12.798    -18.28    23.61  2.291
+   tt      tank hub shorted    -0.10    -8.6    12.835    -17.13    23.73  2.285
+   tt      X strap shorted     -0.04    0       12.782    -18.28    23.92  2.284
+   ss_hot  as simulated        \-       \-      11.755    -11.05    26.42  3.119
+   ss_hot  D bus inserted      0.74     30      11.757    -11.05    26.41  3.118
+   ss_hot  VCAS feed inserted  1.5      14      11.774    -11.01    25.92  3.122
+   ss_hot  tank hub shorted    -0.10    -8.6    11.838    -11.23    26.16  3.115
+   ss_hot  X strap shorted     -0.04    0       11.759    -11.05    26.40  3.115
+   ======  ==================  =======  ======  ========  ========  =====  =======
+
+The same script on the previous drawing reproduced R33 (S21 at ss_hot 10.455
+dB with the 94 um route, against 11.620 dB) and gave S21 at ss_hot 11.464 dB
+and a noise figure at tt of 2.423 dB with the X route of R34. On this drawing
+the D bus and the VCAS feed move S21 by at most 0.02 dB and K by 0.5, and the
+tank hub costs 0.08 dB of S21. The VCAS feed has therefore left
+signoff/pending.
+
+The capacitance of G, X and S to the other nets in the extraction before the
+redraw (commit 4e3783f) and after it (commit 1296a3d, the drawing kept) is
+given below, in fF.
+
+.. table:: Extracted capacitance of the input nets (fF)
+
+   =====  ======  =====  =====  ======  =====  ====  ======  =====  =============================================
+   Net    Total   to S   to G   VSS     CAS    VCAS  RF_IN   VB     Others
+   =====  ======  =====  =====  ======  =====  ====  ======  =====  =============================================
+   G      90.27   39.49  \-     23.61   18.25  7.58  \-      \-     IREF 1.04, MIR 0.19, D 0.12
+   G new  85.93   22.89  \-     38.55   16.00  7.44  \-      \-     IREF 0.78, RF_OUT 0.22
+   X      584.95  \-     \-     95.84   \-     0.51  461.90  20.65  VDD 2.73, ENB 1.73, BYPASSB 0.93, BYPASS 0.63
+   X new  591.01  \-     \-     101.84  \-     0.52  462.05  20.56  the same four
+   S      124.85  \-     39.49  19.72   65.05  0.45  \-      \-     IREF 0.11
+   S new  103.64  \-     22.89  15.37   64.59  0.45  \-      \-     IREF 0.24, MIR 0.10
+   =====  ======  =====  =====  ======  =====  ====  ======  =====  =============================================
+
+G to S fell by 16.6 fF, but G to VSS rose by 14.9 fF, because the bus and the
+longer gate strips now stand over field (design_failures.rst, note 27). On
+this drawing ``make tune`` converges in one step and prints an optimum of Lg
+9.149 nH and Ls 0.412 nH for a 50 ohm input at tt, against the frozen 8.998
+and 0.463 nH. There the noise figure is 2.283 dB against 2.287 dB frozen, S21
+13.06 against 12.78 dB, and S11 at 2.44 GHz -57.1 against -27.0 dB, so the
+frozen match costs the drawing 0.004 dB of noise figure.
+
+Every dummy of the matched rows now has its gate and outer diffusion on VSS,
+so no device but the bypass's charge-compensation pair has every terminal on
+one signal net. The table gives the summed junction area (AS + AD) of each
+net in the extracted netlist against the diffusion drawn on that net, in
+um2.
+
+.. table:: Junction area in the extraction against the drawn area (um2)
+
+   ======  ===================  ==============  ===================  ==============
+   Net     Extracted, 4e3783f   Drawn, 4e3783f  Extracted, 1296a3d   Drawn, 1296a3d
+   ======  ===================  ==============  ===================  ==============
+   S       125.50               66.80           56.23                56.23
+   D       111.19               59.30           49.42                49.42
+   IREF    27.80                14.82           12.35                12.35
+   X       38.86                22.04           38.86                22.04
+   ======  ===================  ==============  ===================  ==============
+
+X keeps its excess because M14 and M15, the half-size copies that take back
+the bypass gate's charge, have source and drain on X by function, and Magic
+gives one copy of each the whole of X's n and p diffusion as its source area.
+The excess is 16.8 um2 of junction at X, which makes the simulated figures
+pessimistic. It is listed in signoff/pending.
+
+The project's goals for this drawing are S21 of at least 11.9 dB at every
+corner, S22 of at most -11 dB and a noise figure of at most 2.2 dB at tt. S22
+is met (-11.05 dB at ss_hot). S21 at ss_hot (11.755 dB) and the noise figure
+at tt (2.287 dB) are not, after three recorded attempts each
+(design_failures.rst, notes 28 and 30), and both stand in signoff/pending
+with their best figures.
