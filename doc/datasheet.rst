@@ -43,9 +43,11 @@ at M1's own drain-source voltage.
                                            |        |
                                          BYPASS   READY
 
-The core (cascode pair, mirror, VCAS branch, bypass gate and power-down
-switches) is drawn in Magic. The inductors are lumped models with a Q of 10 at
-2.44 GHz, and every capacitor is cap_mim_m3_1.
+The core (cascode pair, mirror, VCAS branch, bypass gate, power-down
+switches and the signal-path passives) is drawn in Magic. Each coil's terminal
+stands at the parts that the coil resonates with: D and a VDD landing for Ld
+at the output column, and X for Lg at CB's plate. The inductors are lumped
+models with a Q of 10 at 2.44 GHz, and every capacitor is cap_mim_m3_1.
 
 2. Pins
 =======

@@ -58,29 +58,43 @@ VCAS leads VB and VB rises without overshoot.
 The core is drawn in Magic by layout/domira_core.tcl, with the passives placed
 by layout/domira_core_passives.tcl. It holds the cascode pair, the mirror, the
 VCAS diode, the bypass gate and switches, and the signal-path passives CB, RB,
-CVB, CVC, CD, RD, C1 and C2, in 207.8 by 144.5 um, of which the transistors
-take 67.0 by 44.2 um. M1 and M3 share one row as five segments of 18 fingers
+CVB, CVC, CD, RD, C1 and C2, in 182.9 by 162.0 um, of which the transistors
+take 67.0 by 46.8 um. M1 and M3 share one row as five segments of 18 fingers
 (M1 M1 M3 M1 M1), and M2 and M4 the row above (M2 M2 M4 M2 M2). Every segment
-is ended by a dummy finger abutted at the finger pitch, so M3 and each part of
-M1 see the same drawn SA and SB (`make stress` prints the mirror ratio with and
-without them). Every DC path has via arrays sized from its current at ff_hot,
-with the rating and the count beside each stack. M1's six gate stacks carry
-arrays of cuts, which gives 3.03 ohm of gate resistance, and the VCAS bars are
-fed from both ends with CVC at the row's end. M2's strips are trimmed to their
-via halves, which takes the cascode node from 161 to 137 fF. CB and CVB lie
-above the transistors, CVC beside the cascode row, RB in a channel at the left
-between VB and X, and RD, CD, C1 and C2 in a column at the right. The drawn
-source and gate buses add about 2.8 pH and 3.5 pH, which are taken out of the
-lumped Ls and Lg (spice/domira_analog.spice gives the arithmetic for these and
-for the gate resistance). Lg and Ls were tuned once for 50 ohm at tt on the
-extracted core (`make tune`) and frozen at 8.998 nH and 0.463 nH, and were
-not retuned for this drawing. On this drawing's extraction `make tune` finds
-its optimum at 9.012 nH and 0.402 nH, where S21 at tt would be 13.00 dB
-against 12.63 dB and the noise figure 2.277 dB against 2.297 dB (run at commit
-729d8d5, core extracted). C1, CD and C2 were retuned on its extraction
-for S22 (doc/design_failures.rst, note 18). The core's pins are VDD, VSS, EN,
-BYPASS, IREF, ICAS, RF_IN, RF_OUT and the coil terminals X, G, S and D. The
-picture is doc/plots/domira_core_layout.png.
+is ended by a dummy finger abutted at the finger pitch, with its gate and
+outer diffusion on VSS, so M3 and each part of M1 see the same drawn SA and SB
+(`make stress` prints the mirror ratio with and without them) and no dummy
+doubles a signal net's junction area in the extraction. Every DC path has via
+arrays sized from its current at ff_hot, with the rating and the count beside
+each stack. M1's six gate stacks carry arrays of cuts, which gives 3.07 ohm of
+gate resistance, and the VCAS bars are fed from both ends. M2's strips are
+trimmed to their via halves, which keeps the cascode node near 137 fF.
+
+The coil terminals stand at the parts that each coil resonates with, because
+the extraction holds capacitance only and a route's series R and L would be
+left out. The output column stands at the end of the D bus, where M2's
+drains, CD, RD, C1 and the D pin meet on one hub of metal 4 and 5. CD's
+second plate is VDD, and Ld's VDD end lands beside the D pin, so the tank's
+circulating current closes at the coil. The X pin stands at CB's bottom plate
+on a short wide strap, and RB and the bypass switches join the plate on thin
+track. The G bus stands 2 um below the S bus, off the S sheets. The hub (0.10
+ohm and 8.6 pH), the X strap (0.04 ohm) and the drawn S and G buses (4.8 pH
+and 2.5 pH) are simulated in spice/domira_analog.spice, with their arithmetic
+beside them. The D bus and the VCAS feed (1.5 ohm and 14 pH) lie inside the
+core, and `make route-runs` types them into a copy of the extraction, where
+they move S21 by at most 0.02 dB (doc/design_review.rst, section 6). CB and
+CVB lie above the transistors, CVC at the left end of the cascode row, CD
+above the hub and C1 below it at the right, and C2 under the rows.
+
+Lg and Ls were tuned once for 50 ohm at tt on the first extracted core and
+frozen at 8.998 nH and 0.463 nH. On this drawing `make tune` finds the
+optimum at 9.149 nH and 0.412 nH, where the noise figure at tt is 2.283 dB
+against 2.287 dB with the frozen values (run at commit 99191d8, core
+extracted). CD, C1 and C2 were retuned on this extraction for S22, with CD at
+27.8 um (doc/design_failures.rst, notes 28 and 30). The core's pins are VDD,
+VSS, EN, BYPASS, IREF, ICAS, RF_IN, RF_OUT and the coil terminals X, G, S and
+D, with a second VDD landing for Ld beside D. The picture is
+doc/plots/domira_core_layout.png.
 
 ## 2. Results
 
@@ -181,15 +195,17 @@ make). `signoff run` is the project's sign-off. Only a last line of SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
-The main job runs every bench at the typical corner with the core extracted,
-prints a table of its figures, and leaves the Touchstone file and the plots
-under build/:
+The main job builds the netlists, the core's layout and the sequencer's
+gate-level netlist, runs every bench at the typical corner with the core
+extracted, prints a table of its figures, and leaves the Touchstone file and
+the plots under build/:
 
     make typical
 
 The tests build the netlists, the core's layout and the sequencer, run the
-measurement code's tests, run `signoff run` on every configuration in signoff/,
-and print signoff/pending:
+measurement code's tests and `signoff run` on every configuration in signoff/
+side by side, print each one's log once all have ended, and print
+signoff/pending:
 
     make check
 
@@ -204,7 +220,7 @@ The design runs below are kept out of CI.
 | `make layout` | draws the core and its passives in Magic into build/layout/domira_core.gds |
 | `make layout-plot` | draws doc/plots/domira_core_layout.png from the GDS with KLayout's Python module ($PYTHON_EXE) |
 | `make tune` | extracts the core and prints its optimum Lg and Ls for a 50 ohm input at tt beside the frozen values, with S21, S11 and the noise figure at both; it never writes spice/domira_analog.spice |
-| `make route-runs` | extracts the core, types each route of the table in scripts/route_runs.py into a copy of it, and prints S21, S22, K and the noise figure at tt and ss_hot beside the unchanged copy, which must equal the sparam and noise benches |
+| `make route-runs` | extracts the core, types each route of the table in scripts/route_runs.py into a copy of it (and shorts the analog level's hub and X strap in others), and prints S21, S22, K and the noise figure at tt and ss_hot beside the unchanged copy, which must equal the sparam and noise benches |
 | `make pcno` | repeats the noise-figure sweep against M1's width and rewrites doc/noise_optimisation_table.rst |
 | `make stress` | extracts the core and prints the mirror ratio with and without each finger's drawn SA and SB at the four corners |
 | `make slow-ramp` | runs the 100 us supply ramp with EN tied high and the sequencer as kit cells at the four corners, about 20 minutes a corner |
@@ -212,8 +228,8 @@ The design runs below are kept out of CI.
 | `make plots` | copies the plots of the last `make typical` into doc/plots |
 
 With the core and its passives extracted finger by finger, the longest single
-runs are the startup bench (about 11 minutes of CPU a corner, two macros with
-the sequencer as kit cells over 13 us) and the 100 us ramp of `make
+runs are the startup bench (about 8 minutes of CPU at tt, two macros with the
+sequencer as kit cells over 13 us) and the 100 us ramp of `make
 slow-ramp` (about 20 minutes a corner), then the function and compression
 benches.
 
@@ -242,11 +258,18 @@ The sources are laid out as follows.
 
 ## 6. Open items
 
-signoff/pending lists what is not built yet: the bias's drawing and its own
-sign-off, the assembled macro with its pins and LEF, the model's fit from a
-settled record and its judgement on stimuli it was not fitted from (R24, R25),
-the datasheet's power-down breakdown (R26), and the VCAS feed inside the core,
-which only `make route-runs` holds, as an estimate typed into a copy of the
+signoff/pending lists what is not built or not met yet: the bias's drawing and
+its own sign-off, the assembled macro with its pins and LEF, the model's fit
+from a settled record and its judgement on stimuli it was not fitted from
+(R24, R25), and the datasheet's power-down breakdown (R26). It also holds two
+goals of the project's own that this drawing misses after three recorded
+attempts each: S21 of at least 11.9 dB at every corner (11.755 dB at ss_hot)
+and a noise figure of at most 2.2 dB at tt (2.287 dB). Because these goals
+are missed, `signoff run signoff/domira.toml` ends in SIGNOFF OPEN, not PASS.
+The last row is the junction area that Magic doubles on X through the
+bypass's charge-compensation devices, which makes the simulated input
+slightly pessimistic. The VCAS feed and the D bus lie inside the core, and
+only `make route-runs` holds them, as estimates typed into a copy of the
 extraction. The spur run (benches/spur.sp) has no row and is run with
 `signoff sim` outside the sign-off run. The wakeup and function benches keep
 the sequencer in d_cosim, so the logic's own supply current is left out of
