@@ -146,11 +146,12 @@ the model and stay open.
 
 The 100 us supply ramp takes about 20 minutes a corner, which would hold CI
 past its half hour, so it runs outside CI (``make slow-ramp``, the
-``startup_slow`` bench). It was run on this design one corner at a time with
-``signoff sim signoff/domira.toml startup_slow``, core extracted and bias as a
-schematic. The table gives its figures. The tt line comes from the same bench
-on the circuit before the rows and the passives were redrawn, because the run
-on this design was stopped by its 40-minute time-out while CI shared the cores.
+``startup_slow`` bench). It was run one corner at a time with ``signoff sim
+signoff/domira.toml startup_slow``, bias as a schematic. The ss_hot, ss_cold
+and ff_hot lines come from the previous drawing of the core, as recorded at
+commit 4e3783f. The tt line comes from the core with the tank and input feed
+redrawn (commit 99191d8, core extracted, 17 minutes of CPU), and it gives the
+same figures as a rerun of the previous drawing did.
 
 .. table:: 100 us supply ramp with EN tied high
 
