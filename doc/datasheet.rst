@@ -225,10 +225,12 @@ registers draw their own current.
    Netlist    IDD (uA)     Limit (uA)
    =========  ===========  ===========
    schematic  1.18         5
-   extracted  1.18         5
+   extracted  0.814        5
    =========  ===========  ===========
 
-The bias and core alone draw 0.018 uA, so nearly all of the current is the
+The schematic row is from the run before the core's tank was redrawn, and
+the extracted row from the CI sign-off run of commit 0092a7a. The bias and
+core alone draw 0.016 uA there, so nearly all of the current is the
 kit cells' leakage and the clock pin's own switching. The logic's share is not
 measured apart, because the macro has one supply pin.
 
@@ -260,7 +262,7 @@ only. CLK should be stopped once READY is high where the spur matters.
 The drain current of M1 over 30 fixed-seed mismatch samples at tt is given
 below. The schematic row comes from ``signoff sim signoff/domira.toml mismatch
 --samples 30 --schematic`` before the bias gained its POWER_GOOD devices, and
-the extracted row from the sign-off run of CI on this landing. The extraction draws every finger with its
+the extracted row from the CI sign-off run of commit 0092a7a. The extraction draws every finger with its
 own mismatch, so its spread is not the schematic's.
 
 .. table:: Drain current over 30 mismatch samples at tt
@@ -269,7 +271,7 @@ own mismatch, so its spread is not the schematic's.
    Netlist    Least (mA)   Most (mA)    Sigma (mA)   Limit (mA)
    =========  ===========  ===========  ===========  ===========
    schematic  3.82         4.31         0.093        3.6 to 4.4
-   extracted  3.80         4.24         0.090        3.6 to 4.4
+   extracted  3.79         4.25         0.103        3.6 to 4.4
    =========  ===========  ===========  ===========  ===========
 
 10. Stability
@@ -319,17 +321,18 @@ The model bench fits its gain, noise figure, P1dB, supply current and wake-up
 timing at each corner from the transistor runs of that corner, and compares its
 gain with the transistors' at a -40 dBm tone after a sequenced wake-up and at a
 tone 6 dB below P1dB (doc/model.rst). The figures below come from
-``signoff sim signoff/domira.toml model --corner C`` with the core extracted.
+the model bench of the CI sign-off run of commit 0092a7a, with the core
+extracted.
 
 .. table:: Model against transistors, core extracted (model bench)
 
    ========  ================  =====================  ==========  ===========  =============
    Corner    Gain error (dB)   Gain, model/tr. (dB)   NF (dB)     P1dB (dBm)   Supply (mA)
    ========  ================  =====================  ==========  ===========  =============
-   tt        0.049             12.90 / 12.90          2.18        -8.21        5.24
-   ss_hot    0.012             11.88 / 11.88          2.99        -8.62        4.95
-   ss_cold   0.060             12.32 / 12.34          1.84        -9.23        3.83
-   ff_hot    0.008             12.51 / 12.52          2.70        -7.17        7.10
+   tt        0.059             12.78 / 12.77          2.29        -8.35        5.27
+   ss_hot    0.030             11.75 / 11.72          3.12        -8.62        4.96
+   ss_cold   0.064             12.19 / 12.16          1.93        -9.27        3.81
+   ff_hot    0.013             12.42 / 12.42          2.83        -7.32        7.14
    ========  ================  =====================  ==========  ===========  =============
 
 The limit on the gain error is 0.5 dB. The sign-off run prints the same

@@ -247,8 +247,8 @@ the eleven crossing corners (``make crossings``), with the drain current read
 in Ls, since RD takes a share of Ld's DC path. No row is affected, since the
 startup and mismatch rows are met on the extracted core. R5 is covered by the
 ``powerdown`` bench, which runs the whole macro at ff_hot with the flow's
-gate-level netlist as kit cells and CLK running (0.816 uA in the CI run of
-commit f456e57).
+gate-level netlist as kit cells and CLK running (0.814 uA in the CI run of
+commit 0092a7a).
 
 The VCAS feed between CVC and M2's gate bars lies inside the core, where the
 capacitance-only extraction leaves it out and the analog level cannot reach

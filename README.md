@@ -100,55 +100,59 @@ doc/plots/domira_core_layout.png.
 
 The table below gives the figures at the four corners with the core and its
 passives extracted and domira_bias as a schematic. They come from the CI
-sign-off run of commit 0ea08f8 (`signoff run signoff/domira.toml` on a clean
-clone), which ended in SIGNOFF PASS, with every goal of the project's own held.
-The ss corners run at 1.7 V and the ff corner at 1.9 V. A cell left empty is a
-row that the specification judges at one corner only.
+sign-off run of commit 0092a7a (.ci/run on a clean clone with an empty HOME,
+`signoff run signoff/domira.toml`), in which every row of the specification
+was met. That run ended in SIGNOFF OPEN, because two goals of the project's
+own are missed and listed in signoff/pending (section 6). The ss corners run
+at 1.7 V and the ff corner at 1.9 V. A cell left empty is a row that the
+specification judges at one corner only.
 
 | Parameter | tt | ss_hot | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | 12.63 | 11.62 | 12.06 | 12.25 | at least 9 |
-| S11, worst in band (dB) | -23.1 | -22.8 | -24.3 | -22.2 | at most -7 |
-| S22, worst in band (dB) | -17.4 | -11.3 | -11.6 | -10.8 | at most -10 (goal) |
-| K, least over 0.1 to 10 GHz | 23.9 | 27.0 | 27.0 | 22.3 | above 1 (stretch) |
-| Noise figure at 2.44 GHz (dB) | 2.30 | 3.14 | 1.94 | 2.84 | at most 5, 3.5 at tt (stretch) |
+| S21 at 2.44 GHz (dB) | 12.78 | 11.76 | 12.19 | 12.42 | at least 9, goal 11.9 |
+| S11, worst in band (dB) | -21.5 | -20.8 | -22.2 | -20.4 | at most -7 |
+| S22, worst in band (dB) | -18.3 | -11.0 | -11.3 | -11.2 | at most -10, goal -11 |
+| K, least over 0.1 to 10 GHz | 23.9 | 26.4 | 26.5 | 22.7 | above 1 (stretch) |
+| Noise figure at 2.44 GHz (dB) | 2.29 | 3.12 | 1.93 | 2.83 | at most 5, 3.5 at tt (stretch), goal 2.2 at tt |
 | Input P1dB (dBm) | -8.3 | -8.6 | -9.3 | -7.3 | at least -22 |
-| M2 peak VDS at the 1 dB point (V) | 1.86 | 1.59 | 1.75 | 1.91 | printed |
+| M2 peak VDS at the 1 dB point (V) | 1.86 | 1.59 | 1.74 | 1.92 | printed |
+| RMS current in Ld and CD at the 1 dB point (mA) | 22.0, 11.4 | 18.7, 10.8 | 18.2, 10.5 | 24.6, 11.1 | printed |
 | Settling after EN, worst of the wake-ups (us) | 0.32 | 0.45 | 0.49 | 0.27 | at most 1, goal 0.5 |
 | Peak over settled supply current after an EN edge | 1.05 | 1.04 | 1.04 | 1.05 | under 2 (goal) |
 | READY after EN (ns) | 590 | 621 | 621 | 590 | printed |
 | Supply power (mW) | 9.48 | | | | at most 15 at tt |
-| Power-down current, CLK running (uA) | | | | 0.816 | at most 5 at ff_hot, goal 1 |
+| Power-down current, CLK running (uA) | | | | 0.814 | at most 5 at ff_hot, goal 1 |
 | Drain current after a 10 us supply ramp (mA) | 3.97 | 3.75 | 2.88 | 5.41 | at least 2 |
 | READY rises on 100 ns and 10 us ramps | 1 | 1 | 1 | 1 | exactly 1 |
-| Gain after a sequenced wake-up (dB) | 12.62 | 11.59 | 12.03 | 12.25 | at least 9 |
-| Model gain error (dB) | 0.05 | 0.03 | 0.05 | 0.00 | at most 0.5 |
+| Gain after a sequenced wake-up (dB) | 12.77 | 11.72 | 12.16 | 12.42 | at least 9 |
+| Model gain error (dB) | 0.06 | 0.03 | 0.06 | 0.01 | at most 0.5 |
 
 The settling figure is the worst of a cold wake-up, a wake-up after a 25 ns EN
 drop inside the bypass, and a re-enable 100 ns after READY. With EN low and CLK
-running, the whole macro draws 0.816 uA at ff_hot, of which the amplifier and
-bias take 0.018 uA, the CLK pin buffer 0.429 uA, the clock gate 0.299 uA and
+running, the whole macro draws 0.814 uA at ff_hot, of which the amplifier and
+bias take 0.016 uA, the CLK pin buffer 0.429 uA, the clock gate 0.299 uA and
 the rest of the logic 0.069 uA (powerdown bench, the same run). Over 30
-fixed-seed mismatch samples at tt the drain current stays between 3.83 and
-4.09 mA, against the limit of 3.6 to 4.4 mA. The 100 us supply ramp runs
+fixed-seed mismatch samples at tt the drain current stays between 3.79 and
+4.25 mA, against the limit of 3.6 to 4.4 mA. The 100 us supply ramp runs
 outside CI (`make slow-ramp`), and READY rose exactly once with BYPASS low at
-the end at each corner where it was run (doc/design_review.rst, section 3).
-At the input 1 dB point the compression bench also prints the RMS current in
-Ld, read in the coil, and in CD, taken as C dV/dt of D with CD found by
-connection in the simulated netlist. At ff_hot they are 24.3 mA and 10.4 mA
-(`signoff sim signoff/domira.toml compression --corner ff_hot` at commit
-0b48e61, core extracted). At tt the C dV/dt figure, 10.59 mA, is within 0.04%
-of the MIM's own current vector read in a copy of the deck.
-The drawn core has its own sign-off, `signoff run signoff/domira_core.toml`,
-with DRC in KLayout and Magic, LVS, extraction, and S21 with the core
-extracted at the four corners, which ended in SIGNOFF PASS in the same CI run.
-The behavioural model (model/domira_model.sv, doc/model.rst) agrees with the
-transistors' gain within 0.06 dB at every corner. The sequencer's
-self-checking testbench and reset test report no failure, no unknown output
-and no read with BYPASS equal to READY, and the sequencer goes through the
-stock OpenROAD flow (flow/run.sh) with no routing violation and positive setup
-and hold slack at the slow and fast Liberty corners with a 5% derate. The
-datasheet is doc/datasheet.rst, whose figures predate this drawing.
+the end at each corner where it was run, the tt corner on this drawing
+(doc/design_review.rst, section 3). Ld's RMS current is read in the coil and
+includes its DC current. CD's is C dV/dt of D, with CD found by connection in
+the simulated netlist, and at tt it was within 0.04% of the MIM's own current
+vector read in a copy of the deck. The drawn core has its own sign-off,
+`signoff run signoff/domira_core.toml`, with DRC in KLayout and Magic, LVS,
+extraction, and S21 with the core extracted at the four corners, which ended
+in SIGNOFF PASS in the same CI run. The behavioural model
+(model/domira_model.sv, doc/model.rst) agrees with the transistors' gain
+within 0.07 dB at every corner. The sequencer's self-checking testbench and
+reset test report no failure, no unknown output and no read with BYPASS equal
+to READY, and the sequencer goes through the stock OpenROAD flow (flow/run.sh)
+with no routing violation and positive setup and hold slack at the slow and
+fast Liberty corners with a 5% derate. The datasheet is doc/datasheet.rst,
+with tables and curves from `make datasheet` on this drawing.
+
+The CI run took 1600 s on eight cores: 23 s for the Python packages, 646 s
+for `make typical` and 927 s for `make check`.
 
 Five faults are planted in copies of the project, and each must fail a check
 that passes without it. They are listed below.
@@ -161,10 +165,12 @@ that passes without it. They are listed below.
 | replica_gate_on_vdd | the replica cascode's gate is on VDD in the schematic | LVS of the drawn core |
 | bypass_count_short | the sequencer's terminal count is one short, so READY comes a clock early | sequencer testbench |
 
-On the previous drawing of the core, the layout slip source_via_one_half also
+On an earlier drawing of the core, the layout slip source_via_one_half also
 moved the model: at tt its gain fell from 12.90 to 9.60 dB and its supply
 current from 5.24 to 3.36 mA (model bench on a patched copy, core extracted,
-doc/model.rst). It has not been rerun on this drawing.
+doc/model.rst). It has not been rerun on this drawing. On this drawing the
+slip takes every mismatch sample to 2.02 to 2.24 mA (`signoff sim` of the
+mismatch bench at tt on a patched copy).
 
 The eleven crossing corners allowed by the specification's ranges are run
 outside CI by `make crossings` on the extracted core, and every binding row is
