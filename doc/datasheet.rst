@@ -349,6 +349,8 @@ figures on every landing. The model's compression curve at tt is plotted below
 Every table of sections 4 to 7, 10 and 11 is written by ``make datasheet``
 (scripts/datasheet.py) into doc/datasheet_tables.rst, which names the commit
 of its runs, and ``make datasheet-plots`` redraws the plots from the same runs.
+The present tables come from commit 99191d8, whose uncommitted changes at the
+time touched only documents and the goals in signoff/domira.toml.
 The wakeup, noise budget and R18 runs use copies of the sign-off benches made
 in build/datasheet, which add the BYPASS trace, the per-device noise and the
 coil temperature coefficient. The run times are given below.

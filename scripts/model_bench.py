@@ -71,10 +71,15 @@ def inline(path, seen=()):
     return lines
 
 
-def write_deck(name, bench, edits=(), before_body=()):
-    """Deck NAME.sp in the run folder: header, cells, then the bench body."""
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    body = inline(bench)
+def write_deck(name, bench, edits=(), before_body=(), folder=None, netlist=None, lines=None):
+    """Deck NAME.sp in the run folder: header, cells, then the bench body.
+
+    folder, netlist and lines stand in for the run folder, signoff's netlist
+    and the inlined bench, for callers that simulate an edited copy.
+    """
+    folder = Path(folder or os.environ["SIGNOFF_DIR"])
+    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
+    body = lines if lines is not None else inline(bench)
     title, body = body[0], body[1:]
     text = "\n".join(body)
     for old, new in edits:
@@ -88,7 +93,7 @@ def write_deck(name, bench, edits=(), before_body=()):
     # A deck's own vdd comes after the header, so the corner's is given again last.
     deck = [title,
             f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}",
+            f".include {netlist}",
             *before_body,
             text[:end],
             f".param vdd = {os.environ['SIGNOFF_VDD']}",

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from domira_meas import MeasurementError, noise, sparam      # noqa: E402
-from scripts.model_bench import BenchError, inline             # noqa: E402
+from scripts.model_bench import BenchError, inline, write_deck as bench_deck  # noqa: E402
 
 # ------------------------------------------------------------------
 # Routes
@@ -179,22 +179,10 @@ def shorted(lines, elements):
 
 
 def write_deck(folder, bench, cells, elements=()):
-    body = inline(bench)
+    lines = inline(bench)
     if elements:
-        body = shorted(body, elements)
-    title, body = body[0], "\n".join(body[1:])
-    end = body.rstrip().rfind("\n.end")
-    if end < 0:
-        raise BenchError(f"{bench}: no .end line")
-    deck = [title,
-            f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {cells.name}",
-            body[:end],
-            f".param vdd = {os.environ['SIGNOFF_VDD']}",
-            ".end"]
-    path = folder / f"{bench.stem}.sp"
-    path.write_text("\n".join(deck) + "\n")
-    return path
+        lines = shorted(lines, elements)
+    return bench_deck(bench.stem, bench, folder=folder, netlist=cells.name, lines=lines)
 
 
 def ngspice(folder, deck):
