@@ -11,10 +11,13 @@ module domira_model_tb #(
   parameter real IDD_ON_A      = 5.2e-3,
   parameter real IDD_OFF_A     = 0.02e-6,
   parameter real BIAS_DELAY_NS = 100.0,
-  parameter real SETTLE_TAU_NS = 60.0
+  parameter real SETTLE_TAU_NS = 60.0,
+  parameter real RESONANCE_GHZ = 2.41,
+  parameter real RESONANCE_Q   = 2.57,
+  parameter real SOFT_LIMIT    = 1.70,
+  parameter real CLIP_LIMIT    = 1.30
 );
 
-  localparam real FREQUENCY_GHZ = 2.44;
   localparam real CLOCK_NS      = 31.25;
   localparam real EDGE_NS       = 0.2;
   localparam real SOURCE_OHM    = 50.0;
@@ -38,7 +41,11 @@ module domira_model_tb #(
     .IDD_ON_A      (IDD_ON_A),
     .IDD_OFF_A     (IDD_OFF_A),
     .BIAS_DELAY_NS (BIAS_DELAY_NS),
-    .SETTLE_TAU_NS (SETTLE_TAU_NS)
+    .SETTLE_TAU_NS (SETTLE_TAU_NS),
+    .RESONANCE_GHZ (RESONANCE_GHZ),
+    .RESONANCE_Q   (RESONANCE_Q),
+    .SOFT_LIMIT    (SOFT_LIMIT),
+    .CLIP_LIMIT    (CLIP_LIMIT)
   ) model (
     .VDD    (vdd),
     .RF_IN  (rf_in),
@@ -66,11 +73,12 @@ module domira_model_tb #(
 
   real tone_amplitude = 0.0;
   real tone_from_ns   = 0.0;
+  real tone_ghz       = 2.44;
 
   always begin
     #(STEP_NS);
     if ($realtime >= tone_from_ns)
-      rf_in = tone_amplitude * $sin(2.0 * PI * FREQUENCY_GHZ * ($realtime - tone_from_ns));
+      rf_in = tone_amplitude * $sin(2.0 * PI * tone_ghz * ($realtime - tone_from_ns));
     else
       rf_in = 0.0;
   end
@@ -110,13 +118,16 @@ module domira_model_tb #(
   real   stop_dbm;
   real   step_db;
   real   enable_at;
-  real   window_at;
-  real   window_ns;
   real   period_ns;
   real   duty;
   real   span_ns;
+  real   settle_cycles;
+  real   record_cycles;
   real   ready_at;
   real   power_good_at;
+  real   held_ns;
+  real   low_ns;
+  real   again_at;
 
   always @(posedge ready)            ready_at      = $realtime;
   always @(posedge model.POWER_GOOD) power_good_at = $realtime;
@@ -139,34 +150,45 @@ module domira_model_tb #(
     ready_at = -1.0;
     power_good_at = -1.0;
 
-    // sequenced wake-up with a -40 dBm tone, as the function bench
+    // cold wake-up and re-enable, as model/domira_wake.sp
     // Icarus cannot case on a string, so the modes are an if chain.
     if (mode == "wake") begin
-      enable_at      = 200.0;
-      window_ns      = 244.0 / FREQUENCY_GHZ;
-      window_at      = enable_at + 1000.0;
-      tone_amplitude = amplitude_for(-40.0);
-      tone_from_ns   = window_at - window_ns;
-      level_now      = -40.0;
+      enable_at = 200.0 + EDGE_NS / 2.0;
+      held_ns   = 2000.0;
+      low_ns    = 100.0;
+      again_at  = enable_at + held_ns + low_ns;
       if ($value$plusargs("trace=%s", trace_name))
         trace_file = $fopen(trace_name, "w");
-      #(enable_at + EDGE_NS / 2.0);
+      #(enable_at);
       enable = 1'b1;
-      #(window_at - $realtime);
-      recording = 1'b1;
-      #(window_ns + STEP_NS);
-      recording = 1'b0;
-      $display("ready_ns = %.3f", ready_at - (enable_at + EDGE_NS / 2.0));
-      $display("power_good_ns = %.3f", power_good_at - (enable_at + EDGE_NS / 2.0));
+      #(held_ns);
+      $display("ready_ns = %.3f", ready_at - enable_at);
+      $display("power_good_ns = %.3f", power_good_at - enable_at);
+      enable = 1'b0;
+      #(low_ns);
+      enable = 1'b1;
+      #(held_ns);
+      $display("ready_again_ns = %.3f", ready_at - again_at);
+      $display("power_good_again_ns = %.3f", power_good_at - again_at);
+      $display("enable_ns = %.3f", enable_at);
+      $display("disable_ns = %.3f", enable_at + held_ns);
+      $display("again_ns = %.3f", again_at);
     end
 
-    // stepped tone on a settled amplifier, 24 cycles a level, last 16 kept
+    // stepped tone on a settled amplifier, the first settle_cycles of each
+    // level dropped and the next record_cycles kept
     else if (mode == "sweep") begin
       if (!$value$plusargs("start=%f", start_dbm) || !$value$plusargs("stop=%f", stop_dbm)
           || !$value$plusargs("step=%f", step_db) || step_db <= 0.0) begin
         $display("model_tb: sweep needs +start, +stop and a positive +step");
         $fatal(1);
       end
+      if (!$value$plusargs("frequency=%f", tone_ghz))
+        tone_ghz = 2.44;
+      if (!$value$plusargs("settle=%f", settle_cycles))
+        settle_cycles = 16.0;
+      if (!$value$plusargs("cycles=%f", record_cycles))
+        record_cycles = 16.0;
       enable = 1'b1;
       #2000.0;
       if (ready !== 1'b1) begin
@@ -175,9 +197,9 @@ module domira_model_tb #(
       end
       for (level_now = start_dbm; level_now <= stop_dbm + 1.0e-9; level_now += step_db) begin
         tone_amplitude = amplitude_for(level_now);
-        #(8.0 / FREQUENCY_GHZ);
+        #(settle_cycles / tone_ghz);
         recording = 1'b1;
-        #(16.0 / FREQUENCY_GHZ);
+        #(record_cycles / tone_ghz);
         recording = 1'b0;
       end
     end
