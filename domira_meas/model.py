@@ -7,6 +7,7 @@ import re
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import Akima1DInterpolator
 from scipy.optimize import brentq
 
 from domira_meas import MeasurementError
@@ -14,10 +15,17 @@ from domira_meas.readers import parse_number, read_text
 
 FIGURE           = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 PARAMETER_NAMES  = ("GAIN_DB", "NF_DB", "P1DB_IN_DBM", "IDD_ON_A", "IDD_OFF_A",
-                    "BIAS_DELAY_NS", "SETTLE_TAU_NS")
+                    "BIAS_DELAY_NS", "SETTLE_TAU_NS", "RESONANCE_GHZ", "RESONANCE_Q",
+                    "SOFT_LIMIT", "CLIP_LIMIT")
 SETTLE_TOLERANCE = 0.02
 MIN_CYCLES       = 4
 MIN_POINTS       = 20
+CENTRE_HZ        = 2.44e9
+SHAPE_HZ         = (2.42e9, 2.46e9)
+CLIP_SHARPNESS   = 2.0
+PHASE_POINTS     = 4096
+POINTS_PER_CYCLE = 64
+SOFT_FAR         = 1e6
 
 
 # ------------------------------------------------------------------
@@ -80,15 +88,97 @@ def icarus_overrides(parameters, top):
 # fitting
 # ------------------------------------------------------------------
 
-def tanh_drive_1db():
-    """Drive u at which the fundamental of tanh(u sin) has fallen 1 dB from u."""
-    phase = np.linspace(0.0, 2.0 * np.pi, 4096, endpoint=False)
+def limited(drive, soft, clip):
+    """The model's limiter on drives normalised to the linear output at the 1 dB point."""
+    rounded = soft * np.tanh(drive / soft)
+    return rounded / (1.0 + np.abs(rounded / clip) ** (2.0 * CLIP_SHARPNESS)) ** (1.0 / (2.0 * CLIP_SHARPNESS))
 
-    def compression(drive):
-        fundamental = 2.0 * np.mean(np.tanh(drive * np.sin(phase)) * np.sin(phase))
-        return fundamental / drive - 10.0 ** (-1.0 / 20.0)
 
-    return brentq(compression, 0.1, 3.0, xtol=1e-12)
+def compression_db(drive, soft, clip):
+    """Fall of the fundamental below the linear gain for a sine of peak drive."""
+    phase = np.sin(np.linspace(0.0, 2.0 * np.pi, PHASE_POINTS, endpoint=False))
+    fundamental = 2.0 * np.mean(limited(drive * phase, soft, clip) * phase)
+    return -20.0 * math.log10(fundamental / drive)
+
+
+def soft_limit_for(clip):
+    """Soft limit that puts the 1 dB point at drive 1 for a given clip limit."""
+    if compression_db(1.0, SOFT_FAR, clip) >= 1.0:
+        raise MeasurementError(f"clip limit {clip:.4g} alone compresses 1 dB or more at the 1 dB point")
+    return brentq(lambda soft: compression_db(1.0, soft, clip) - 1.0, 1e-3, SOFT_FAR, xtol=1e-12, rtol=1e-12)
+
+
+def limits_from_compression(top_db, top_compression_db):
+    """(SOFT_LIMIT, CLIP_LIMIT) with 1 dB of compression at the 1 dB point and
+    top_compression_db at top_db above it."""
+    if not (math.isfinite(top_db) and math.isfinite(top_compression_db)):
+        raise MeasurementError("the top level and its compression must be finite")
+    if top_db <= 0 or top_compression_db <= 1.0:
+        raise MeasurementError(f"the fit needs a level above the 1 dB point compressed more than 1 dB, "
+                               f"got {top_compression_db:.4g} dB at {top_db:+.4g} dB")
+    drive = 10.0 ** (top_db / 20.0)
+
+    # The clip limit runs from where it alone gives the 1 dB point (a
+    # sharp limiter) to far out (a tanh), and the top compression falls
+    # between the two.
+    sharp = brentq(lambda clip: compression_db(1.0, SOFT_FAR, clip) - 1.0, 1e-2, 1e2, xtol=1e-12)
+    low, high = sharp * (1.0 + 1e-4), sharp * 1e3
+
+    def excess(clip):
+        return compression_db(drive, soft_limit_for(clip), clip) - top_compression_db
+
+    at_low, at_high = excess(low), excess(high)
+    if at_low * at_high > 0:
+        raise MeasurementError(f"{top_compression_db:.4g} dB at {top_db:+.4g} dB above the 1 dB point "
+                               f"lies outside the limiter's reach, {at_high + top_compression_db:.4g} "
+                               f"to {at_low + top_compression_db:.4g} dB")
+    clip = brentq(excess, low, high, xtol=1e-10, rtol=1e-10)
+    return soft_limit_for(clip), clip
+
+
+def resonance_response_db(frequency, resonance, quality):
+    detune = frequency / resonance - resonance / frequency
+    return -10.0 * np.log10(1.0 + quality ** 2 * detune ** 2)
+
+
+def resonance_from_s21(frequency, s21_db):
+    """(resonance in Hz, Q) of the second-order band shape through |S21| at
+    SHAPE_HZ, taken relative to CENTRE_HZ."""
+    frequency = np.asarray(frequency, dtype=float)
+    s21_db = np.asarray(s21_db, dtype=float)
+    if frequency[0] > SHAPE_HZ[0] or frequency[-1] < SHAPE_HZ[1]:
+        raise MeasurementError("the S21 sweep does not cover the shape frequencies")
+    centre = np.interp(CENTRE_HZ, frequency, s21_db)
+    ratios = [10.0 ** (-(np.interp(point, frequency, s21_db) - centre) / 10.0) for point in SHAPE_HZ]
+
+    # For a trial resonance each shape point gives Q^2 by itself, and the
+    # resonance is where the two agree.
+    def quality_squared(resonance, point, ratio):
+        detune = point / resonance - resonance / point
+        detune_centre = CENTRE_HZ / resonance - resonance / CENTRE_HZ
+        return (ratio - 1.0) / (detune ** 2 - ratio * detune_centre ** 2)
+
+    def disagreement(resonance):
+        return (quality_squared(resonance, SHAPE_HZ[0], ratios[0])
+                - quality_squared(resonance, SHAPE_HZ[1], ratios[1]))
+
+    grid = np.linspace(0.5 * CENTRE_HZ, 2.0 * CENTRE_HZ, 3001)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        values = np.array([disagreement(point) for point in grid])
+    found = []
+    for k in np.nonzero(np.isfinite(values[:-1]) & np.isfinite(values[1:])
+                        & (np.sign(values[:-1]) != np.sign(values[1:])))[0]:
+        resonance = brentq(disagreement, grid[k], grid[k + 1], xtol=1e-3)
+        quality = quality_squared(resonance, SHAPE_HZ[0], ratios[0])
+
+        # A pole of the disagreement also changes sign and is no solution.
+        scale = max(abs(quality_squared(resonance, point, ratio)) for point, ratio in zip(SHAPE_HZ, ratios))
+        if quality > 0.25 and abs(disagreement(resonance)) <= 1e-6 * max(scale, 1.0):
+            found.append((resonance, math.sqrt(quality)))
+    if len(found) != 1:
+        raise MeasurementError(f"S21 of {s21_db.min():.4g} to {s21_db.max():.4g} dB around the band gives "
+                               f"{len(found)} second-order resonances with Q above 0.5, expected one")
+    return found[0]
 
 
 def settle_tau_ns(settle_ns, delay_ns, tolerance=SETTLE_TOLERANCE):
@@ -134,10 +224,22 @@ def fundamental(time, values, frequency):
     if span * frequency < MIN_CYCLES:
         raise MeasurementError(f"the record holds {span * frequency:.3g} cycles, "
                                f"at least {MIN_CYCLES} are needed")
-    phase = 2.0 * np.pi * frequency * time
-    in_phase = np.trapezoid(values * np.cos(phase), time)
-    quadrature = np.trapezoid(values * np.sin(phase), time)
-    return 2.0 * math.hypot(in_phase, quadrature) / span
+
+    # The record is cut to whole cycles, because a part cycle leaks a share
+    # of the tone that depends on its phase at the start.
+    cycles = math.floor(span * frequency * (1.0 + 1e-9))
+    return whole_cycle_amplitude(time, values, frequency, time[0], cycles)
+
+
+def whole_cycle_amplitude(time, values, frequency, start, cycles):
+    """Peak amplitude at frequency over cycles whole cycles from start.
+
+    Akima resampling keeps the fundamental within 0.001 dB at 20 points a cycle.
+    """
+    count = cycles * POINTS_PER_CYCLE
+    grid = start + np.arange(count) / (POINTS_PER_CYCLE * frequency)
+    phase = np.exp(-2j * np.pi * np.arange(count) / POINTS_PER_CYCLE)
+    return 2.0 * abs(np.dot(Akima1DInterpolator(time, values)(grid), phase)) / count
 
 
 def voltage_gain_db(time, inputs, outputs, frequency):
@@ -178,6 +280,48 @@ def p1db_from_gains(gains):
     return levels[k - 1] + (1.0 - drop[k - 1]) * (levels[k] - levels[k - 1]) / (drop[k] - drop[k - 1])
 
 
+def read_tone_plan(path):
+    """(frequency, level, window start, window end) of each tone of a tones.cfg."""
+    text = read_text(path)
+    plan = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 5 or fields[0] != f"tone_{len(plan) + 1}":
+            raise MeasurementError(f"{path} line {number}: expected 'tone_{len(plan) + 1} frequency "
+                                   "level from to'")
+        values = [parse_number(field, f"{path} line {number}") for field in fields[1:]]
+        if values[0] <= 0 or values[3] <= values[2]:
+            raise MeasurementError(f"{path} line {number}: needs a positive frequency and to after from")
+        plan.append(tuple(values))
+    if not plan:
+        raise MeasurementError(f"{path}: no tone")
+    return plan
+
+
+def window_gain_db(time, source, output, frequency, start, stop):
+    """Gain of output over the available voltage of an open-circuit source
+    (half its amplitude) between start and stop, a whole number of cycles."""
+    cycles = (stop - start) * frequency
+    if abs(cycles - round(cycles)) > 1e-3 or round(cycles) < MIN_CYCLES:
+        raise MeasurementError(f"the window holds {cycles:.6g} cycles, a whole number of at least "
+                               f"{MIN_CYCLES} is needed")
+    if time[0] > start or time[-1] < stop:
+        raise MeasurementError(f"the record from {time[0]:.4g} to {time[-1]:.4g} s does not cover "
+                               f"the window {start:.4g} to {stop:.4g} s")
+    inside = time[(time >= start) & (time <= stop)]
+    steps = np.diff(np.concatenate(([start], inside, [stop])))
+    if np.max(steps) > 1.0 / (MIN_POINTS * frequency):
+        raise MeasurementError(f"the window is sampled more coarsely than {MIN_POINTS} points a cycle")
+
+    amplitudes = [whole_cycle_amplitude(time, values, frequency, start, int(round(cycles)))
+                  for values in (source, output)]
+    if min(amplitudes) <= 0:
+        raise MeasurementError("a tone amplitude is zero")
+    return 20.0 * math.log10(2.0 * amplitudes[1] / amplitudes[0])
+
+
 # ------------------------------------------------------------------
 # comparison
 # ------------------------------------------------------------------
@@ -192,3 +336,10 @@ def gain_error_db(pairs):
             raise MeasurementError("a gain is not finite")
         worst = max(worst, abs(model_db - transistor_db))
     return worst
+
+
+def settle_error_pct(model_ns, transistor_ns):
+    """Model's settling time off the transistors', as a share of theirs."""
+    if not (math.isfinite(model_ns) and math.isfinite(transistor_ns)) or transistor_ns <= 0:
+        raise MeasurementError("settling times must be finite and the transistors' positive")
+    return 100.0 * abs(model_ns - transistor_ns) / transistor_ns
