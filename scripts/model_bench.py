@@ -13,6 +13,7 @@ import time
 from pathlib import Path
 
 import numpy as np
+import skrf
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -21,16 +22,17 @@ from domira_meas import MeasurementError                      # noqa: E402
 from domira_meas import compression, noise, sparam            # noqa: E402
 from domira_meas import model                                 # noqa: E402
 from domira_meas.readers import read_wrdata                   # noqa: E402
-from domira_meas.settle import settling                       # noqa: E402
+from domira_meas.settle import crossings, enabled_spans, settling  # noqa: E402
 
 FREQUENCY_HZ    = 2.44e9
-BACKOFF_DB      = 6.0
+BELOW_P1DB_DB   = -10.0
+ABOVE_P1DB_DB   = 3.0
 CLOCK_PERIOD_S  = 31.25e-9
-FINAL_WINDOW_S  = 400e-9
+FINAL_WINDOW_S  = 500e-9
 IDLE_PERIODS    = 4
-
-# The model's EN steps at the middle of the function deck's 200 ps edge.
-MODEL_ENABLE_S  = 200.1e-9
+TONE_NAMES      = ("band_low", "band_high", "below_p1db", "above_p1db")
+MODEL_SETTLE    = 32
+MODEL_CYCLES    = 100
 KIT_VERILOG     = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 ERROR_LINE      = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
                              r"Timestep too small|Unable to open|no such command|Undefined parameter")
@@ -153,53 +155,83 @@ def transistor_figures(cpu):
     figures.update(compression.measure(folder / "compression.cfg", folder / "compression.dat",
                                        folder / "transistor_compression.sp"))
 
-    # sequenced wake-up and the -40 dBm tone
-    supply_edits = [
-        ("save v(tone_source) v(rf_out) v(ready)",
-         "save v(tone_source) v(rf_out) v(ready) v(en) v(xdut.power_good) i(vsupply)"),
-        ("\n.endc", "\nmeas tran enable_rise when v(en)=$&half_supply rise=1\n"
-                    "meas tran power_good_rise when v(xdut.power_good)=$&half_supply rise=last\n"
-                    "let function_gain_db = gain_db\n"
-                    "let window_from_s = window_from\n"
-                    "print function_gain_db ready_rise enable_rise power_good_rise window_from_s\n"
-                    "let supply_current = -i(vsupply)\n"
-                    "set wr_singlescale\nset wr_vecnames\n"
-                    "wrdata function_supply.dat supply_current\n.endc"),
-    ]
-    # The gain is taken whenever READY precedes the window, because the
-    # deck's own guard of 400 ns between READY and the window fails with
-    # READY about 620 ns after EN.
-    text = ngspice(write_deck("transistor_function", ROOT / "benches/function.sp", supply_edits), cpu)
-    printed = model.read_figures(text, ("function_gain_db", "ready_rise", "enable_rise",
-                                        "power_good_rise", "window_from_s"), "transistor_function.log")
-    if printed["ready_rise"] >= printed["window_from_s"]:
-        raise BenchError("transistor_function: READY rises after the gain window opens")
-    figures["function_gain_db"] = printed["function_gain_db"]
-    enable_at = printed["enable_rise"]
-    figures["ready_ns"] = (printed["ready_rise"] - enable_at) * 1e9
-    figures["power_good_ns"] = (printed["power_good_rise"] - enable_at) * 1e9
+    # band shape and compression shape
+    network = skrf.Network(str(folder / "sparam.s2p"))
+    resonance, quality = model.resonance_from_s21(network.f, 20 * np.log10(np.abs(network.s[:, 1, 0])))
+    figures["resonance_ghz"], figures["resonance_q"] = resonance / 1e9, quality
+    top_db, top_compression_db = compression_top(folder, figures["p1db_in_dbm"])
+    figures["soft_limit"], figures["clip_limit"] = model.limits_from_compression(top_db, top_compression_db)
 
-    # supply current before EN and after it
-    _, data = read_wrdata(folder / "function_supply.dat", "time")
-    times, current = data[:, 0], data[:, 1]
-    charge = np.concatenate(([0.0], np.cumsum(np.diff(times) * (current[1:] + current[:-1]) / 2)))
+    # cold wake-up and re-enable
+    ngspice(write_deck("transistor_wake", ROOT / "model/domira_wake.sp"), cpu)
+    figures.update(wake_figures(folder / "wake.dat"))
+
+    # held-out tones
+    low_dbm = figures["p1db_in_dbm"] + BELOW_P1DB_DB
+    high_dbm = figures["p1db_in_dbm"] + ABOVE_P1DB_DB
+    deck = write_deck("transistor_tone", ROOT / "model/domira_tone.sp",
+                      before_body=[f".param low_dbm = {low_dbm:.4f}", f".param high_dbm = {high_dbm:.4f}"])
+    ngspice(deck, cpu)
+    plan = model.read_tone_plan(folder / "tones.cfg")
+    if len(plan) != len(TONE_NAMES):
+        raise BenchError(f"tones.cfg: {len(plan)} tones, expected {len(TONE_NAMES)}")
+    _, data = read_wrdata(folder / "tones.dat", "time")
+    figures["tones"] = {}
+    for name, (frequency, level, start, stop) in zip(TONE_NAMES, plan):
+        gain = model.window_gain_db(data[:, 0], data[:, 1], data[:, 2], frequency, start, stop)
+        figures["tones"][name] = (frequency, level, gain)
+    return figures
+
+
+def compression_top(folder, p1db_dbm):
+    """Top step of the compression bench above P1dB and its compression, both in dB."""
+    setup = compression.read_setup(folder / "compression.cfg")
+    _, data = read_wrdata(folder / "compression.dat", "time")
+    amplitude, _, _ = compression.fundamentals(data[:, 0], data[:, 1:2], setup, folder / "compression.dat")
+    levels = setup["p_start_dbm"] + setup["p_step_db"] * np.arange(setup["steps"])
+    gains = 10 * np.log10(amplitude[:, 0] ** 2 / (2 * setup["r_load_ohm"]) / 1e-3) - levels
+    return levels[-1] - p1db_dbm, np.mean(gains[:2]) - gains[-1]
+
+
+def supply_charge(times, current):
+    return np.concatenate(([0.0], np.cumsum(np.diff(times) * (current[1:] + current[:-1]) / 2)))
+
+
+def settle_setup():
+    return {"clock_period_s": CLOCK_PERIOD_S, "final_window_s": FINAL_WINDOW_S,
+            "tolerance": model.SETTLE_TOLERANCE}
+
+
+def wake_figures(path):
+    """Delays, settling and currents of the cold wake-up and the re-enable."""
+    vectors, data = read_wrdata(path, "time")
+    if len(vectors) != 4:
+        raise BenchError(f"{path}: expected EN, POWER_GOOD, READY and the supply current")
+    times, enable, power_good, ready, current = data.T
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    spans = enabled_spans(times, enable, {"vdd_v": vdd, "enable_edges": 2}, path)
+    charge = supply_charge(times, current)
+    power_good_rises, _ = crossings(times, power_good, vdd / 2)
+    ready_rises, _ = crossings(times, ready, vdd / 2)
+    figures = {}
+    for label, (rise, end) in zip(("cold", "again"), spans):
+        settle_s, final_a = settling(charge, times, rise, end, settle_setup(), f"{label} wake-up", path)
+        good = power_good_rises[(power_good_rises > rise) & (power_good_rises < end)]
+        raised = ready_rises[(ready_rises > rise) & (ready_rises < end)]
+        if good.size == 0 or raised.size != 1:
+            raise BenchError(f"{path}: the {label} wake-up raises POWER_GOOD {good.size} and READY "
+                             f"{raised.size} times, expected at least one and exactly one")
+        figures[f"settle_{label}_ns"] = settle_s * 1e9
+        figures[f"idd_{label}_a"] = final_a
+
+        # The last rise counts, since POWER_GOOD may pulse as EN rises.
+        figures[f"power_good_{label}_ns"] = (good[-1] - rise) * 1e9
+        figures[f"ready_{label}_ns"] = (raised[0] - rise) * 1e9
+
+    enable_at = spans[0][0]
     idle_from = enable_at - IDLE_PERIODS * CLOCK_PERIOD_S
     figures["idd_off_a"] = ((np.interp(enable_at, times, charge) - np.interp(idle_from, times, charge))
                             / (enable_at - idle_from))
-    setup = {"clock_period_s": CLOCK_PERIOD_S, "final_window_s": FINAL_WINDOW_S,
-             "tolerance": model.SETTLE_TOLERANCE}
-    settle_s, final_a = settling(charge, times, enable_at, times[-1], setup, "wake-up",
-                                 folder / "function_supply.dat")
-    figures["settle_ns"] = settle_s * 1e9
-    figures["idd_on_a"] = final_a
-
-    # tone below the 1 dB point
-    level = figures["p1db_in_dbm"] - BACKOFF_DB
-    deck = write_deck("transistor_tone", ROOT / "model/domira_tone.sp",
-                      before_body=[f".param input_dbm = {level:.4f}"])
-    text = ngspice(deck, cpu)
-    figures["tone_dbm"] = level
-    figures["tone_gain_db"] = model.read_figures(text, ("tone_gain_db",), "transistor_tone.log")["tone_gain_db"]
     return figures
 
 
@@ -215,10 +247,14 @@ def parameters_from(figures):
         "GAIN_DB":       figures["s21_db"],
         "NF_DB":         figures["nf_db"],
         "P1DB_IN_DBM":   figures["p1db_in_dbm"],
-        "IDD_ON_A":      figures["idd_on_a"],
+        "IDD_ON_A":      figures["idd_cold_a"],
         "IDD_OFF_A":     figures["idd_off_a"],
-        "BIAS_DELAY_NS": figures["power_good_ns"],
-        "SETTLE_TAU_NS": model.settle_tau_ns(figures["settle_ns"], figures["power_good_ns"]),
+        "BIAS_DELAY_NS": figures["power_good_cold_ns"],
+        "SETTLE_TAU_NS": model.settle_tau_ns(figures["settle_cold_ns"], figures["power_good_cold_ns"]),
+        "RESONANCE_GHZ": figures["resonance_ghz"],
+        "RESONANCE_Q":   figures["resonance_q"],
+        "SOFT_LIMIT":    figures["soft_limit"],
+        "CLIP_LIMIT":    figures["clip_limit"],
     }
 
 
@@ -237,32 +273,40 @@ def compile_model(parameters, folder, cpu):
     return folder / "model.vvp"
 
 
-def model_figures(parameters, vdd, tone_dbm, cpu, folder):
+def model_figures(parameters, vdd, tones, cpu, folder):
     program = compile_model(parameters, folder, cpu)
     figures = {}
 
+    # cold wake-up and re-enable
     text = run(["vvp", "-n", str(program), "+mode=wake", "+out=model_wake.dat",
                 "+trace=model_supply.dat", f"+vdd={vdd}"], "model_wake", cpu)
-    printed = model.read_figures(text, ("ready_ns", "power_good_ns", "nf_db"), "model_wake.log")
-    figures["ready_ns"] = printed["ready_ns"]
+    printed = model.read_figures(text, ("ready_ns", "ready_again_ns", "nf_db", "enable_ns",
+                                        "disable_ns", "again_ns"), "model_wake.log")
+    figures["ready_cold_ns"] = printed["ready_ns"]
+    figures["ready_again_ns"] = printed["ready_again_ns"]
     figures["nf_db"] = printed["nf_db"]
-    [(_, figures["function_gain_db"])] = model.tone_gains(folder / "model_wake.dat", FREQUENCY_HZ)
-
     trace = model.read_columns(folder / "model_supply.dat", 2)
     times, current = trace[:, 0] * 1e-9, trace[:, 1]
-    charge = np.concatenate(([0.0], np.cumsum(np.diff(times) * (current[1:] + current[:-1]) / 2)))
-    enable_at = MODEL_ENABLE_S
-    setup = {"clock_period_s": CLOCK_PERIOD_S, "final_window_s": FINAL_WINDOW_S,
-             "tolerance": model.SETTLE_TOLERANCE}
-    settle_s, final_a = settling(charge, times, enable_at, times[-1], setup, "model wake-up",
-                                 folder / "model_supply.dat")
-    figures["settle_ns"] = settle_s * 1e9
-    figures["idd_on_a"] = final_a
+    charge = supply_charge(times, current)
+    spans = [("cold", printed["enable_ns"] * 1e-9, printed["disable_ns"] * 1e-9),
+             ("again", printed["again_ns"] * 1e-9, times[-1])]
+    for label, rise, end in spans:
+        settle_s, final_a = settling(charge, times, rise, end, settle_setup(), f"model {label} wake-up",
+                                     folder / "model_supply.dat")
+        figures[f"settle_{label}_ns"] = settle_s * 1e9
+        figures[f"idd_{label}_a"] = final_a
 
-    run(["vvp", "-n", str(program), "+mode=sweep", "+out=model_tone.dat", f"+vdd={vdd}",
-         f"+start={tone_dbm:.4f}", f"+stop={tone_dbm:.4f}", "+step=1"], "model_tone", cpu)
-    [(_, figures["tone_gain_db"])] = model.tone_gains(folder / "model_tone.dat", FREQUENCY_HZ)
+    # the transistors' tones, each alone on the settled model
+    figures["tones"] = {}
+    for name, (frequency, level, _) in tones.items():
+        record = f"model_{name}.dat"
+        run(["vvp", "-n", str(program), "+mode=sweep", f"+out={record}", f"+vdd={vdd}",
+             f"+frequency={frequency / 1e9:.9g}", f"+start={level:.6f}", f"+stop={level:.6f}", "+step=1",
+             f"+settle={MODEL_SETTLE}", f"+cycles={MODEL_CYCLES}"], f"model_{name}", cpu)
+        [(_, gain)] = model.tone_gains(folder / record, frequency)
+        figures["tones"][name] = gain
 
+    # 1 dB point
     run(["vvp", "-n", str(program), "+mode=sweep", "+out=model_sweep.dat", f"+vdd={vdd}",
          "+start=-40", "+stop=0", "+step=0.5"], "model_sweep", cpu)
     figures["p1db_in_dbm"] = model.p1db_from_gains(model.tone_gains(folder / "model_sweep.dat",
@@ -297,33 +341,40 @@ def main():
         model.write_parameters(folder / "model_parameters.txt", parameters, heading)
         if arguments.parameters:
             model.write_parameters(arguments.parameters, parameters, heading)
-        behaviour = model_figures(parameters, vdd, transistor["tone_dbm"], cpu, folder)
-        error = model.gain_error_db([
-            (behaviour["function_gain_db"], transistor["function_gain_db"]),
-            (behaviour["tone_gain_db"], transistor["tone_gain_db"]),
-        ])
+        behaviour = model_figures(parameters, vdd, transistor["tones"], cpu, folder)
+        errors = {name: behaviour["tones"][name] - transistor["tones"][name][2] for name in TONE_NAMES}
+        error = model.gain_error_db([(behaviour["tones"][name], transistor["tones"][name][2])
+                                     for name in TONE_NAMES])
+        settle_error = max(model.settle_error_pct(behaviour[f"settle_{label}_ns"],
+                                                  transistor[f"settle_{label}_ns"])
+                           for label in ("cold", "again"))
     except (BenchError, MeasurementError, OSError, ValueError) as failure:
         print(f"model_bench: {failure}", file=sys.stderr)
         return 1
 
-    rows = [
-        ("gain_error_db",             error),
-        ("gain_wake_model_db",        behaviour["function_gain_db"]),
-        ("gain_wake_transistor_db",   transistor["function_gain_db"]),
-        ("gain_tone_model_db",        behaviour["tone_gain_db"]),
-        ("gain_tone_transistor_db",   transistor["tone_gain_db"]),
-        ("tone_dbm",                  transistor["tone_dbm"]),
+    rows = [("gain_error_db", error)]
+    for name in TONE_NAMES:
+        rows += [(f"error_{name}_db",            errors[name]),
+                 (f"gain_{name}_model_db",       behaviour["tones"][name]),
+                 (f"gain_{name}_transistor_db",  transistor["tones"][name][2])]
+    rows += [
+        ("tone_below_p1db_dbm",       transistor["tones"]["below_p1db"][1]),
+        ("tone_above_p1db_dbm",       transistor["tones"]["above_p1db"][1]),
+        ("model_settle_error_pct",    settle_error),
+        ("settle_cold_model_ns",      behaviour["settle_cold_ns"]),
+        ("settle_cold_transistor_ns", transistor["settle_cold_ns"]),
+        ("settle_again_model_ns",     behaviour["settle_again_ns"]),
+        ("settle_again_transistor_ns", transistor["settle_again_ns"]),
+        ("ready_model_ns",            behaviour["ready_cold_ns"]),
+        ("ready_transistor_ns",       transistor["ready_cold_ns"]),
+        ("idd_model_ma",              behaviour["idd_cold_a"] * 1e3),
+        ("idd_transistor_ma",         transistor["idd_cold_a"] * 1e3),
+        ("idd_again_transistor_ma",   transistor["idd_again_a"] * 1e3),
+        ("idd_off_transistor_ua",     transistor["idd_off_a"] * 1e6),
         ("nf_model_db",               behaviour["nf_db"]),
         ("nf_transistor_db",          transistor["nf_db"]),
         ("p1db_model_dbm",            behaviour["p1db_in_dbm"]),
         ("p1db_transistor_dbm",       transistor["p1db_in_dbm"]),
-        ("idd_model_ma",              behaviour["idd_on_a"] * 1e3),
-        ("idd_transistor_ma",         transistor["idd_on_a"] * 1e3),
-        ("idd_off_transistor_ua",     transistor["idd_off_a"] * 1e6),
-        ("ready_model_ns",            behaviour["ready_ns"]),
-        ("ready_transistor_ns",       transistor["ready_ns"]),
-        ("settle_model_ns",           behaviour["settle_ns"]),
-        ("settle_transistor_ns",      transistor["settle_ns"]),
         ("cpu_transistor_s",          sum(value for key, value in cpu.items() if key.startswith("transistor"))),
         ("cpu_model_s",               sum(value for key, value in cpu.items() if key.startswith("model"))),
     ]
