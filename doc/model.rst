@@ -18,23 +18,29 @@ SUPPLY_MIN_V, and drops it at once when EN falls or the supply sags.
 
 RF_IN is the voltage across the matched 50 ohm input and RF_OUT the voltage
 across the 50 ohm load, so the small-signal voltage gain is \|S21\| and the
-available input power is RF_IN_peak² / 100 ohm. The signal path is a
-memoryless scaled tanh:
+available input power is RF_IN_peak² / 100 ohm. The signal path is a gain, a
+memoryless limiter and a second-order resonance:
 
 .. code-block:: text
 
-   RF_OUT = VLIMIT tanh(g(t) RF_IN / VLIMIT)
+   v      = g(t) RF_IN
    g(t)   = |S21| sqrt(s(t)) b(t)
-   VLIMIT = |S21| A1dB / U1DB
+   w      = clip(VSOFT tanh(v / VSOFT))
+   clip   = x / (1 + |x / VCLIP|^4)^(1/4)
+   RF_OUT = H(f) w,  H = resonance at RESONANCE_GHZ of RESONANCE_Q, |H(2.44 GHz)| = 1
    s(t)   = 1 - exp(-(t - t_pg) / SETTLE_TAU_NS)   after POWER_GOOD, else 0
    IDD    = IDD_OFF_A + (IDD_ON_A - IDD_OFF_A) s(t)
 
-A1dB is the input amplitude at P1DB_IN_DBM and U1DB = 0.71270 is the drive
-at which the fundamental of tanh(u sin wt) has fallen 1 dB below u. The gain
-follows the square root of the settled bias current, as gm does in strong
-inversion, and b(t) is the bypass loss while BYPASS is high. The noise figure
-is carried with the model as the parameter NF_DB and no noise is added to
-RF_OUT, so every record is deterministic.
+VSOFT and VCLIP are SOFT_LIMIT and CLIP_LIMIT times the linear output
+amplitude at the input 1 dB point (A1dB \|S21\|). The tanh gives the gradual
+compression below P1dB and the clip the sharper fall above it, which a tanh
+alone cannot follow. Its sharpness (the exponent 4) is a model choice. The
+resonance is stepped exactly over each interval between changes of RF_IN with
+the input held, so a tone sampled at 40 points a cycle loses 0.009 dB
+(sinc(pi f T)). The gain follows the square root of the settled bias current,
+as gm does in strong inversion, and b(t) is the bypass loss while BYPASS is
+high. The noise figure is carried with the model as the parameter NF_DB and
+no noise is added to RF_OUT, so every record is deterministic.
 
 The ports are listed below.
 
@@ -56,20 +62,24 @@ IDD         real       supply current in amperes, for benches
 Every parameter but the last three is fitted at each corner by the model
 bench from its own transistor runs, as listed below.
 
-==============  =========================================================
+==============  ==============================================================
 Parameter       Taken from
-==============  =========================================================
+==============  ==============================================================
 GAIN_DB         S21 at 2.44 GHz (benches/sparam.sp)
 NF_DB           noise figure at 2.44 GHz (benches/noise.sp)
 P1DB_IN_DBM     input 1 dB point (benches/compression.sp)
-IDD_ON_A        settled supply current of the function run
-IDD_OFF_A       supply current over the 4 clock periods before EN
-BIAS_DELAY_NS   last rise of POWER_GOOD after EN in the function run
-SETTLE_TAU_NS   (t_settle - BIAS_DELAY_NS) / ln 50, from the 2% settling
+RESONANCE_GHZ   the resonance through S21 at 2.42, 2.44 and 2.46 GHz (sparam)
+RESONANCE_Q     fitted with RESONANCE_GHZ
+SOFT_LIMIT      1 dB at P1dB and the compression of the top step (-2 dBm)
+CLIP_LIMIT      fitted with SOFT_LIMIT
+IDD_ON_A        settled supply current of the cold wake-up (model/domira_wake.sp)
+IDD_OFF_A       supply current over the 4 clock periods before EN (same run)
+BIAS_DELAY_NS   last rise of POWER_GOOD after EN in the cold wake-up
+SETTLE_TAU_NS   (t_settle - BIAS_DELAY_NS) / ln 50, from its 2% settling
 SUPPLY_MIN_V    1.2 V, a model choice, not fitted
 BYPASS_LOSS_DB  13 dB, estimated from the VB decoupling MIM, not fitted
 UPDATE_NS       1 ns step of the bias while it settles
-==============  =========================================================
+==============  ==============================================================
 
 The fitted tt parameters on the extracted core are kept in
 model/domira_model_tt.txt, written by ``make model-parameters``.
@@ -77,71 +87,121 @@ model/domira_model_tt.txt, written by ``make model-parameters``.
 3. Model bench
 ==============
 
+3.1 Runs
+--------
+
 The command bench ``model`` (scripts/model_bench.py) runs at each corner on
-domira_bias and domira_core through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Its
-transistor decks are built from benches/sparam.sp, noise.sp, compression.sp
-and function.sp, read in place with the project's includes, so that they
+domira_bias and domira_core through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The
+decks taken from the project's benches (sparam.sp, noise.sp and
+compression.sp) are read in place with the project's includes, so that they
 cannot drift from the benches. The include of build/netlist is left out,
 because the cells come from $SIGNOFF_NETLIST, and the corner's vdd is given
-again after each body. Two bodies are also changed. The function deck saves
-the supply current, EN and POWER_GOOD, and prints its gain whenever READY
-precedes the gain window (section 7). The compression deck drops its probe of
-M2's source inside the core, because a layout fault leaves only the top
-cell's labels. The short transient
-model/domira_tone.sp adds a steady tone 6 dB below the transistors' P1dB.
+again after each body. The compression deck drops its probe of M2's source
+inside the core, because a layout fault leaves only the top cell's labels.
+The bench's own decks are model/domira_wake.sp and model/domira_tone.sp.
 
-The model is then compiled in Icarus with the fitted parameters
-(tb/domira_model_tb.sv) and run on the same two stimuli, which were not used
-for fitting: the -40 dBm tone 1 us after a sequenced wake-up, and the tone 6
-dB below P1dB on the settled amplifier. gain_error_db is the worse absolute
-difference of the two gains, and the locked row holds it to 0.5 dB at every
-corner. The bench exits non-zero when a simulation, a measure or a parameter
-fails. The fitting and comparison arithmetic is in domira_meas/model.py with
-its tests in tests/test_model.py.
+Each run either fits parameters or is a comparison, never both, as listed
+below.
 
-The figures printed beside gain_error_db are listed below.
+========================  =======  ===================================================
+Run                       Use      Stimulus
+========================  =======  ===================================================
+benches/sparam.sp         fit      small-signal S21 and match, 0.1 to 10 GHz
+benches/noise.sp          fit      noise figure
+benches/compression.sp    fit      2.44 GHz tone in 2 dB steps from -30 to -2 dBm
+domira_wake.sp, cold      fit      EN held 2 us from cold, sequencer in d_cosim
+domira_wake.sp, again     compare  EN low for 100 ns, then held 2 us
+domira_tone.sp            compare  -30 dBm at 2.40 and 2.48 GHz, then 2.44 GHz at
+                                   P1dB - 10 dB and P1dB + 3 dB
+========================  =======  ===================================================
 
-========================  ================================================
-Figure                    Meaning
-========================  ================================================
-gain_wake_*_db            gain of the -40 dBm tone after a sequenced wake-up
-gain_tone_*_db            gain of the tone at tone_dbm, 6 dB below P1dB
-nf_*_db                   noise figure at 2.44 GHz
-p1db_*_dbm                input 1 dB point (the model's from a 0.5 dB sweep)
-idd_*_ma                  settled supply current
-idd_off_transistor_ua     supply current before EN, with CLK running
-ready_*_ns                READY after EN
-settle_*_ns               supply current within 2% of final after EN
-cpu_transistor_s          CPU time of the transistor decks
-========================  ================================================
+The wake-up record follows the wakeup bench (benches/wakeup.sp) in its 2 us
+spans and 500 ns final window, so its final window has settled at every
+corner, and the settling post-processor fails the run if it has not. The
+tones of domira_tone.sp follow one another in one transient on the enabled
+amplifier. Each rises over 1 ns, settles for 15 ns and is measured over 50
+whole cycles, and P1dB is the one fitted at that corner. The deck writes its
+plan to tones.cfg, from which the model is driven with the same frequencies
+and levels.
+
+3.2 Comparison
+--------------
+
+The model is compiled in Icarus with the fitted parameters
+(tb/domira_model_tb.sv) and run on the comparison stimuli: the wake-up and
+re-enable of domira_wake.sp, and each tone alone on the settled model (32
+cycles dropped, 100 measured). gain_error_db is the worst absolute difference
+of the four tone gains, and the locked row holds it to 0.5 dB at every
+corner, with a goal of the project's own at 0.2 dB. model_settle_error_pct is
+the worse of the cold wake-up and the re-enable, each the absolute difference
+of the model's 2% settling time from the transistors' as a share of theirs,
+and its stretch row has a goal of 10%. The cold wake-up is the record that
+SETTLE_TAU_NS is fitted from, so its share checks the fit and the model's
+timing. The re-enable is not fitted. The bench exits non-zero when a
+simulation, a measure or a fit fails. The fitting and comparison arithmetic
+is in domira_meas/model.py with its tests in tests/test_model.py.
+
+The figures printed beside gain_error_db are listed below (NAME is
+band_low, band_high, below_p1db or above_p1db).
+
+==========================  ==================================================
+Figure                      Meaning
+==========================  ==================================================
+error_NAME_db               model minus transistors at that tone
+gain_NAME_*_db              gain of that tone
+tone_*_p1db_dbm             levels of the two 2.44 GHz tones
+model_settle_error_pct      worse settling error, cold wake-up and re-enable
+settle_cold_*_ns            supply current within 2% of final after EN
+settle_again_*_ns           the same after the re-enable
+ready_*_ns                  READY after EN, cold wake-up
+idd_*_ma                    settled supply current, cold wake-up
+idd_again_transistor_ma     settled supply current after the re-enable
+idd_off_transistor_ua       supply current before EN, with CLK running
+nf_*_db                     noise figure at 2.44 GHz
+p1db_*_dbm                  input 1 dB point (the model's from a 0.5 dB sweep)
+cpu_transistor_s            CPU time of the transistor decks
+cpu_model_s                 CPU time of the model's compile and runs
+==========================  ==================================================
+
+3.3 Results
+-----------
 
 The results with the core extracted are given below, each cell as model /
-transistors. They come from ``signoff sim signoff/domira.toml model --corner
-CORNER``, one corner a run (tt by ``make model-parameters``), and domira_bias
-is a schematic in every run.
+transistors, and domira_bias is a schematic in every run. They come from
+``signoff sim signoff/domira.toml model --corner CORNER --out
+build/model_CORNER`` at tt and ss_cold with the bench of commit 9d83c2d. The
+bench has not yet been run at ss_hot and ff_hot.
 
-=================================  ===============  ===============  ===============  ===============
-Figure                             tt               ss_hot           ss_cold          ff_hot
-=================================  ===============  ===============  ===============  ===============
-gain_error_db (dB)                 0.049            0.012            0.060            0.008
-Gain after wake-up (dB)            12.90 / 12.90    11.88 / 11.88    12.32 / 12.34    12.51 / 12.52
-Tone level, P1dB - 6 dB (dBm)      -14.20           -14.61           -15.22           -13.17
-Gain at that level (dB)            12.63 / 12.58    11.62 / 11.60    12.05 / 11.99    12.24 / 12.24
-Noise figure (dB)                  2.18 / 2.18      2.99 / 2.99      1.84 / 1.84      2.70 / 2.70
-Input P1dB (dBm)                   -8.21 / -8.20    -8.62 / -8.61    -9.23 / -9.22    -7.17 / -7.17
-Supply current (mA)                5.24 / 5.24      4.95 / 4.96      3.83 / 3.84      7.10 / 7.10
-Supply current before EN (uA)      0.12             0.14             0.11             0.57
-READY after EN (ns)                620 / 621        620 / 621        651 / 652        620 / 621
-Supply within 2% after EN (ns)     384 / 383        545 / 553        599 / 619        326 / 325
-CPU of the transistor decks (s)    346              399              390              374
-=================================  ===============  ===============  ===============  ===============
+=================================  ===================  ===================
+Figure                             tt                   ss_cold
+=================================  ===================  ===================
+gain_error_db (dB)                 0.061                0.125
+2.40 GHz, -30 dBm (dB)             12.781 / 12.785      12.318 / 12.304
+2.48 GHz, -30 dBm (dB)             12.692 / 12.681      11.981 / 11.950
+P1dB - 10 dB (dB)                  12.686 / 12.624      12.100 / 12.012
+P1dB + 3 dB (dB)                   10.749 / 10.694      10.171 / 10.046
+model_settle_error_pct (%)         0.95                 1.77
+Supply within 2%, cold (ns)        323.9 / 322.7        486.2 / 485.4
+Supply within 2%, re-enable (ns)   324.2 / 321.2        486.8 / 478.3
+READY after EN (ns)                589 / 590            620 / 621
+Supply current (mA)                5.265 / 5.266        3.818 / 3.818
+Supply current before EN (uA)      0.142                0.121
+Noise figure (dB)                  2.29 / 2.29          1.93 / 1.93
+Input P1dB (dBm)                   -8.35 / -8.35        -9.27 / -9.27
+CPU of the transistor decks (s)    221                  220
+=================================  ===================  ===================
 
-On the schematics (the same command with ``--schematic``) gain_error_db is
-0.039, 0.013, 0.066 and 0.019 dB at tt, ss_hot, ss_cold and ff_hot, with 88,
-76, 72 and 74 s of CPU. The model's own runs take about 1 s. The noise figure
-and P1dB agree by construction, because they are fitted, and the model's P1dB
-is measured again from its sweep. The supply current before EN is the
-transistors' figure with CLK running and is the model's IDD_OFF_A.
+The model's own runs take about 3 s. The former bench, which also ran the
+function deck, took 404 s of transistor CPU at tt and 394 s at ss_cold (the
+same command at commit e3eba13). The noise figure, P1dB and supply current
+agree by construction, because they are fitted.
+
+The model alone was also run again on the tone plans of these two runs with
+the former equations, a tanh and no band shape (RESONANCE_Q of 0.501 at 2.44
+GHz, SOFT_LIMIT of 1/0.7127 and CLIP_LIMIT of 10^6). It was off by -0.13,
++0.22, +0.06 and +0.31 dB on the four tones at ss_cold (-0.02, +0.08, +0.04
+and +0.24 dB at tt), so gain_error_db would miss its goal at ss_cold without
+the band shape and the clip.
 
 4. Sequencer bench and reset test
 =================================
@@ -195,26 +255,32 @@ sequencer bench printed ``failures = 24`` (READY after 17 gated clocks at
 every wake-up), against 0 without it.
 
 The circuit fault source_via_one_half (tests/faults/source_via_one_half.patch)
-leaves half of M1 without its source via. The model bench was run once at tt
-on a copy of the project with the patch applied and the core drawn again by
-``make layout``, with the core extracted. The model's gain is the figure that
-moves most, by 3.3 dB, and its supply current, noise figure and P1dB move with
-it. The figures are compared below with the run without the fault.
+leaves half of M1 without its source via. It was applied to a scratch clone of
+commit e869abf, the core was drawn again by ``make layout`` and extracted by
+``signoff extract signoff/domira.toml domira_core`` (which reports the LVS
+mismatch that the fault causes), and the model bench was run there at tt with
+``signoff sim signoff/domira.toml model --corner tt``. The model's gain is the
+figure that moves most, by 3.40 dB, and its supply current, noise figure, P1dB
+and resonance move with it. The figures are compared below with the tt run of
+section 3.3.
 
 =======================  =============  ======================
 Model figure at tt       No fault       source_via_one_half
 =======================  =============  ======================
-GAIN_DB (dB)             12.90          9.60
-NF_DB (dB)               2.18           2.98
-P1DB_IN_DBM (dBm)        -8.20          -6.92
-IDD_ON_A (mA)            5.24           3.36
-BIAS_DELAY_NS (ns)       72.0           72.0
-gain_error_db (dB)       0.049          0.139
+GAIN_DB (dB)             12.78          9.37
+NF_DB (dB)               2.29           3.11
+P1DB_IN_DBM (dBm)        -8.35          -6.98
+IDD_ON_A (mA)            5.27           3.39
+RESONANCE_GHZ (GHz)      2.409          2.475
+SETTLE_TAU_NS (ns)       69.0           66.2
+BIAS_DELAY_NS (ns)       52.6           52.6
+gain_error_db (dB)       0.061          0.139
+model_settle_error_pct   0.95           0.90
 =======================  =============  ======================
 
-The model follows the faulted transistors within 0.14 dB, so the model row
-itself stays met. The fault is caught by the mismatch row of the transistors,
-and the model carries its effect into every record made with its parameters.
+The model follows the faulted transistors within 0.14 dB, so the model's rows
+stay met. The fault is caught by the mismatch row of the transistors, and the
+model carries its effect into every record made with its parameters.
 
 6. Records
 ==========
@@ -228,21 +294,34 @@ doc/plots/model_duty.png and doc/plots/model_compression.png.
 7. Limits
 =========
 
-The model is first order in its current. The transistors overshoot on a
-re-enable (up to 17 mA at ff_hot), which the model does not show, and the
-model's supply current does not move with VDD inside a corner. Compression
-is memoryless and has no AM-to-PM conversion, so the tanh shape is only
-checked at 6 dB below P1dB. The bypass loss is an estimate, so the gain
-during the bypass is indicative only.
+The model is first order in its current. The transistors overshoot after an
+EN edge (the wakeup bench's peak_ratio), which the model does not show, and
+the model's supply current does not move with VDD inside a corner. The
+re-enable is compared after 100 ns with EN low, by which VB and X have been
+discharged. After a shorter drop inside the bypass interval the transistors
+start from part of their bias, and the model always starts from none. The
+bypass loss is an estimate, so the gain during the bypass is indicative only.
 
-The function deck's own guard needs READY 400 ns before the gain window, and
-READY now rises about 620 ns after EN, 20 ns too late for it. The model bench
-therefore takes the gain whenever READY precedes the window and prints the
-READY time beside it. The wake-up bench shows the supply current within 2%
-by 0.35 to 0.6 us after EN, well before the window.
+Compression is memoryless and has no AM-to-PM conversion. The transistors'
+gain at P1dB + 3 dB rises slowly as the bias loop follows the drive. With the
+last tone of domira_tone.sp held for 800 cycles (tt, extracted core, -5.35
+dBm) it rose from 10.69 dB over the first 25 cycles to 10.77 dB at 290 ns, and
+was still rising by about 0.004 dB in 40 ns. The compression bench and the
+comparison tone are both measured 10 to 40 ns after the level is set, so the
+model follows a tone of that age. A tone held for 300 ns or more gains about
+0.08 dB beyond it, which the model does not show. The band
+shape is fitted inside 2.40 to 2.48 GHz and is not checked outside it.
 
-At EN rising, POWER_GOOD from domira_bias pulses high for about 9 ns before
-the loop starts (200.25 to 209.28 ns in the tt schematic run), and rises for
-good about 72 ns after EN. The pulse releases the clear briefly, which the
-asynchronous clear absorbs, and the model takes its BIAS_DELAY_NS from the
-last rise.
+The supply current before EN is taken from the wake-up record, whose time
+step is up to 500 ps. The former function record, at 10 ps, gave 0.118 uA at
+tt against 0.142 uA here (model bench, e3eba13 and 9d83c2d). The powerdown
+bench is the reference for the power-down current.
+
+The function bench (benches/function.sp) prints its gain only when READY
+rises at least 250 ns before its gain window, which opens 1 us after EN.
+READY rises 589 ns (tt) and 621 ns (ss_cold) after EN in the wake-up runs of
+section 3.3, so the guard holds. The model bench no longer runs that deck.
+
+In the same runs POWER_GOOD rose once in each span, 52.6 ns after EN at tt
+and 61.4 ns at ss_cold. The bench takes the last rise in a span, so that a
+pulse of POWER_GOOD at the EN edge is not taken for the start of the bias.
