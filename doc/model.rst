@@ -169,27 +169,38 @@ cpu_model_s                 CPU time of the model's compile and runs
 The results with the core extracted are given below, each cell as model /
 transistors, and domira_bias is a schematic in every run. They come from
 ``signoff sim signoff/domira.toml model --corner CORNER --out
-build/model_CORNER`` at tt and ss_cold with the bench of commit 9d83c2d. The
-bench has not yet been run at ss_hot and ff_hot.
+build/model_CORNER``, one corner a run, with the bench of commit 9d83c2d.
 
-=================================  ===================  ===================
-Figure                             tt                   ss_cold
-=================================  ===================  ===================
-gain_error_db (dB)                 0.061                0.125
-2.40 GHz, -30 dBm (dB)             12.781 / 12.785      12.318 / 12.304
-2.48 GHz, -30 dBm (dB)             12.692 / 12.681      11.981 / 11.950
-P1dB - 10 dB (dB)                  12.686 / 12.624      12.100 / 12.012
-P1dB + 3 dB (dB)                   10.749 / 10.694      10.171 / 10.046
-model_settle_error_pct (%)         0.95                 1.77
-Supply within 2%, cold (ns)        323.9 / 322.7        486.2 / 485.4
-Supply within 2%, re-enable (ns)   324.2 / 321.2        486.8 / 478.3
-READY after EN (ns)                589 / 590            620 / 621
-Supply current (mA)                5.265 / 5.266        3.818 / 3.818
-Supply current before EN (uA)      0.142                0.121
-Noise figure (dB)                  2.29 / 2.29          1.93 / 1.93
-Input P1dB (dBm)                   -8.35 / -8.35        -9.27 / -9.27
-CPU of the transistor decks (s)    221                  220
-=================================  ===================  ===================
+=================================  ===============  ===============  ===============  ===============
+Figure                             tt               ss_hot           ss_cold          ff_hot
+=================================  ===============  ===============  ===============  ===============
+gain_error_db (dB)                 0.061            0.090            0.125            0.023
+2.40 GHz, -30 dBm (dB)             12.78 / 12.79    11.88 / 11.87    12.32 / 12.30    12.32 / 12.34
+2.48 GHz, -30 dBm (dB)             12.69 / 12.68    11.55 / 11.52    11.98 / 11.95    12.44 / 12.45
+P1dB - 10 dB (dB)                  12.69 / 12.62    11.66 / 11.62    12.10 / 12.01    12.33 / 12.31
+P1dB + 3 dB (dB)                   10.75 / 10.69    9.75 / 9.66      10.17 / 10.05    10.38 / 10.37
+model_settle_error_pct (%)         0.95             0.72             1.77             0.71
+Supply within 2%, cold (ns)        324 / 323        448 / 447        486 / 485        271 / 270
+Supply within 2%, re-enable (ns)   324 / 321        448 / 445        487 / 478        272 / 270
+READY after EN (ns)                589 / 590        620 / 621        620 / 621        589 / 590
+Supply current (mA)                5.27 / 5.27      4.96 / 4.96      3.82 / 3.82      7.13 / 7.13
+Supply current before EN (uA)      0.142            0.145            0.121            0.251
+Noise figure (dB)                  2.29 / 2.29      3.12 / 3.12      1.93 / 1.93      2.83 / 2.83
+Input P1dB (dBm)                   -8.35 / -8.35    -8.62 / -8.62    -9.27 / -9.27    -7.32 / -7.31
+CPU of the transistor decks (s)    221              216              220              219
+=================================  ===============  ===============  ===============  ===============
+
+The signed errors on the four tones (model minus transistors, in the order
+of the table) are given below.
+
+========  ========  ========  ========  ========
+Corner    2.40 GHz  2.48 GHz  P1dB-10   P1dB+3
+========  ========  ========  ========  ========
+tt        -0.004    +0.011    +0.061    +0.055
+ss_hot    +0.008    +0.025    +0.043    +0.090
+ss_cold   +0.014    +0.031    +0.089    +0.125
+ff_hot    -0.020    -0.009    +0.023    +0.002
+========  ========  ========  ========  ========
 
 The model's own runs take about 3 s. The former bench, which also ran the
 function deck, took 404 s of transistor CPU at tt and 394 s at ss_cold (the
@@ -319,9 +330,9 @@ bench is the reference for the power-down current.
 
 The function bench (benches/function.sp) prints its gain only when READY
 rises at least 250 ns before its gain window, which opens 1 us after EN.
-READY rises 589 ns (tt) and 621 ns (ss_cold) after EN in the wake-up runs of
-section 3.3, so the guard holds. The model bench no longer runs that deck.
+READY rises 590 to 621 ns after EN in the wake-up runs of section 3.3, so
+the guard holds. The model bench no longer runs that deck.
 
-In the same runs POWER_GOOD rose once in each span, 52.6 ns after EN at tt
-and 61.4 ns at ss_cold. The bench takes the last rise in a span, so that a
+In the tt run POWER_GOOD rose once in each span, 52.6 ns after EN, and
+BIAS_DELAY_NS is 49.3 to 76.2 ns over the four corners. The bench takes the last rise in a span, so that a
 pulse of POWER_GOOD at the EN edge is not taken for the start of the bias.
