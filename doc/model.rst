@@ -190,8 +190,8 @@ Input P1dB (dBm)                   -8.35 / -8.35    -8.62 / -8.62    -9.27 / -9.
 CPU of the transistor decks (s)    221              216              220              219
 =================================  ===============  ===============  ===============  ===============
 
-The signed errors on the four tones (model minus transistors, in the order
-of the table) are given below.
+The signed errors on the four tones, model minus transistors in dB, are
+given below.
 
 ========  ========  ========  ========  ========
 Corner    2.40 GHz  2.48 GHz  P1dB-10   P1dB+3
