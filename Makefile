@@ -150,20 +150,24 @@ sequencer-bench:
 	bash tb/run_sequencer.sh
 
 # ------------------------------------------------------------------
-# Core layout
+# Layouts of the core and the bias
 # ------------------------------------------------------------------
 
-layout: build/layout/domira_core.gds
+LAYOUTS := $(CELLS:%=build/layout/%.gds)
+
+layout: $(LAYOUTS)
+
+build/layout/domira_core.gds: layout/domira_core_draw.tcl layout/domira_core_passives.tcl
+build/layout/domira_bias.gds: layout/domira_core_draw.tcl
 
 # Magic reads stdin after a script error, so stdin is closed and the GDS,
 # written last, shows a finished run.
-build/layout/domira_core.gds: layout/domira_core.tcl layout/domira_core_draw.tcl \
-    layout/domira_core_passives.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole \
 	    -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	    $(CURDIR)/layout/domira_core.tcl < /dev/null > domira_core.log 2>&1
+	    $(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1
 	test -s $@
 
 # picture for the datasheet, drawn with KLayout's Python module
