@@ -22,15 +22,15 @@ C {devices/ipin.sym} -100 -620 0 0 {name=p3 lab=EN}
 C {devices/opin.sym} -100 -580 0 0 {name=p4 lab=IREF}
 C {devices/opin.sym} -100 -540 0 0 {name=p5 lab=ICAS}
 C {sky130_fd_pr/res_high_po.sym} 300 -650 0 0 {name=R1
-W=6
-L=18.6
+W=5.73
+L=17.77
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 -680 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 300 -620 0 1 {name=l2 lab=rm}
 C {devices/lab_pin.sym} 280 -650 0 0 {name=l3 lab=VSS}
-T {loop resistor, poly share} 320 -650 0 0 0.2 0.2 {}
+T {loop resistor, poly share, at the generator's 5.73 um with W/L kept} 320 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 500 -650 0 0 {name=R2
 W=6
 L=121
@@ -120,7 +120,7 @@ T {loop mirror diode} 340 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=MN3
 L=5
 W=49.5
-nf=5
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -135,11 +135,11 @@ C {devices/lab_pin.sym} 620 -180 0 1 {name=l23 lab=po}
 C {devices/lab_pin.sym} 620 -120 0 1 {name=l24 lab=VSS}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l25 lab=ng}
 C {devices/lab_pin.sym} 620 -150 0 1 {name=l26 lab=VSS}
-T {5 of 4 fingers, 50 uA} 540 -90 0 0 0.2 0.2 {}
+T {5/4 of MN2, 50 uA, 6 fingers of 8.25 um so that 9.9 um stays the pair's own} 540 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MP3
 L=2
 W=40
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -154,11 +154,11 @@ C {devices/lab_pin.sym} 620 -430 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l28 lab=po}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l29 lab=po}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l30 lab=VDD}
-T {output unit, 10 um fingers} 540 -340 0 0 0.2 0.2 {}
+T {output unit, 2 fingers of 20 um in the output row} 540 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MPI
 L=2
 W=800
-nf=80
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -173,11 +173,11 @@ C {devices/lab_pin.sym} 820 -430 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l32 lab=IREF}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l33 lab=po}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l34 lab=VDD}
-T {twenty units, 1 mA} 740 -340 0 0 0.2 0.2 {}
+T {twenty units, 1 mA, 40 fingers of 20 um} 740 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MPC
 L=2
 W=80
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -192,7 +192,7 @@ C {devices/lab_pin.sym} 1020 -430 0 1 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l36 lab=ICAS}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l37 lab=po}
 C {devices/lab_pin.sym} 1020 -400 0 1 {name=l38 lab=VDD}
-T {two units, 100 uA} 940 -340 0 0 0.2 0.2 {}
+T {two units, 100 uA, 4 fingers of 20 um} 940 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MSWP
 L=0.15
 W=1
@@ -272,7 +272,7 @@ T {weak pull-up, 3 uA} 1540 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=MSUS
 L=0.5
 W=10
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -287,7 +287,7 @@ C {devices/lab_pin.sym} 1020 -180 0 1 {name=l55 lab=sn}
 C {devices/lab_pin.sym} 1020 -120 0 1 {name=l56 lab=VSS}
 C {devices/lab_pin.sym} 980 -150 0 0 {name=l57 lab=ng}
 C {devices/lab_pin.sym} 1020 -150 0 1 {name=l58 lab=VSS}
-T {senses loop current} 940 -90 0 0 0.2 0.2 {}
+T {senses loop current, 2 fingers of 5 um for the row of small devices} 940 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=MSUD
 L=0.15
 W=0.42
@@ -432,7 +432,7 @@ T {divider on with EN, long L} 2140 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=MPS
 L=2
 W=20
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -447,7 +447,7 @@ C {devices/lab_pin.sym} 2420 -430 0 1 {name=l209 lab=VDD}
 C {devices/lab_pin.sym} 2420 -370 0 1 {name=l210 lab=sm}
 C {devices/lab_pin.sym} 2380 -400 0 0 {name=l211 lab=po}
 C {devices/lab_pin.sym} 2420 -400 0 1 {name=l212 lab=VDD}
-T {two output fingers, 25 uA} 2340 -340 0 0 0.2 0.2 {}
+T {half an output unit, 25 uA, 4 fingers of 5 um for the row of small devices} 2340 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=MCP
 L=0.15
 W=1
