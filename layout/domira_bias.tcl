@@ -52,6 +52,8 @@ proc place_row {name device w l fingers x y} {
         [expr {$x + $width / 2.0}] $y]
     lassign [dict get $dev diff] x1 y1 x2 y2
     lassign [dict get $dev poly] px1 py1 px2 py2
+
+    # The generator's gate pads lie 0.05 to 0.28 um inside the poly's ends.
     dict set dev pad_top    [list [expr {$py2 - 0.28}] [expr {$py2 - 0.05}]]
     dict set dev pad_bottom [list [expr {$py1 + 0.05}] [expr {$py1 + 0.28}]]
     dict set dev bar_top    [list [expr {$py2 - 0.28}] [expr {$py2 + 0.35}]]
@@ -67,9 +69,6 @@ proc place_row {name device w l fingers x y} {
 }
 
 proc strip_x {dev index} {
-    if {$index eq "end"} {
-        return [lindex [dict get $dev strips] end]
-    }
     return [lindex [dict get $dev strips] $index]
 }
 
