@@ -53,12 +53,12 @@ xload_mid  rf_in_mid  rf_out_mid  ready_mid  startup_load
 * ------------------------------------------------------------------
 
 * M1's current is read in Ls, because RD across Ld takes a share of the
-* drain's DC path. The mirror current is read at the bias's output leg,
-* because the drawn M3 is extracted finger by finger.
+* drain's DC path. The mirror current is read in the IREF sense source,
+* because the drawn M3 and MPI are extracted finger by finger.
 .save v(vdd_fast) v(ready_fast) v(xfast.bypass) v(xfast.power_good) l.xfast.xanalog.xls.l1#branch
 + v(vdd_mid) v(ready_mid) v(xmid.bypass) v(xmid.power_good) l.xmid.xanalog.xls.l1#branch
 + v(xmid.xanalog.s) v(xmid.xanalog.xcore.cas) v(xmid.xanalog.xcore.mir)
-+ @m.xmid.xanalog.xbias.xmpi.msky130_fd_pr__pfet_01v8[id]
++ v.xmid.xanalog.viref#branch
 
 * The clock edges hold the step short where the logic switches, so the
 * step may grow to 6 ns between them. Against 2 ns this gave the same
@@ -69,7 +69,7 @@ tran 0.5n $&stop_time_s 0 6n
 * settled figures of the 10 us ramp, as before the fast ramp was added
 let drain_mid = l.xmid.xanalog.xls.l1#branch
 let drain_fast = l.xfast.xanalog.xls.l1#branch
-let imirror = abs(@m.xmid.xanalog.xbias.xmpi.msky130_fd_pr__pfet_01v8[id])
+let imirror = abs(v.xmid.xanalog.viref#branch)
 let vds1 = v(xmid.xanalog.xcore.cas) - v(xmid.xanalog.s)
 let vds3 = v(xmid.xanalog.xcore.mir)
 meas tran drain_mid_a avg drain_mid from=12u to=13u

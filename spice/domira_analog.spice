@@ -19,7 +19,9 @@ R1 M B {rloss}
 .subckt domira_analog VDD VSS RF_IN RF_OUT EN BYPASS POWER_GOOD
 
 * bias and core
-xbias VDD VSS EN iref icas POWER_GOOD domira_bias
+xbias VDD VSS EN iref_bias icas POWER_GOOD domira_bias
+* IREF is read in viref, because the drawn bias is extracted finger by finger
+viref iref_bias iref 0
 * CB, RB, the output match and the bias decoupling are inside the core
 xcore VDD VSS EN BYPASS iref icas RF_IN RF_OUT x g s d domira_core
 
