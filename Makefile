@@ -99,10 +99,11 @@ tune: venv netlist layout
 	signoff extract signoff/domira_core.toml domira_core
 	$(PYTHON) scripts/tune_extracted.py
 
-# mirror ratio with each extracted finger's drawn SA and SB, at the four
-# corners, outside CI
+# mirror ratio and bias currents with each extracted finger's drawn SA
+# and SB, at the four corners, outside CI
 stress: venv netlist layout
 	signoff extract signoff/domira_core.toml domira_core
+	signoff extract signoff/domira_bias.toml domira_bias
 	$${PYTHON_EXE:-python3} scripts/layout_stress.py
 
 # routes that the extraction leaves out, typed into copies of the extracted
@@ -175,6 +176,8 @@ layout-plot: layout
 	mkdir -p doc/plots
 	$${PYTHON_EXE:-python3} scripts/plot_layout.py build/layout/domira_core.gds \
 	    doc/plots/domira_core_layout.png
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py build/layout/domira_bias.gds \
+	    doc/plots/domira_bias_layout.png
 
 # ------------------------------------------------------------------
 # Tests and sign-off

@@ -49,8 +49,7 @@ xdut supply 0 rf_in rf_out en clk ready domira
 * Run and measures
 * ------------------------------------------------------------------
 
-.save i(vsupply) @m.xdut.xanalog.xbias.xmsup.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xanalog.xbias.xminj.msky130_fd_pr__nfet_01v8[id]
+.save i(vsupply)
 + i(v.xdut.vanalog_supply) i(v.xdut.vclock_pin_supply) i(v.xdut.xsequencer.vclock_gate_supply)
 
 .control
@@ -76,14 +75,6 @@ echo "analog_ua = $&analog_ua"
 echo "clock_pin_ua = $&clock_pin_ua"
 echo "clock_gate_ua = $&clock_gate_ua"
 echo "logic_ua = $&logic_ua"
-
-* start-up branch of the bias, pull-up and injector
-let ipullup = abs(@m.xdut.xanalog.xbias.xmsup.msky130_fd_pr__pfet_01v8[id])
-let iinject = abs(@m.xdut.xanalog.xbias.xminj.msky130_fd_pr__nfet_01v8[id])
-meas tran pullup avg ipullup from=$&window_start_s to=$&window_stop_s
-meas tran inject avg iinject from=$&window_start_s to=$&window_stop_s
-let startup_branch_ua = (pullup + inject) * 1e6
-echo "startup_branch_ua = $&startup_branch_ua"
 .endc
 
 .end

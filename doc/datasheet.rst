@@ -69,6 +69,14 @@ The macro's pins are listed below.
    READY   output     high once the bypass across RB has been released
    ======  =========  ==============================================================
 
+READY is meaningful only while VDD is within its operating range (table 3).
+Below the power-on clear's level the sequencer is held clear, so READY is low
+and BYPASS high. On a 100 us supply ramp with EN tied high that level lies
+between 1.09 V (ff_hot) and 1.33 V (ss_cold) (make slow-ramp, doc/design_review.rst,
+section 3). Between that level and 1.7 V the logic runs and READY can be high
+while the gain is not specified, so a READY read while VDD is out of range says
+nothing about the gain.
+
 3. Operating conditions
 =======================
 
@@ -198,6 +206,13 @@ period, stays within 2% of its final value.
    :start-after: .. begin wakeup
    :end-before: .. end wakeup
 
+The peak supply current after an EN edge is taken over the crossings as well
+(doc/crossings.rst).
+
+.. include:: crossings_table.rst
+   :start-after: .. begin peak
+   :end-before: .. end peak
+
 The waveforms below show EN, BYPASS, READY and the supply current at tt and at
 ss_cold.
 
@@ -219,20 +234,33 @@ from the flow (flow/run.sh, typed out as kit cells by scripts/gates_to_spice.py)
 and CLK running at 32 MHz, so the pin buffers, the clock gate and the cleared
 registers draw their own current.
 
-.. table:: Supply current with EN low at ff_hot (signoff sim signoff/domira.toml powerdown --corner ff_hot)
+The table below gives the supply current with EN low at ff_hot and its
+shares, each read in its own 0 V source (powerdown runs of make datasheet,
+``signoff sim signoff/domira.toml powerdown --corner ff_hot``, with and without
+--schematic). The limit is 5 uA, and the project's own goal is 1 uA. The last
+share is the whole current less the other three, so it holds the registers,
+the logic gates and the EN, POWER_GOOD, BYPASS and READY buffers.
 
-   =========  ===========  ===========
-   Netlist    IDD (uA)     Limit (uA)
-   =========  ===========  ===========
-   schematic  1.18         5
-   extracted  0.814        5
-   =========  ===========  ===========
+.. include:: datasheet_tables.rst
+   :start-after: .. begin powerdown
+   :end-before: .. end powerdown
 
-The schematic row is from the run before the core's tank was redrawn, and
-the extracted row from the CI sign-off run of commit 0092a7a. The bias and
-core alone draw 0.016 uA there, so nearly all of the current is the
-kit cells' leakage and the clock pin's own switching. The logic's share is not
-measured apart, because the macro has one supply pin.
+The bias and core draw a few percent of the whole. Most of the current is the
+CLK pin buffer and the clock gate switching at 32 MHz, so stopping CLK while EN
+is low removes most of it.
+
+The kit cells' figures rest on the kit's SPICE models. The kit's Liberty files
+give the same cells far more leakage. The table below compares the two at the
+Liberty file's own conditions, with CLK held low so that every cell only
+leaks (powerdown_still run of make datasheet, a copy of the powerdown bench
+with the clock source at 0 V, at ff, 1.95 V and 100 C). Per cell the ratio
+ranges from 7 to 28. Had the Liberty figures been used, the power-down current
+would be higher by about the difference of the two lines. It would still be
+within the 5 uA limit, but over the project's 1 uA goal.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin leakage
+   :end-before: .. end leakage
 
 With CLK left running after READY, the clock pin buffer still toggles. The spur
 run (benches/spur.sp, run by ``signoff sim signoff/domira.toml spur`` at each

@@ -100,8 +100,7 @@ findings below were each shown with a failing case.
 The landing with the core drawn, the model, the sequencer's bench and flow,
 and the datasheet was reviewed by reading the layout scripts, the extracted
 netlist and the benches, and by runs at the four corners and at crossing
-corners. Each finding below was shown with a failing case. R24 and R25 concern
-the model and stay open.
+corners. Each finding below was shown with a failing case.
 
 .. table:: Findings on the drawn core
 
@@ -120,9 +119,15 @@ the model and stay open.
    R23   The cascode node carried 161 fF of wiring.          moderate  A stacked-gate cascode in one diffusion was drawn and        CAS capacitance of the extraction, 161.2 fF
                                                                        refused by LVS (design_failures.rst, note 16). M2's strips   before and 137.4 fF after, D to CAS 59.3 and
                                                                        are trimmed to their via halves instead.                     28.6 fF.
-   R24   The model's wake-up is fitted from a record that    serious   Open.                                                        signoff/pending, model_settle_fit.
-         has not settled.
-   R25   gain_error_db is measured on the fitted stimuli.    moderate  Open.                                                        signoff/pending, model_gain_held_out.
+   R24   The model's wake-up is fitted from a record that    serious   The bias delay, the settling time constant and both supply   ``model`` bench at the four corners, stretch
+         has not settled.                                              currents come from a cold wake-up held 2 us with a 500 ns    row model_settle_error_pct, goal at most 10%.
+                                                                       final window (model/domira_wake.sp). The re-enable of the
+                                                                       same run is compared, never fitted.
+   R25   gain_error_db is measured on the fitted stimuli.    moderate  gain_error_db is the worst of four tones that no parameter   ``model`` bench at the four corners, row
+                                                                       was fitted from: -30 dBm at 2.40 and 2.48 GHz, and 2.44 GHz  model_gain_error_db, goal at most 0.2 dB.
+                                                                       at P1dB - 10 dB and P1dB + 3 dB, each against a transistor
+                                                                       transient. The model gained a fitted resonance and a clip
+                                                                       after its tanh (doc/model.rst).
    R26   Two off PMOS with VDD across them leaked 0.18 uA    moderate  The power-good NOR and its series PMOS are gone, and the     ``powerdown`` bench at ff_hot prints analog_ua,
          each at ff_hot.                                               bypass inverter's PMOS M10 is 1 um long.                     clock_pin_ua, clock_gate_ua and logic_ua beside
                                                                                                                                     idd_ua, with a goal of 1 uA.

@@ -46,6 +46,7 @@ SUPPORT = [
     ("wakeup",      "ready_ns",      "READY",     "ns", "{:.0f}"),
     ("wakeup",      "vb_minus_x_mv", "VB - X",    "mV", "{:.2f}"),
     ("wakeup",      "peak_ratio",    "Peak",      "",   "{:.2f}"),
+    ("wakeup",      "peak_ma",       "Peak IDD",  "mA", "{:.1f}"),
 ]
 
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (\S+) .* at (\S+?)(;|$)")
@@ -92,6 +93,11 @@ def run_corner(name):
             for pair in match.group(3).split(", "):
                 key, value = pair.split("=")
                 figures[f"{match.group(1)}.{key}"] = float(value)
+
+    # the largest supply current after any EN edge of the wakeup bench
+    peaks = [value for key, value in figures.items() if re.fullmatch(r"wakeup\.peak_edge\d+_ma", key)]
+    if peaks:
+        figures["wakeup.peak_ma"] = max(peaks)
     return rows, figures, run.returncode, wall
 
 
@@ -206,9 +212,17 @@ def main():
             f"with {args.workers} corner{'s' if args.workers > 1 else ''} at a time, "
             f"in {total:.0f} s of wall time in all.", "",
             f"    {command}", ""]
-    text += rst_table("Binding rows at each crossing, core extracted", headings, units, lines)
-    text += rst_table("Supporting figures at each crossing, core extracted",
+    text += rst_table("Binding rows at each crossing, core and bias extracted", headings, units, lines)
+    text += rst_table("Supporting figures at each crossing, core and bias extracted",
                       support_headings, support_units, support_lines)
+    peaks = [(figures["wakeup.peak_ma"], corner["name"]) for corner, _, figures, _ in results
+             if "wakeup.peak_ma" in figures]
+    if peaks:
+        peak, where = max(peaks)
+        text += [".. begin peak", "",
+                 f"The largest supply current after an EN edge over these {len(results)} corners "
+                 f"is {peak:.1f} mA, at {where}, with the core and the bias extracted (wakeup "
+                 f"bench, make crossings at commit {revision}).", "", ".. end peak", ""]
     table_path.parent.mkdir(parents=True, exist_ok=True)
     table_path.write_text("\n".join(text))
     print(f"crossings: wrote {table_path.relative_to(ROOT)}, {total:.0f} s of wall time")

@@ -36,11 +36,13 @@ PLOTS   = ROOT / "doc" / "plots"
 
 CORNERS      = ["tt", "ss_hot", "ss_cold", "ff_hot"]
 NETLISTS     = ["schematic", "extracted"]
-WORKERS      = 2
+WORKERS      = 4
 BUDGET_AT    = ["tt", "ss_hot"]
 WAKEUP_PLOTS = ["tt", "ss_cold"]
 VDS_RATING_V = 1.95
 COIL_TC      = 3e-3
+LIBERTY      = "sky130_fd_sc_hd__ff_100C_1v95"
+LIBERTY_VDD  = 1.95
 
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:cyan", "ff_hot": "tab:orange"}
 FIGURE  = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
@@ -57,6 +59,15 @@ ELECTRICAL = [
     ("compression", "p1db_in_dbm",   "Input 1 dB compression point",                "dBm", "{:.1f}", "at least -22"),
     ("compression", "vds_m2_peak_v", "M2 peak drain-source voltage at P1dB",        "V",   "{:.2f}", "printed"),
     ("compression", "i_drain_mean",  "M1 mean drain current at P1dB",               "mA",  "{:.2f}", "printed"),
+]
+
+# figure, share of the supply current
+POWERDOWN = [
+    ("idd_ua",        "Whole macro"),
+    ("analog_ua",     "Bias and core"),
+    ("clock_pin_ua",  "CLK pin buffer"),
+    ("clock_gate_ua", "Clock gate"),
+    ("logic_ua",      "Registers, other logic and pin buffers"),
 ]
 
 # figure, parameter, unit, format, limit
@@ -92,6 +103,20 @@ post = ".venv/bin/python3 -m domira_meas noise"
 name = "noise_r18"
 deck = "build/datasheet/decks/noise_r18.sp"
 post = ".venv/bin/python3 -m domira_meas noise"
+
+[[bench]]
+name       = "powerdown_still"
+deck       = "build/datasheet/decks/powerdown_still.sp"
+as_printed = ["idd_ua", "analog_ua", "clock_pin_ua", "clock_gate_ua", "logic_ua"]
+
+# the conditions of the kit's Liberty file """ + LIBERTY + """
+[[corner]]
+name    = "ff_100c"
+process = "ff"
+vdd     = """ + f"{LIBERTY_VDD}" + """
+temp    = 100
+res     = "low"
+cap     = "low"
 """
 
 
@@ -140,6 +165,13 @@ def write_decks():
                   "benches/noise.sp")
     (DECKS / "noise_r18.sp").write_text(r18)
 
+    # CLK held low, so that every kit cell draws leakage alone
+    powerdown = (ROOT / "benches" / "powerdown.sp").read_text()
+    still = patched(powerdown, "vclock clock_source 0 pulse(0 {vdd} {clock_period/4} {edge} {edge} "
+                    "{clock_period/2 - edge} {clock_period})\n", "vclock clock_source 0 0\n",
+                    "benches/powerdown.sp")
+    (DECKS / "powerdown_still.sp").write_text(still)
+
     (ROOT / CONFIG).write_text(BENCHES)
 
 
@@ -156,6 +188,9 @@ def jobs():
                 ["--schematic"]) for corner in CORNERS]
     listed += [(f"budget_{corner}", CONFIG, ["noise_budget"], corner, []) for corner in BUDGET_AT]
     listed += [("r18_ss_hot", CONFIG, ["noise_r18"], "ss_hot", [])]
+    listed += [(f"powerdown_{netlist}", SIGNOFF, ["powerdown"], "ff_hot",
+                ["--schematic"] if netlist == "schematic" else []) for netlist in NETLISTS]
+    listed += [("leakage_ff_100c", CONFIG, ["powerdown_still"], "ff_100c", [])]
     return listed
 
 
@@ -233,6 +268,11 @@ def collect():
         results["extracted", "budget", corner] = (folder, figures(folder))
     folder = run_folder("r18_ss_hot", "noise_r18", "ss_hot")
     results["extracted", "r18", "ss_hot"] = (folder, figures(folder))
+    for netlist in NETLISTS:
+        folder = run_folder(f"powerdown_{netlist}", "powerdown", "ff_hot")
+        results[netlist, "powerdown", "ff_hot"] = (folder, figures(folder))
+    folder = run_folder("leakage_ff_100c", "powerdown_still", "ff_100c")
+    results["extracted", "leakage", "ff_100c"] = (folder, figures(folder))
     return results
 
 
@@ -387,6 +427,70 @@ def rating_table(results, misses):
                      ["Netlist", "Input power (dBm)", "Input P1dB (dBm)"], lines)
 
 
+def powerdown_table(results, misses):
+    lines = []
+    for figure, share in POWERDOWN:
+        lines.append([share, *(value(results, misses, (netlist, "powerdown", "ff_hot"), figure,
+                                     "{:.3f}") for netlist in NETLISTS)])
+    return rst_table("Supply current with EN low and CLK at 32 MHz, ff_hot (uA)",
+                     ["Share", "Schematic", "Extracted"], lines)
+
+
+def liberty_leakage(path, counts):
+    """Sum of cell_leakage_power over the instances, in nW."""
+    text = path.read_text()
+    starts = [(match.group(1), match.start())
+              for match in re.finditer(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)', text, re.M)]
+    blocks = {name: text[start:(starts[index + 1][1] if index + 1 < len(starts) else len(text))]
+              for index, (name, start) in enumerate(starts)}
+    total = 0.0
+    for cell, count in counts.items():
+        match = re.search(r"cell_leakage_power\s*:\s*([0-9.eE+-]+)", blocks.get(cell, ""))
+        if match is None:
+            raise MeasurementError(f"{path.name} gives no cell_leakage_power for {cell}")
+        total += count * float(match.group(1))
+    return total
+
+
+def kit_cells():
+    """Kit cells of the whole macro: the pin buffers and the flow's netlist."""
+    counts = {}
+    for path in (ROOT / "spice" / "domira.spice",
+                 ROOT / "build" / "netlist" / "domira_sequencer_gates.spice"):
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words and words[0][0] in "xX" and words[-1].startswith("sky130_fd_sc_hd__"):
+                counts[words[-1]] = counts.get(words[-1], 0) + 1
+    if not counts:
+        raise MeasurementError("no kit cell found in the macro's netlists")
+    return counts
+
+
+def leakage_table(results, misses):
+    """The logic's leakage from SPICE with CLK held low, against the kit's Liberty."""
+    names = ("clock_pin_ua", "clock_gate_ua", "logic_ua")
+    _, values = results["extracted", "leakage", "ff_100c"]
+    lost = [name for name in names if name not in values]
+    try:
+        path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
+            "sky130_fd_sc_hd" / "lib" / f"{LIBERTY}.lib"
+        counts = kit_cells()
+        liberty_ua = liberty_leakage(path, counts) / LIBERTY_VDD / 1e3
+    except (MeasurementError, OSError) as error:
+        misses.append(f"Liberty leakage: {error}")
+        return ["The Liberty leakage could not be summed.", ""]
+    if lost:
+        misses.append(f"powerdown_still at ff_100c gave no {', '.join(lost)}")
+        return ["The SPICE leakage run gave no figure.", ""]
+    spice_ua = sum(values[name] for name in names)
+    lines = [[f"SPICE, kit cells with CLK held low (powerdown_still run)", f"{spice_ua:.3f}"],
+             [f"Liberty {LIBERTY}, cell_leakage_power of {sum(counts.values())} cells "
+              f"over {LIBERTY_VDD} V", f"{liberty_ua:.3f}"],
+             ["Liberty over SPICE", f"{liberty_ua / spice_ua:.1f}"]]
+    return rst_table(f"Leakage of the macro's kit cells at ff, 100 C, {LIBERTY_VDD} V (uA)",
+                     ["Source", "Current"], lines)
+
+
 def stability_table(results, misses):
     lines = []
     for corner in CORNERS:
@@ -411,7 +515,7 @@ def timing_table():
         for line in path.read_text().splitlines():
             fields = line.split()
             if fields[0] == "total":
-                lines.append(["all runs, two at a time", f"{float(fields[1]):.0f}", "", ""])
+                lines.append([f"all runs, {WORKERS} at a time", f"{float(fields[1]):.0f}", "", ""])
             else:
                 lines.append([fields[0], f"{float(fields[1]):.0f}", f"{float(fields[2]):.0f}",
                               fields[3]])
@@ -437,8 +541,7 @@ def write_tables(results):
         f"These tables are written by scripts/datasheet.py from its signoff sim runs at commit "
         f"{revision}, one bench and corner to a run, under build/datasheet/runs. Schematic "
         "figures come from runs with --schematic, and extracted figures from runs with "
-        "domira_core extracted from its layout by Magic (capacitance only). domira_bias is a "
-        "schematic in both.",
+        "domira_core and domira_bias extracted from their layouts by Magic (capacitance only).",
         "",
     ]
     text += section("electrical", electrical_table(results, misses))
@@ -447,6 +550,8 @@ def write_tables(results):
     text += section("r18", r18_table(results, misses))
     text += section("rating", rating_table(results, misses))
     text += section("stability", stability_table(results, misses))
+    text += section("powerdown", powerdown_table(results, misses))
+    text += section("leakage", leakage_table(results, misses))
     text += section("timing", timing_table())
     if misses:
         text += ["Runs that gave no figure:", ""] + [f"- {miss}" for miss in misses] + [""]
