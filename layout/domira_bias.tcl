@@ -349,37 +349,42 @@ landing [dict get $spine_x po] {*}$po_top 2
 # PMOS pair
 # ------------------------------------------------------------------
 
-# Drain strips, left to right, over the three diffusions. MP2 has its
-# own well at rs, so it cannot share a diffusion with MP1, and its two
-# halves stand in their own wells either side of MP1.
-set pair_plan {MP2 MP2 MP2 MP2 MP1 MP1 MP2 MP2 MP2 MP2}
-set pair_segments {MP2A 8 MP1 4 MP2B 8}
+# Drain strips, left to right, over five diffusions of four fingers. MP2
+# has its own wells at rs, so it cannot share a diffusion with MP1, and
+# its four segments stand in two wells either side of MP1.
+set pair_plan  {MP2 MP2 MP2 MP2 MP1 MP1 MP2 MP2 MP2 MP2}
+set pair_wells {{MP2A MP2B} MP1 {MP2C MP2D}}
+set pair_fingers 4     ;# MP1's four fingers in one segment
+set segment_gap  1.0   ;# diffusions of one well, joined over the dummies
+set well_gap     2.41  ;# well spacing with MP1's end taps
 
 set x $row_left
-foreach {name fingers} $pair_segments {
-    if {$name eq "MP1"} {
-        set x [expr {$x + 2.41}]
+set pair_segments {}
+foreach well $pair_wells {
+    foreach name $well {
+        set pair($name) [place_row $name $pfet 14.8 3.5 $pair_fingers $x $pair_y]
+        lassign [dict get $pair($name) diff] x1 y1 x2 y2
+        set x [expr {$x2 + $segment_gap}]
+        lappend pair_segments $name
     }
-    set pair($name) [place_row $name $pfet 14.8 3.5 $fingers $x $pair_y]
-    lassign [dict get $pair($name) diff] x1 y1 x2 y2
-    set x [expr {$x2 + ($name eq "MP1" ? 2.41 : 0.0)}]
+    set x [expr {$x - $segment_gap + $well_gap}]
 }
 set rs_band  [list [expr {$pair_y - 7.1}] [expr {$pair_y - 3.0}]]
 set ng_band  [list [expr {$pair_y - 2.6}] [expr {$pair_y + 2.4}]]
 set vdd_pair [list [expr {$pair_y + 2.8}] [expr {$pair_y + 7.1}]]
 
 set plan $pair_plan
-foreach {name fingers} $pair_segments {
+foreach name $pair_segments {
     set row $pair($name)
     gate_bar $row top
     gate_bar $row bottom
     dummy_ties $row
-    set ends [list 0 [expr {$fingers + 2}]]
-    for {set i 1} {$i <= $fingers + 1} {incr i 2} {
+    set ends [list 0 [expr {$pair_fingers + 2}]]
+    for {set i 1} {$i <= $pair_fingers + 1} {incr i 2} {
         lappend ends $i
     }
-    set segment_drains [lrange $plan 0 [expr {$fingers / 2 - 1}]]
-    set plan [lrange $plan [expr {$fingers / 2}] end]
+    set segment_drains [lrange $plan 0 [expr {$pair_fingers / 2 - 1}]]
+    set plan [lrange $plan [expr {$pair_fingers / 2}] end]
     if {$name eq "MP1"} {
         band_vias $row $ends {*}$vdd_pair
     } else {
@@ -397,7 +402,7 @@ foreach {name fingers} $pair_segments {
 }
 
 # gate bars joined over the dummies
-foreach {left right} {MP2A MP1 MP1 MP2B} {
+foreach left [lrange $pair_segments 0 end-1] right [lrange $pair_segments 1 end] {
     foreach side {top bottom} {
         lassign [dict get $pair($left) join_$side] y1 y2
         rect metal1 [expr {[strip_x $pair($left) end-1] - 0.3}] $y1 \
@@ -406,9 +411,10 @@ foreach {left right} {MP2A MP1 MP1 MP2B} {
 }
 
 # wells at rs with their taps, and MP1's well at VDD with end taps
-foreach name {MP2A MP2B} end {0 end} {
-    set row $pair($name)
-    lassign [dict get $row diff] x1 y1 x2 y2
+foreach well [list [lindex $pair_wells 0] [lindex $pair_wells end]] end {0 end} {
+    lassign [dict get $pair([lindex $well 0]) diff] x1
+    set x2 [lindex [dict get $pair([lindex $well end]) diff] 2]
+    set row $pair([lindex $well $end])
     set top [dict get $row tap_top]
     set bottom [expr {[dict get $row tap_bottom] - 0.6}]
     tap_strip n $x1 $x2 $top
@@ -426,7 +432,7 @@ rect nwell [expr {$x1 - 0.95}] [expr {$py1 - 0.2}] [expr {$x2 + 0.95}] [expr {$p
 
 # bands: rs to R2 at the right, ng to the spine, VDD to the strap
 lassign [dict get $pair(MP2A) diff] pair_x1
-lassign [dict get $pair(MP2B) diff] x1 y1 pair_x2
+lassign [dict get $pair(MP2D) diff] x1 y1 pair_x2
 lassign [dict get $pair(MP1) diff] x1 y1 mp1_x2
 lassign $ng_band y1 y2
 rect metal2 [expr {[dict get $spine_x ng] - 0.3}] $y1 $pair_x2 $y2
