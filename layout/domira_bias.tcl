@@ -13,7 +13,7 @@ load domira_bias -force
 # ------------------------------------------------------------------
 
 # The small devices and the thin resistors fill the lower band, the NMOS
-# rows, the PMOS pair and the output row stand above them, and R2 runs up
+# row, the PMOS pair and the output row stand above them, and R2 runs up
 # the right side. pg, ng and po rise on metal 4 in a spine at the left.
 # The ring's right side follows R2.
 set ring_left    0.0
@@ -28,8 +28,8 @@ set lower_y      1.6
 set device_y     9.2
 set upper_y      16.4
 set nmos_y       42.8
-set pair_y       59.6
-set output_y     83.8
+set pair_y       60.9
+set output_y     85.1
 set resistor_y   2.2
 set loop_res_y   9.6
 
@@ -452,54 +452,65 @@ set pg_top [list [expr {$y1 + 0.12}] [expr {$y2 - 0.12}]]
 landing [dict get $spine_x pg] {*}$pg_top 2
 
 # ------------------------------------------------------------------
-# NMOS rows
+# NMOS row
 # ------------------------------------------------------------------
 
-# Drain strips, left to right. MN1 and MN2 are 4 fingers each of
-# W = 9.9 um and L = 5 um, and MN3 is 6 fingers of 8.25 um in its own
-# diffusion beside them, on the same gate bar.
-set nmos_plan  {MN1 MN2 MN2 MN1}
-set mirror_plan {MN3 MN3 MN3}
+# Segments, left to right, each of two fingers about one drain strip, on
+# one gate bar. The plans list the drain strips by finger width, MN1 and
+# MN2 at 9.9 um and MN3 at 12.375 um, all at L = 5 um.
+set nmos_segments {MN3A MN1A MN2A MN2B MN1B MN3B}
+set nmos_plan     {MN1 MN2 MN2 MN1}
+set mirror_plan   {MN3 MN3}
+set nmos_w(MN1)   9.9
+set nmos_w(MN2)   9.9
+set nmos_w(MN3)   12.375   ;# 5/4 of MN2 in four fingers, and not 9.9 wide
+set nmos_gap      1.0      ;# room for the ng jog between unequal widths
 
-set mn3 [place_row MN3 $nfet 8.25 5 6 $row_left $nmos_y]
-lassign [dict get $mn3 diff] x1 y1 mn3_x2
-set nmos [place_row MN12 $nfet 9.9 5 8 [expr {$mn3_x2 + 2.0}] $nmos_y]
-lassign [dict get $nmos diff] nmos_x1 y1 nmos_x2
+set drains [lmap name $nmos_segments {string range $name 0 2}]
+if {[lsearch -all -inline -not $drains MN3] ne $nmos_plan
+        || [lsearch -all -inline $drains MN3] ne $mirror_plan} {
+    error "nmos_plan and mirror_plan do not follow nmos_segments"
+}
+
+set x $row_left
+foreach name $nmos_segments device $drains {
+    set nmos($name) [place_row $name $nfet $nmos_w($device) 5 2 $x $nmos_y]
+    lassign [dict get $nmos($name) diff] x1 y1 x2 y2
+    set x [expr {$x2 + $nmos_gap}]
+}
+set nmos_x2 $x2
 set vss_band  [list [expr {$nmos_y - 4.7}] [expr {$nmos_y - 0.6}]]
 set po_band   [list [expr {$nmos_y - 0.2}] [expr {$nmos_y + 2.6}]]
 set pg_band   [list [expr {$nmos_y + 3.0}] [expr {$nmos_y + 4.7}]]
 
-foreach row [list $mn3 $nmos] {
+foreach name $nmos_segments device $drains {
+    set row $nmos($name)
     gate_bar $row top
     gate_bar $row bottom
     dummy_ties $row
-}
-band_vias $mn3 {0 1 3 5 7 8} [expr {$nmos_y - 3.9}] [lindex $vss_band 1]
-set index 2
-foreach name $mirror_plan {
-    band_vias $mn3 $index {*}$po_band
-    incr index 2
-}
-band_vias $nmos {0 1 3 5 7 9 10} {*}$vss_band
-set index 2
-foreach name $nmos_plan {
-    if {$name eq "MN1"} {
-        band_vias $nmos $index {*}$pg_band
-    } else {
-        diode $nmos $index top
+    band_vias $row {0 1 3 4} {*}$vss_band
+    switch $device {
+        MN1 {band_vias $row 2 {*}$pg_band}
+        MN2 {diode $row 2 top}
+        MN3 {band_vias $row 2 {*}$po_band}
     }
-    incr index 2
 }
 
-# ng: the upper bars joined over the dummies, then left to the spine
-lassign [dict get $mn3 join_top] y1 y2
-lassign [dict get $nmos join_top] y3 y4
-set x [expr {$mn3_x2 + 0.3}]
-rect metal1 [expr {[strip_x $mn3 end-1] - 0.3}] $y1 [expr {$x + 0.3}] $y2
-rect metal1 $x $y1 [expr {$x + 0.3}] $y4
-rect metal1 $x $y3 [expr {[strip_x $nmos 1] + 0.3}] $y4
+# ng: the upper bars joined over the dummies, with a jog in the gap
+# where the widths differ, then left to the spine
+foreach left [lrange $nmos_segments 0 end-1] right [lrange $nmos_segments 1 end] {
+    lassign [dict get $nmos($left) join_top] y1 y2
+    lassign [dict get $nmos($right) join_top] y3 y4
+    set x [expr {[lindex [dict get $nmos($left) diff] 2] + $nmos_gap / 2.0}]
+    rect metal1 [expr {[strip_x $nmos($left) end-1] - 0.3}] $y1 [expr {$x + 0.15}] $y2
+    rect metal1 [expr {$x - 0.15}] [expr {min($y1, $y3)}] [expr {$x + 0.15}] \
+        [expr {max($y2, $y4)}]
+    rect metal1 [expr {$x - 0.15}] $y3 [expr {[strip_x $nmos($right) 1] + 0.3}] $y4
+}
+set first $nmos([lindex $nmos_segments 0])
+lassign [dict get $first join_top] y1 y2
 set x [dict get $spine_x ng]
-rect metal1 [expr {$x - 0.3}] $y1 [expr {[strip_x $mn3 1] + 0.3}] $y2
+rect metal1 [expr {$x - 0.3}] $y1 [expr {[strip_x $first 1] + 0.3}] $y2
 rect metal1 [expr {$x - 0.3}] [expr {$y1 - 0.3}] [expr {$x + 0.3}] $y2
 landing $x [expr {$y1 - 0.25}] [expr {$y2 - 0.05}] 1
 
@@ -511,19 +522,36 @@ rect via1 [expr {$ring_left + 0.2}] [expr {$y1 + 0.1}] [expr {$ring_left + 0.8}]
     [expr {$y2 - 0.1}]
 
 # po and pg bands to the spine
-lassign $po_band y1 y2
-rect metal2 [expr {[dict get $spine_x po] - 0.3}] $y1 [expr {$mn3_x2 - 0.3}] $y2
-landing [dict get $spine_x po] [expr {$y1 + 0.1}] [expr {$y2 - 0.1}] 2
-lassign $pg_band y1 y2
-rect metal2 [expr {[dict get $spine_x pg] - 0.3}] $y1 [expr {$nmos_x2 + 0.3}] $y2
-landing [dict get $spine_x pg] [expr {$y1 + 0.1}] [expr {$y2 - 0.1}] 2
+foreach band [list $po_band $pg_band] net {po pg} {
+    lassign $band y1 y2
+    rect metal2 [expr {[dict get $spine_x $net] - 0.3}] $y1 [expr {$nmos_x2 + 0.3}] $y2
+    landing [dict get $spine_x $net] [expr {$y1 + 0.1}] [expr {$y2 - 0.1}] 2
+}
 
-# substrate taps above and below both rows, joined to the ring
-set tap_top    [dict get $nmos tap_top]
-set tap_bottom [expr {[dict get $nmos tap_bottom] - 0.6}]
-foreach y [list $tap_top $tap_bottom] {
-    tap_strip p $row_left $nmos_x2 $y
-    rect metal1 $ring_left $y $row_left [expr {$y + 0.6}]
+# substrate taps above the row and below each segment, joined to the ring
+set tap_top [dict get $first tap_top]
+foreach name $nmos_segments {
+    set tap_top [expr {max($tap_top, [dict get $nmos($name) tap_top])}]
+}
+tap_strip p $row_left $nmos_x2 $tap_top
+rect metal1 $ring_left $tap_top $row_left [expr {$tap_top + 0.6}]
+
+# The resistors' heads below leave no room for one strip under MN3's
+# depth, so each segment has its own, with a metal 1 step in each gap.
+set last {}
+foreach name $nmos_segments {
+    lassign [dict get $nmos($name) diff] x1 y1 x2 y2
+    set y [expr {[dict get $nmos($name) tap_bottom] - 0.6}]
+    tap_strip p [expr {max($x1 - $nmos_gap / 2.0, $row_left)}] \
+        [expr {min($x2 + $nmos_gap / 2.0, $nmos_x2)}] $y
+    if {$last eq {}} {
+        rect metal1 $ring_left $y $row_left [expr {$y + 0.6}]
+    } else {
+        set x [expr {$x1 - $nmos_gap / 2.0}]
+        rect metal1 [expr {$x - 0.15}] [expr {min($y, $last)}] [expr {$x + 0.15}] \
+            [expr {max($y, $last) + 0.6}]
+    }
+    set last $y
 }
 
 # ------------------------------------------------------------------
@@ -665,7 +693,7 @@ foreach {name length pieces first last} $thin_plan {
 # piece, and rs rises on metal 4 from the right piece to the PMOS pair.
 set r1 [place_resistor R1 sky130_fd_pr__res_high_po_5p73 \
     {w 5.73 l 17.77 guard 0} ppolyres xpolycontact $x $loop_res_y]
-set x [expr {max([dict get $r1 x2] + 1.5, $pair_x2 + 1.5)}]
+set x [expr {max([dict get $r1 x2], $pair_x2, $nmos_x2) + 1.5}]
 set r2 [place_resistor R2 sky130_fd_pr__res_generic_nd \
     {w 6 l 60.5 nx 2 guard 0} ndiffres ndiffc $x $loop_res_y]
 set r2_x1 [dict get $r2 x1]

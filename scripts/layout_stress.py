@@ -45,10 +45,10 @@ SEGMENT = 18
 # width and length (um), and each device's drain and gate. Every strip
 # serves the two fingers beside it.
 BIAS_ROWS = (
-    ("output_plan", 20.0,  2.0),
-    ("pair_plan",   14.8,  3.5),
-    ("nmos_plan",   9.9,   5.0),
-    ("mirror_plan", 8.25,  5.0),
+    ("output_plan", 20.0,   2.0),
+    ("pair_plan",   14.8,   3.5),
+    ("nmos_plan",   9.9,    5.0),
+    ("mirror_plan", 12.375, 5.0),
 )
 BIAS_DEVICES = {
     "MPI": ("IREF", "PO"),

@@ -120,7 +120,7 @@ T {loop mirror diode} 340 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=MN3
 L=5
 W=49.5
-nf=6
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 620 -180 0 1 {name=l23 lab=po}
 C {devices/lab_pin.sym} 620 -120 0 1 {name=l24 lab=VSS}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l25 lab=ng}
 C {devices/lab_pin.sym} 620 -150 0 1 {name=l26 lab=VSS}
-T {5/4 of MN2, 50 uA, 6 fingers of 8.25 um so that 9.9 um stays the pair's own} 540 -90 0 0 0.2 0.2 {}
+T {5/4 of MN2, 50 uA, 4 fingers of 12.375 um in two segments of the loop row, so that 9.9 um stays the pair's own} 540 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MP3
 L=2
 W=40
