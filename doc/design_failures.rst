@@ -9,8 +9,9 @@ Domira design failures
 Notes 1 to 5 were met on the schematic while the first cut was built, notes 6
 to 13 while the core was repaired, drawn and extracted and the sequencer was
 added, notes 14 to 23 while the core was redrawn with its passives and the
-power-on clear was rebuilt, and notes 24 and 25 in the design runs on that
-drawing. The runs are ``signoff sim signoff/domira.toml
+power-on clear was rebuilt, notes 24 and 25 in the design runs on that
+drawing, notes 26 to 30 while the tank and the input feed were redrawn, and
+notes 31 to 38 while the bias was drawn and the model was refitted. The runs are ``signoff sim signoff/domira.toml
 BENCH`` at the corner named, or a scratch copy of a bench with more nodes
 saved.
 
@@ -539,3 +540,66 @@ The drawing of note 28 is kept. The four-corner ``sparam`` run on commit
 figure at tt is 2.287 dB, and the input P1dB at ss_cold is -9.27 dBm
 (``compression``). ``signoff run signoff/domira_core.toml`` ends in
 SIGNOFF PASS.
+
+31. Bias configuration without the core
+=======================================
+
+The first startup run of signoff/domira_bias.toml stopped with "unknown
+subckt" for xcore, because the configuration listed only domira_bias and the
+deck instantiates the whole macro. domira_core is now listed there as a cell
+with no layout, so it is simulated from its schematic while the bias is
+extracted.
+
+32. Open rs net with DRC clean
+==============================
+
+LVS found rs, the node between R2 and MP2's sources, open while both DRC decks
+passed. R2's lower heads are only 0.43 um high, so the via 1 slot drawn over
+them held no cut. The stack now stands on metal 1 drawn down below the head,
+where the slot is long enough for its cuts.
+
+33. IREF and ICAS bands short of the edge
+=========================================
+
+The IREF and ICAS metal 2 bands were drawn out to the ring's right side before
+the ring's position, which follows R2, was known, so they ended inside the
+cell and the ports stood off the edge. The band extensions are now drawn after
+R2 is placed.
+
+34. Bias currents read by device name
+=====================================
+
+With the bias extracted, the startup bench was voided with "no such vector as
+'imirror'", because it read MPI's drain current as a device vector and the
+extraction renumbers devices. The analog level now carries a 0 V source,
+viref, in the IREF line, where the bench reads the mirror current. The
+powerdown bench read the start-up branch's pull-up and injector the same way,
+and those two printed figures (no row used them) were dropped. The power-down
+row and the planted fault startup_not_gated still judge the whole current.
+
+35. Model keyword clash
+=======================
+
+A local variable named ``soft`` in the model's limiter did not compile in
+Icarus, because ``soft`` is a SystemVerilog keyword. It was renamed.
+
+36. Model P1dB off by 0.025 dB
+==============================
+
+The model's P1dB came out 0.025 dB away from the fitted value, because its
+16-cycle sweep records were not a whole number of cycles at the 10 ps
+sampling, and the resonance's phase shift turned the leakage into a
+level-dependent error. The records are now cut to whole cycles and resampled
+(Akima) before the fundamental is taken.
+
+37. Tanh model off on held-out tones
+====================================
+
+On tones that no parameter was fitted from, the former model (a tanh and a
+flat band) was off by -0.13, +0.22, +0.06 and +0.31 dB at 2.40 GHz, 2.48 GHz,
+P1dB - 10 dB and P1dB + 3 dB at ss_cold, so gain_error_db would have missed its
+0.2 dB goal. The tanh alone cannot follow the sharper fall above P1dB, and the
+output tank tilts the band. The model gained a clip after the tanh and a
+second-order resonance, both fitted from the fitting records only
+(doc/model.rst).
+
