@@ -603,3 +603,22 @@ output tank tilts the band. The model gained a clip after the tanh and a
 second-order resonance, both fitted from the fitting records only
 (doc/model.rst).
 
+38. Bias current moved by the drawn stress
+==========================================
+
+The first drawing of the bias put MN1 and MN2 in one diffusion as A B B A,
+MN3 in a diffusion of its own, and MP1 in a diffusion of four fingers between
+two MP2 halves of eight. With each finger's drawn SA and SB (``make stress``),
+IREF moved by -2.46% at tt, -1.95% at ss_hot, -3.33% at ss_cold and -1.81% at
+ff_hot. Applied one group at a time at tt, the NMOS pair gave -3.2%, the
+PMOS pair -2.3% and MN3 +2.3%, because MN1's fingers sat near the diffusion's
+ends (SA 5.6 to 42.6 um) and MN2's inside it (16.2 to 32.0 um).
+
+Both loop rows were drawn again as equal segments, each with a dummy finger
+at both ends: MN3 MN1 MN2 MN2 MN1 MN3 of two fingers, and MP2 MP2 | MP1 | MP2
+MP2 of four. The loop rows now move IREF by under 0.12%. In the new NMOS row
+MN3's wider segments first merged the row's upper p-tap with the PMOS pair's
+lower n-tap, so the pair and the output row were raised 1.3 um. Lowering the
+NMOS row instead put its taps on the heads of RDA and RDB, which DRC refused.
+What remains is the output row's +0.75 to +1.14%, listed in signoff/pending.
+

@@ -170,10 +170,10 @@ same figures as a rerun of the previous drawing did.
    ff_hot   1            0.00         1.09              1.34
    =======  ===========  ===========  ================  ==================
 
-4. Current in the drawn core
-============================
+4. Current in the drawn core and bias
+=====================================
 
-Every DC path of the core was sized from its worst current at ff_hot (1.9 V,
+Every DC path of the core and the bias was sized from its worst current at ff_hot (1.9 V,
 125 C) against half the kit's ratings at 90 C, which give no figure at 125 C.
 The currents come from the ``wakeup`` bench at ff_hot with a 0 V sense source
 at each of the core's pins, on the schematic core, and the cuts were counted
@@ -181,9 +181,11 @@ in the GDS with KLayout. The tank's rows give the RMS currents in Ld and CD at
 the input 1 dB point at ff_hot, from the ``compression`` bench with the core
 extracted (``signoff sim signoff/domira.toml compression --corner ff_hot`` at
 commit 061b07f), where Ld's figure includes its DC current and CD's is
-C dV/dt of D with CD's capacitance. The kit gives via ratings as averages only.
+C dV/dt of D with CD's capacitance. The bias's rows come from a startup run at
+ff_hot on the schematic, and their cuts are counted in the drawing script. The
+kit gives via ratings as averages only.
 
-.. table:: DC paths of the core
+.. table:: DC paths of the core and the bias
 
    =======  ========================  ======================================  =====================================  =====================================
    Path     Worst current (settled,   Cuts                                    Narrowest metal                        Kit rating at 90 C
@@ -211,6 +213,18 @@ C dV/dt of D with CD's capacitance. The kit gives via ratings as averages only.
                                                                                                                      22.3 mA/um RMS
    CD       11.1 mA RMS at the 1 dB   81 via 4 along the hub, 162 via 3       CD's metal 4 bar in the hub, metal 3   as for Ld
             point                     under the VDD landing                   landing 8 um
+   IREF in  1.37 mA                   1100 mcon and 520 via 1 on MPI's 20     metal 2 band 8.4 um to the edge        mcon 0.36 mA, via 1 0.29 mA a cut,
+   the                                drain strips                                                                   metal 2 2.8 mA/um
+   bias
+   ICAS in  0.135 mA                  110 mcon and 24 via 1 on MPC's 2        metal 2 band 3.9 um                    as for IREF in the bias
+   the                                drain strips
+   bias
+   VDD of   1.73 mA                   1430 mcon and 494 via 1 on 26 source    metal 3 strap 2.6 um                   mcon 0.36 mA, via 1 0.29 mA, via 2
+   the                                strips, 75 via 2 onto the strap                                                0.48 mA a cut, metal 3 6.8 mA/um
+   bias
+   VSS of   0.22 mA                   24 via 1 onto the ring                  metal 1 ring 1.0 um                    via 1 0.29 mA a cut, metal 1 2.8
+   the                                                                                                               mA/um
+   bias
    =======  ========================  ======================================  =====================================  =====================================
 
 The currents were taken before the bypass gate and the discharge switches were
@@ -388,3 +402,65 @@ is met (-11.05 dB at ss_hot). S21 at ss_hot (11.755 dB) and the noise figure
 at tt (2.287 dB) are not, after three recorded attempts each
 (design_failures.rst, notes 28 and 30), and both stand in signoff/pending
 with their best figures.
+
+7. The drawn bias
+=================
+
+The bias is drawn in Magic by layout/domira_bias.tcl, 158.7 x 98.4 um, with a
+p-tap ring on VSS, n-well ties on every well and the PMOS rows apart from the
+NMOS. Its matched devices stand in four rows, each of kit devices with one
+dummy finger abutted at the finger pitch at every diffusion end, and every
+dummy's gate and outer diffusion on its row's supply. The rows are listed
+below, left to right.
+
+.. table:: Matched rows of the bias
+
+   ===========  ============================================  ==================  ==============================================
+   Row          Segments                                      Fingers (W x L um)  Reason
+   ===========  ============================================  ==================  ==============================================
+   NMOS loop    MN3 MN1 MN2 MN2 MN1 MN3, two fingers each     9.9 x 5 (MN1,       MN1, MN2 and MN3 share ng and VSS, so every
+                                                              MN2), 12.375 x 5    finger sees the same SA and SB.
+                                                              (MN3)
+   PMOS pair    MP2 MP2 | MP1 | MP2 MP2, four fingers each    14.8 x 3.5          MP2 sits in its own wells at rs, so it cannot
+                                                                                  share a diffusion with MP1.
+   Output       one diffusion of 46 fingers, by drain strip   20 x 2              MP3 at the centre, MPC either side, MPI
+                MPI x5, MPC, MPI x5, MP3, MPI x5, MPC, MPI                        between them.
+                x5
+   ===========  ============================================  ==================  ==============================================
+
+``make stress`` writes each extracted finger's drawn SA and SB onto a copy of
+the extracted bias and prints the bias currents with and without them, from
+a DC operating point with the core extracted (commit e74fb05). With the loop
+rows first drawn as an A B B A pair and a separate MN3, and the PMOS pair's
+segments of unequal length, IREF moved by -1.8 to -3.3% (design_failures.rst,
+note 38). With the equal segments the loop rows move IREF by under 0.12% at
+every corner, and what remains comes from the output row, where MPI's fingers
+run from 2.6 to 105.6 um from the diffusion's ends while MP3's stand near the
+middle. It is within 1% at three corners and 1.14% at ss_cold, and the drain
+current moves with it.
+
+.. table:: Bias currents without and with the drawn SA and SB
+
+   =======  ========  ========  ========  ========  ========  ========  ======
+   Corner   IREF      ICAS      ID        IREF      ICAS      ID        IREF
+            without   without   without   with      with      with      change
+            (mA)      (uA)      (mA)      (mA)      (uA)      (mA)
+   =======  ========  ========  ========  ========  ========  ========  ======
+   tt       1.0214    101.01    3.970     1.0308    101.28    4.005     +0.92%
+   ss_hot   0.9625    94.02     3.748     0.9704    94.22     3.778     +0.81%
+   ss_cold  0.7405    73.44     2.878     0.7490    73.65     2.909     +1.14%
+   ff_hot   1.3691    134.63    5.395     1.3794    134.95    5.434     +0.75%
+   =======  ========  ========  ========  ========  ========  ========  ======
+
+The extraction holds 145 devices, of which netgen merges the parallel fingers
+and series pieces into the schematic's 42. Because parallel fingers are
+merged, LVS compares total width and not the finger count, so a finger count
+that differs from the schematic's passes. The thin resistors RNB, RDA, RDB and
+RPG are drawn as straight pieces of 22.5 to 28.5 um in series, and each
+piece brings its own heads and length offset in the kit's model, so RNB and
+RPG simulate about 6% high at nominal and the power-good divider's tap moves
+by about 0.3% (arithmetic from the model's head and body terms). The eight dummies of MP2's
+segments have their gates, sources and drains on rs, which is also their
+well, so Magic gives rs 145.9 um2 of junction against 85.8 um2 drawn. rs is a
+DC node of the loop, and the excess makes the simulated wake-up slightly
+pessimistic. It is listed in signoff/pending.

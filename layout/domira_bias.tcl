@@ -562,15 +562,11 @@ foreach name $nmos_segments {
 # rise to metal 3 tracks of the upper channel, as in the core.
 set lower_nets {EN enb ng sn po nb half ok pgb}
 set upper_nets {VDD VSS pg ng po sn enb nb half foot sm ok pgb POWER_GOOD ICAS}
-set y $lower_y
-foreach net $lower_nets {
-    set track_y(lower,$net) [list $y [expr {$y + 0.4}]]
-    set y [expr {$y + 0.8}]
-}
-set y $upper_y
-foreach net $upper_nets {
-    set track_y(upper,$net) [list $y [expr {$y + 0.4}]]
-    set y [expr {$y + 0.8}]
+foreach {channel nets y} [list lower $lower_nets $lower_y upper $upper_nets $upper_y] {
+    foreach net $nets {
+        set track_y($channel,$net) [list $y [expr {$y + 0.4}]]
+        set y [expr {$y + 0.8}]
+    }
 }
 
 # name, device, generator settings, strip nets, gate net
@@ -795,25 +791,7 @@ set ring_top [expr {[dict get $output tap_top] + 0.78 + 1.5}]
 rect metal3 [lindex $vdd_strap 0] [expr {$ring_bottom + 1.2}] [lindex $vdd_strap 1] \
     [expr {$ring_top - 1.2}]
 
-set sides [list \
-    [list $ring_left $ring_bottom [expr {$ring_left + 1.0}] $ring_top] \
-    [list [expr {$ring_right - 1.0}] $ring_bottom $ring_right $ring_top] \
-    [list $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 1.0}]] \
-    [list $ring_left [expr {$ring_top - 1.0}] $ring_right $ring_top]]
-foreach side $sides {
-    lassign $side x1 y1 x2 y2
-    set vertical [expr {$x2 - $x1 < 1.5}]
-    foreach {layer inset} {psd 0.2 locali 0.2 psc 0.415 mcon 0.415} {
-        if {$vertical} {
-            rect $layer [expr {$x1 + $inset}] [expr {$y1 + 0.2}] \
-                [expr {$x2 - $inset}] [expr {$y2 - 0.2}]
-        } else {
-            rect $layer [expr {$x1 + 0.2}] [expr {$y1 + $inset}] \
-                [expr {$x2 - 0.2}] [expr {$y2 - $inset}]
-        }
-    }
-    rect metal1 $x1 $y1 $x2 $y2
-}
+tap_ring $ring_left $ring_bottom $ring_right $ring_top
 
 # ------------------------------------------------------------------
 # Ports

@@ -442,25 +442,7 @@ stack [expr {$ring_left + 0.2}] [expr {$y1 + 0.06}] [expr {$ring_left + 0.8}] \
 # Substrate ring on VSS
 # ------------------------------------------------------------------
 
-set sides [list \
-    [list $ring_left $ring_bottom [expr {$ring_left + 1.0}] $ring_top] \
-    [list [expr {$ring_right - 1.0}] $ring_bottom $ring_right $ring_top] \
-    [list $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 1.0}]] \
-    [list $ring_left [expr {$ring_top - 1.0}] $ring_right $ring_top]]
-foreach side $sides {
-    lassign $side x1 y1 x2 y2
-    set vertical [expr {$x2 - $x1 < 1.5}]
-    foreach {layer inset} {psd 0.2 locali 0.2 psc 0.415 mcon 0.415} {
-        if {$vertical} {
-            rect $layer [expr {$x1 + $inset}] [expr {$y1 + 0.2}] \
-                [expr {$x2 - $inset}] [expr {$y2 - 0.2}]
-        } else {
-            rect $layer [expr {$x1 + 0.2}] [expr {$y1 + $inset}] \
-                [expr {$x2 - 0.2}] [expr {$y2 - $inset}]
-        }
-    }
-    rect metal1 $x1 $y1 $x2 $y2
-}
+tap_ring $ring_left $ring_bottom $ring_right $ring_top
 
 # substrate tap over row B, within the latch-up distance of its middle
 rect psd [expr {$ring_left + 0.2}] 9.1 [expr {$ring_right - 0.2}] 9.7

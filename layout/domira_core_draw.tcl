@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# domira_core_draw.tcl : drawing procedures for the core layout
+# domira_core_draw.tcl : drawing procedures of the core and the bias
 # ------------------------------------------------------------------
 
 # ------------------------------------------------------------------
@@ -40,6 +40,29 @@ proc port_label {name layer x1 y1 x2 y2 index} {
     box [iu $x1] [iu $y1] [iu $x2] [iu $y2]
     label $name c $layer
     port make $index
+}
+
+# Substrate tap ring 1 um wide on metal 1, inside the given box
+proc tap_ring {left bottom right top} {
+    set sides [list \
+        [list $left $bottom [expr {$left + 1.0}] $top] \
+        [list [expr {$right - 1.0}] $bottom $right $top] \
+        [list $left $bottom $right [expr {$bottom + 1.0}]] \
+        [list $left [expr {$top - 1.0}] $right $top]]
+    foreach side $sides {
+        lassign $side x1 y1 x2 y2
+        set vertical [expr {$x2 - $x1 < 1.5}]
+        foreach {layer inset} {psd 0.2 locali 0.2 psc 0.415 mcon 0.415} {
+            if {$vertical} {
+                rect $layer [expr {$x1 + $inset}] [expr {$y1 + 0.2}] \
+                    [expr {$x2 - $inset}] [expr {$y2 - 0.2}]
+            } else {
+                rect $layer [expr {$x1 + 0.2}] [expr {$y1 + $inset}] \
+                    [expr {$x2 - 0.2}] [expr {$y2 - $inset}]
+            }
+        }
+        rect metal1 $x1 $y1 $x2 $y2
+    }
 }
 
 # ------------------------------------------------------------------

@@ -106,31 +106,36 @@ print drain iref icas ratio
 # Drawn SA and SB
 # ------------------------------------------------------------------
 
-def drawn_fingers(gds):
-    """(SA, SB) in um of every active row finger, by device."""
+def drawn_gates(gds):
+    """Every gate of a GDS as (W, L, centre y, diffusion, x, (SA, SB)), in um."""
     layout = kdb.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
     diff = kdb.Region(top.begin_shapes_rec(layout.layer(*DIFF))).merged()
     poly = kdb.Region(top.begin_shapes_rec(layout.layer(*POLY))).merged()
-    gates = (diff & poly).merged()
     unit = layout.dbu
 
-    rows = {0.15: {}, 0.25: {}}
-    for gate in gates.each():
+    gates = []
+    for gate in (diff & poly).merged().each():
         box = gate.bbox()
-        width, length = box.height() * unit, box.width() * unit
-        if abs(width - FINGER) > 0.01 or box.center().y * unit > ROW_TOP:
-            continue
-        row = rows.get(round(length, 2))
-        if row is None:
-            continue
         owner = [area for area in diff.each() if area.bbox().contains(box.center())]
         if len(owner) != 1:
             sys.exit(f"stress: the gate at {box.center()} lies in {len(owner)} diffusions")
         area = owner[0].bbox()
-        row.setdefault((area.left, area.right), []).append(
-            (box.left, ((box.left - area.left) * unit, (area.right - box.right) * unit)))
+        gates.append((box.height() * unit, box.width() * unit, box.center().y * unit,
+                      (area.left, area.bottom), box.left,
+                      ((box.left - area.left) * unit, (area.right - box.right) * unit)))
+    return gates
+
+
+def drawn_fingers(gds):
+    """(SA, SB) in um of every active row finger of the core, by device."""
+    rows = {0.15: {}, 0.25: {}}
+    for width, length, centre, key, left, pair in drawn_gates(gds):
+        row = rows.get(round(length, 2))
+        if abs(width - FINGER) > 0.01 or centre > ROW_TOP or row is None:
+            continue
+        row.setdefault(key, []).append((left, pair))
 
     fingers = {}
     for length, outer, inner in ((0.15, "M1", "M3"), (0.25, "M2", "M4")):
@@ -161,28 +166,14 @@ def bias_plans(path):
 
 def drawn_bias_fingers(gds, plans):
     """(SA, SB) in um of every real finger of the bias's matched rows, by device."""
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    diff = kdb.Region(top.begin_shapes_rec(layout.layer(*DIFF))).merged()
-    poly = kdb.Region(top.begin_shapes_rec(layout.layer(*POLY))).merged()
-    gates = (diff & poly).merged()
-    unit = layout.dbu
-
+    gates = drawn_gates(gds)
     fingers = {}
     for name, width, length in BIAS_ROWS:
         plan = plans[name]
         rows = {}
-        for gate in gates.each():
-            box = gate.bbox()
-            if abs(box.height() * unit - width) > 0.01 or abs(box.width() * unit - length) > 0.01:
-                continue
-            owner = [area for area in diff.each() if area.bbox().contains(box.center())]
-            if len(owner) != 1:
-                sys.exit(f"stress: the gate at {box.center()} lies in {len(owner)} diffusions")
-            area = owner[0].bbox()
-            rows.setdefault((area.left, area.bottom), []).append(
-                (box.left, ((box.left - area.left) * unit, (area.right - box.right) * unit)))
+        for gate_width, gate_length, _, key, left, pair in gates:
+            if abs(gate_width - width) < 0.01 and abs(gate_length - length) < 0.01:
+                rows.setdefault(key, []).append((left, pair))
 
         # the same number of dummies ends each diffusion of a row
         drawn = sum(len(row) for row in rows.values())

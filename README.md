@@ -96,6 +96,17 @@ VSS, EN, BYPASS, IREF, ICAS, RF_IN, RF_OUT and the coil terminals X, G, S and
 D, with a second VDD landing for Ld beside D. The picture is
 doc/plots/domira_core_layout.png.
 
+The bias is drawn in Magic by layout/domira_bias.tcl, in 158.7 by 98.4 um,
+with a p-tap ring on VSS and the PMOS rows apart from the NMOS. Its matched
+devices stand in rows of kit devices whose every diffusion is ended by a
+dummy finger abutted at the finger pitch: the NMOS loop devices as six equal
+segments (MN3 MN1 MN2 MN2 MN1 MN3), the PMOS pair as five (MP2 MP2, MP1, MP2
+MP2, with MP2 in its own wells at rs), and the output legs MP3, MPI and MPC in
+one row on one centroid. R1 and R2 are the kit's poly and n-diffusion
+resistors, and the thin resistors are straight pieces in series. IREF and ICAS
+leave on metal 2 bands with via arrays sized from their current at ff_hot.
+The picture is doc/plots/domira_bias_layout.png.
+
 ## 2. Results
 
 The table below gives the figures at the four corners with the core and its
@@ -201,14 +212,14 @@ make). `signoff run` is the project's sign-off. Only a last line of SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
-The main job builds the netlists, the core's layout and the sequencer's
-gate-level netlist, runs every bench at the typical corner with the core
-extracted, prints a table of its figures, and leaves the Touchstone file and
+The main job builds the netlists, the layouts of the core and the bias and
+the sequencer's gate-level netlist, runs every bench at the typical corner
+with both blocks extracted, prints a table of its figures, and leaves the Touchstone file and
 the plots under build/:
 
     make typical
 
-The tests build the netlists, the core's layout and the sequencer, run the
+The tests build the netlists, both layouts and the sequencer, run the
 measurement code's tests and `signoff run` on every configuration in signoff/
 side by side, print each one's log once all have ended, and print
 signoff/pending:
@@ -223,14 +234,15 @@ The design runs below are kept out of CI.
 
 | Target | Run |
 |---|---|
-| `make layout` | draws the core and its passives in Magic into build/layout/domira_core.gds |
-| `make layout-plot` | draws doc/plots/domira_core_layout.png from the GDS with KLayout's Python module ($PYTHON_EXE) |
+| `make layout` | draws the core with its passives and the bias in Magic into build/layout/domira_core.gds and domira_bias.gds |
+| `make layout-plot` | draws doc/plots/domira_core_layout.png and domira_bias_layout.png from the GDS with KLayout's Python module ($PYTHON_EXE) |
 | `make tune` | extracts the core and prints its optimum Lg and Ls for a 50 ohm input at tt beside the frozen values, with S21, S11 and the noise figure at both; it never writes spice/domira_analog.spice |
 | `make route-runs` | extracts the core, types each route of the table in scripts/route_runs.py into a copy of it (and shorts the analog level's hub and X strap in others), and prints S21, S22, K and the noise figure at tt and ss_hot beside the unchanged copy, which must equal the sparam and noise benches |
 | `make pcno` | repeats the noise-figure sweep against M1's width and rewrites doc/noise_optimisation_table.rst |
-| `make stress` | extracts the core and prints the mirror ratio with and without each finger's drawn SA and SB at the four corners |
+| `make stress` | extracts the core and the bias, and prints the mirror ratio and the bias currents with and without each finger's drawn SA and SB at the four corners |
 | `make slow-ramp` | runs the 100 us supply ramp with EN tied high and the sequencer as kit cells at the four corners, about 20 minutes a corner |
 | `make crossings` | runs the short benches at the eleven crossing corners and rewrites doc/crossings_table.rst |
+| `make datasheet` | runs the datasheet's benches at the four corners (and the leakage run at the Liberty file's corner) and rewrites doc/datasheet_tables.rst and its plots |
 | `make plots` | copies the plots of the last `make typical` into doc/plots |
 
 With the core and its passives extracted finger by finger, the longest single
@@ -246,18 +258,18 @@ The sources are laid out as follows.
 | Path | Contents |
 |---|---|
 | xschem/ | domira_bias and domira_core leaf cells with their symbols |
-| layout/ | the Magic scripts that draw domira_core and its passives, and their drawing procedures |
+| layout/ | the Magic scripts that draw domira_core with its passives and domira_bias, and their drawing procedures |
 | spice/domira_analog.spice | bias and core with the inductors, the gate resistance and the bus inductance |
 | spice/domira.spice | domira_analog beside the sequencer, with kit buffer cells |
 | spice/domira_sequencer_cosim.spice | the sequencer's RTL in Icarus through d_cosim |
 | rtl/domira_sequencer.sv | power-on clear, kit clock gate, EN synchroniser, bypass counter and READY |
-| model/ | the timed real-number model and its tt parameters |
+| model/ | the timed real-number model, its tt parameters and the model bench's wake-up and tone decks |
 | tb/ | the sequencer's self-checking testbench and reset test |
 | flow/ | the sequencer through the stock OpenROAD flow on sky130hd |
 | benches/ | ngspice testbenches, one for each figure group |
 | domira_meas/ | S-parameter, noise figure, compression and settling figures from the bench outputs |
 | scripts/ | the width sweep, the extracted tunes of the input and output, the drawn-stress run, the crossings, the typical-corner run and the layout picture |
-| signoff/ | sign-off configurations of the amplifier and the drawn core, the locked limits and the pending list |
+| signoff/ | sign-off configurations of the amplifier, the drawn core and the drawn bias, the locked limits and the pending list |
 | crossings/ | the crossing corners, kept out of signoff/ so that CI does not run them |
 | tests/ | tests of the measurement code, their known-answer decks, and the planted faults |
 | doc/ | noise optimisation, crossings, design review, design failures and plots |
