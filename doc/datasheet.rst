@@ -125,9 +125,9 @@ pins beyond the operating conditions.
 =============================
 
 The table below gives the figures of the sparam, noise and compression benches
-at each corner. The schematic column simulates domira_core as drawn in xschem,
-and the extracted column simulates it as extracted from its layout
-(capacitance only, one device per finger). domira_bias is a schematic in both.
+at each corner. The schematic column simulates domira_core and domira_bias as
+drawn in xschem, and the extracted column simulates both as extracted from
+their layouts (capacitance only, one device per finger).
 Lg and Ls were tuned on the extracted core, so the schematic's input match is
 the poorer one. The S-parameter figures span 2.40 to 2.48 GHz where a band is
 named, and the stability factors span 0.1 to 10 GHz. The behavioural model's figures at each corner are given in section 12.
@@ -137,15 +137,15 @@ named, and the stability factors span 0.1 to 10 GHz. The behavioural model's fig
    :end-before: .. end electrical
 
 The S-parameters and the noise figure are plotted below at the four corners,
-with the core extracted.
+with the core and the bias extracted.
 
 .. figure:: plots/datasheet_sparam_extracted.png
 
-   S21, S11 and S22, core extracted (make datasheet, sparam runs).
+   S21, S11 and S22, core and bias extracted (make datasheet, sparam runs).
 
 .. figure:: plots/datasheet_noise_extracted.png
 
-   Noise figure, core extracted (make datasheet, noise runs).
+   Noise figure, core and bias extracted (make datasheet, noise runs).
 
 The compression curves below give the output power and the transducer gain
 against the available input power. The binding input 1 dB row is judged on the
@@ -157,7 +157,7 @@ schematic, so both netlists are plotted.
 
 .. figure:: plots/datasheet_compression_extracted.png
 
-   Compression at 2.44 GHz, core extracted (make datasheet, compression runs).
+   Compression at 2.44 GHz, core and bias extracted (make datasheet, compression runs).
 
 The same plots of the other netlist are in doc/plots
 (datasheet_sparam_schematic.png, datasheet_noise_schematic.png).
@@ -166,7 +166,7 @@ The same plots of the other netlist are in doc/plots
 ===============
 
 The noise factor at 2.44 GHz is split below by contributor, at tt and ss_hot
-with the core extracted. Each share is that contributor's part of the output
+with the core and the bias extracted. Each share is that contributor's part of the output
 noise power from ngspice's per-device noise at 2.44 GHz, scaled to F - 1, so
 the shares add up to F - 1. The source resistor is held at 290 K and the load
 is noiseless, as in the noise bench. M1 and M2 are told apart among the
@@ -198,7 +198,8 @@ down, pulls VB, VCAS and X to VSS, clears the sequencer (READY low, BYPASS
 high), and a later EN starts from the same state as a cold wake-up.
 
 The wakeup bench raises EN from cold, lowers it for 100 ns shortly after READY
-and raises it again, with the 32 MHz clock running and the core extracted. The
+and raises it again, with the 32 MHz clock running and the core and the bias
+extracted. The
 settling time is measured until the supply current, averaged over one clock
 period, stays within 2% of its final value.
 
@@ -218,12 +219,12 @@ ss_cold.
 
 .. figure:: plots/datasheet_wakeup_tt.png
 
-   Wake-up and re-enable at tt, core extracted (make datasheet, wakeup run).
+   Wake-up and re-enable at tt, core and bias extracted (make datasheet, wakeup run).
 
 .. figure:: plots/datasheet_wakeup_ss_cold.png
 
-   Wake-up and re-enable at ss_cold, core extracted (make datasheet, wakeup
-   run).
+   Wake-up and re-enable at ss_cold, core and bias extracted (make datasheet,
+   wakeup run).
 
 8. Power-down current
 =====================
@@ -247,16 +248,18 @@ the logic gates and the EN, POWER_GOOD, BYPASS and READY buffers.
 
 The bias and core draw a few percent of the whole. Most of the current is the
 CLK pin buffer and the clock gate switching at 32 MHz, so stopping CLK while EN
-is low removes most of it.
+is low removes most of it. With CLK held low the whole macro draws 0.022 uA at
+ff, 1.95 V and 100 C (leakage run of make datasheet, below).
 
-The kit cells' figures rest on the kit's SPICE models. The kit's Liberty files
-give the same cells far more leakage. The table below compares the two at the
-Liberty file's own conditions, with CLK held low so that every cell only
-leaks (powerdown_still run of make datasheet, a copy of the powerdown bench
-with the clock source at 0 V, at ff, 1.95 V and 100 C). Per cell the ratio
-ranges from 7 to 28. Had the Liberty figures been used, the power-down current
-would be higher by about the difference of the two lines. It would still be
-within the 5 uA limit, but over the project's 1 uA goal.
+The kit cells' figures rest on the kit's SPICE models, and the kit's Liberty
+files give the same cells far more leakage. The table below compares the two
+at the Liberty file's own conditions, with CLK held low so that every cell
+only leaks (powerdown_still run of make datasheet, a copy of the powerdown
+bench with the clock source at 0 V, at ff, 1.95 V and 100 C). The Liberty sum
+is the cell_leakage_power of every kit cell of the macro over the supply. With
+the Liberty figure in place of the SPICE one, the power-down current at
+ff_hot would stay within the 5 uA limit but pass the project's own 1 uA goal
+(about 0.81 + 0.29 = 1.10 uA, scaled, not run).
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin leakage
@@ -264,8 +267,8 @@ within the 5 uA limit, but over the project's 1 uA goal.
 
 With CLK left running after READY, the clock pin buffer still toggles. The spur
 run (benches/spur.sp, run by ``signoff sim signoff/domira.toml spur`` at each
-corner with the core extracted, outside the sign-off run because no row uses
-it) feeds VDD and VSS each through 1 nH and 0.1 ohm and reads the RF_OUT power
+corner with the core extracted and the bias as a schematic, before the bias
+was drawn, outside the sign-off run because no row uses it) feeds VDD and VSS each through 1 nH and 0.1 ohm and reads the RF_OUT power
 at 2.432 GHz, the 76th harmonic of CLK, over one clock period during the bypass
 and one after READY.
 
@@ -307,7 +310,8 @@ own mismatch, so its spread is not the schematic's.
 
 Rollett's K and Edwards and Sinsky's mu are taken from the sparam runs over 0.1
 to 10 GHz with the 100 fF pads at both ports. The least value of each and the
-frequency where it occurs are given below, with the core extracted.
+frequency where it occurs are given below, with the core and the bias
+extracted.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin stability
@@ -334,7 +338,7 @@ out the following.
 The last point was bounded by one noise run at ss_hot (the R18 run), in which
 every lumped inductor's series resistance carries a temperature coefficient of
 0.3 %/K referred to 27 C. It was made on a patched copy of the analog netlist,
-with the core extracted. The noise figure rises with the coefficient but stays
+with the core and the bias extracted. The noise figure rises with the coefficient but stays
 within the 5 dB limit at that corner.
 
 .. include:: datasheet_tables.rst
@@ -374,14 +378,16 @@ figures on every landing. The model's compression curve at tt is plotted below
 13. Runs
 ========
 
-Every table of sections 4 to 7, 10 and 11 is written by ``make datasheet``
+Every table of sections 4 to 8, 10 and 11 is written by ``make datasheet``
 (scripts/datasheet.py) into doc/datasheet_tables.rst, which names the commit
 of its runs, and ``make datasheet-plots`` redraws the plots from the same runs.
-The present tables come from commit 99191d8, whose uncommitted changes at the
-time touched only documents and the goals in signoff/domira.toml.
-The wakeup, noise budget and R18 runs use copies of the sign-off benches made
-in build/datasheet, which add the BYPASS trace, the per-device noise and the
-coil temperature coefficient. The run times are given below.
+The present tables come from commit e74fb05, with the core and the bias
+extracted in every extracted run. The wakeup, noise budget, R18 and leakage
+runs use copies of the sign-off benches made in build/datasheet, which add the
+BYPASS trace, the per-device noise, the coil temperature coefficient and a
+stopped clock. The leakage run adds the corner ff_100c (ff, 1.95 V, 100 C), the
+conditions of the kit's Liberty file that it is compared with. The run times
+are given below.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin timing

@@ -340,7 +340,7 @@ def electrical_table(results, misses):
             label = f"{parameter} ({unit})" if unit else parameter
             lines.append([label if number == 0 else None, corner, *cells,
                           limit if number == 0 else None])
-    return rst_table("Electrical characteristics, schematic and extracted core",
+    return rst_table("Electrical characteristics, schematic and extracted core and bias",
                      ["Parameter", "Corner", "Schematic", "Extracted", "Limit"], lines)
 
 
@@ -350,7 +350,7 @@ def wakeup_table(results, misses):
         cells = [value(results, misses, ("extracted", "wakeup", corner), figure, form)
                  for corner in CORNERS]
         lines.append([f"{parameter} ({unit})", *cells, limit])
-    return rst_table("Wake-up and re-enable, core extracted",
+    return rst_table("Wake-up and re-enable, core and bias extracted",
                      ["Parameter", *CORNERS, "Limit"], lines)
 
 
@@ -393,7 +393,7 @@ def budget_table(results, misses):
     headings = ["Contributor"]
     for corner in BUDGET_AT:
         headings += [f"Added to F, {corner}", f"Share, {corner} (%)"]
-    return rst_table("Noise factor by contributor at 2.44 GHz, core extracted", headings, lines)
+    return rst_table("Noise factor by contributor at 2.44 GHz, core and bias extracted", headings, lines)
 
 
 def r18_table(results, misses):
@@ -401,7 +401,7 @@ def r18_table(results, misses):
     warm = value(results, misses, ("extracted", "r18", "ss_hot"), "nf_db", "{:.2f}")
     lines = [["Q = 10 at every temperature (noise bench)", plain],
              [f"Coil loss with {COIL_TC * 100:g} %/K from 27 C (R18 run)", warm]]
-    return rst_table("Noise figure at 2.44 GHz, ss_hot, core extracted",
+    return rst_table("Noise figure at 2.44 GHz, ss_hot, core and bias extracted",
                      ["Inductor model", "NF (dB)"], lines)
 
 
@@ -504,7 +504,7 @@ def stability_table(results, misses):
         mu = edwards_sinsky_mu(network.s)
         lines.append([corner, f"{k.min():.1f}", f"{network.f[np.argmin(k)] / 1e9:.2f}",
                       f"{mu.min():.4f}", f"{network.f[np.argmin(mu)] / 1e9:.2f}"])
-    return rst_table("Least stability factors over 0.1 to 10 GHz, core extracted",
+    return rst_table("Least stability factors over 0.1 to 10 GHz, core and bias extracted",
                      ["Corner", "K", "at (GHz)", "mu", "at (GHz)"], lines)
 
 
@@ -570,7 +570,7 @@ def read_network(path):
 
 
 def netlist_words(netlist):
-    return "core extracted" if netlist == "extracted" else "schematic"
+    return "core and bias extracted" if netlist == "extracted" else "schematic"
 
 
 def save(figure, name):
@@ -672,7 +672,7 @@ def plot_wakeup(results, corner, misses):
     for axis in axes:
         axis.grid(True)
     axes[0].set_title(f"Wake-up and re-enable, make datasheet wakeup run, {corner},\n"
-                      "core extracted", fontsize=10)
+                      "core and bias extracted", fontsize=10)
     save(figure, f"datasheet_wakeup_{corner}.png")
 
 

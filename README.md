@@ -165,7 +165,7 @@ with tables and curves from `make datasheet` on this drawing.
 The CI run took 1600 s on eight cores: 23 s for the Python packages, 646 s
 for `make typical` and 927 s for `make check`.
 
-Five faults are planted in copies of the project, and each must fail a check
+Six faults are planted in copies of the project, and each must fail a check
 that passes without it. They are listed below.
 
 | Fault | Slip | Caught by |
@@ -174,14 +174,15 @@ that passes without it. They are listed below.
 | source_via_one_half | the via rows from M1's source sheets to the S bus are drawn under the two left segments only | mismatch row, drain current near 2 mA |
 | mirror_short_finger | M3 is drawn with 17 fingers | LVS of the drawn core |
 | replica_gate_on_vdd | the replica cascode's gate is on VDD in the schematic | LVS of the drawn core |
+| output_strip_on_iref | one of MPC's drain strips in the bias's output row is strapped to the IREF band | LVS of the drawn bias |
 | bypass_count_short | the sequencer's terminal count is one short, so READY comes a clock early | sequencer testbench |
 
-On an earlier drawing of the core, the layout slip source_via_one_half also
-moved the model: at tt its gain fell from 12.90 to 9.60 dB and its supply
-current from 5.24 to 3.36 mA (model bench on a patched copy, core extracted,
-doc/model.rst). It has not been rerun on this drawing. On this drawing the
+On this drawing the layout slip source_via_one_half also moves the model: at
+tt its fitted gain falls from 12.78 to 9.37 dB and its supply current from
+5.27 to 3.39 mA (model bench on a patched copy, core extracted and bias as a
+schematic, doc/model.rst, section 5), while the model's own rows stay met. The
 slip takes every mismatch sample to 2.02 to 2.24 mA (`signoff sim` of the
-mismatch bench at tt on a patched copy).
+mismatch bench at tt on a patched copy, before the bias was drawn).
 
 The eleven crossing corners allowed by the specification's ranges are run
 outside CI by `make crossings` on the extracted core, and every binding row is
