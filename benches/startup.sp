@@ -8,6 +8,8 @@ domira bias start-up and power-on clear on fast and slow supply ramps
 * d_cosim's bridges would hold the RTL clear until half the supply.
 .include $ROOT/spice/domira.spice
 .include $ROOT/build/netlist/domira_sequencer_gates.spice
+* the core's schematic, for a configuration that draws only the bias
+.include $ROOT/build/netlist/domira_core.spice
 
 .param clock_period = 31.25n
 .param edge         = 200p

@@ -114,26 +114,27 @@ and the wall time are given in the generated text.
 
 Every binding row is met at every crossing, and no block stops working. The
 notes below give the figures nearest their limits and what sets them, all from
-the run in section 3 (core and its passives extracted, bias as a schematic).
+the run in section 3 (core with its passives and the bias extracted from their
+layouts).
 
-The lowest S21 is 11.45 dB at ff_hot_rchigh and 11.76 dB at sf_hot, where the
+The lowest S21 is 11.53 dB at ff_hot_rchigh and 11.83 dB at sf_hot, where the
 capacitors are high and the devices hot, and the function bench's gain after a
 sequenced wake-up follows S21 within 0.03 dB at every corner. The output
 network is damped by RD, so its resonance moves with the MIM corner without
-leaving the band, and S22 is no worse than -10.9 dB in band at any crossing.
-K is at least 20.6 (ff_cold). The noise figure is highest at the hot corners
-(3.08 dB at ff_hot_rchigh and 3.06 dB at sf_hot). The lowest P1dB is -10.6 dBm
-(ss_cold_rclow), 11.4 dB above the -22 dBm row.
+leaving the band, and S22 is no worse than -11.3 dB in band at any crossing.
+K is at least 21.0 (ff_cold). The noise figure is highest at the hot corners
+(3.06 dB at ff_hot_rchigh and 3.05 dB at sf_hot). The lowest P1dB is -10.7 dBm
+(ss_cold_rclow), 11.3 dB above the -22 dBm row.
 
-The latest settling is 0.43 us at sf_hot against the 1 us row, the worst of a
+The latest settling is 0.45 us at sf_hot against the 1 us row, the worst of a
 cold wake-up, a wake-up after a 25 ns EN drop inside the bypass and a re-enable
-100 ns after READY. The peak supply current after any EN edge is at most 1.09
-times the settled current (ff_cold_rchigh), and READY rises 590 or 621 ns after
-EN.
+100 ns after READY. The peak supply current after any EN edge is at most 1.14
+times the settled current (sf_cold) and at most 7.5 mA (fs_hot), and READY
+rises 590 to 652 ns after EN.
 
-The supply power reaches 13.47 mW at fs_hot, against the 15 mW limit that binds
+The supply power reaches 13.49 mW at fs_hot, against the 15 mW limit that binds
 at tt only. The current with EN low, on the whole macro with the sequencer as
-kit cells and CLK running, reaches 0.82 uA at ff_hot_rchigh, against the 5 uA
+kit cells and CLK running, reaches 0.81 uA at ff_hot_rchigh, against the 5 uA
 limit that binds at ff_hot only.
 
 5. Not covered

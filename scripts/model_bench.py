@@ -237,9 +237,11 @@ def wake_figures(path):
 
 def netlist_kind():
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    if re.search(r"^\*\s*domira_core, extracted", text, re.M):
-        return "with domira_core extracted from its layout"
-    return "on the schematics"
+    drawn = [cell for cell in ("domira_core", "domira_bias")
+             if re.search(r"^\*\s*" + cell + r", extracted", text, re.M)]
+    if not drawn:
+        return "on the schematics"
+    return f"with {' and '.join(drawn)} extracted from {'its layout' if len(drawn) == 1 else 'their layouts'}"
 
 
 def parameters_from(figures):

@@ -277,19 +277,18 @@ The sources are laid out as follows.
 
 ## 6. Open items
 
-signoff/pending lists what is not built or not met yet: the bias's drawing and
-its own sign-off, the assembled macro with its pins and LEF, the model's fit
-from a settled record and its judgement on stimuli it was not fitted from
-(R24, R25), and the datasheet's power-down breakdown (R26). It also holds two
-goals of the project's own that this drawing misses after three recorded
-attempts each: S21 of at least 11.9 dB at every corner (11.755 dB at ss_hot)
-and a noise figure of at most 2.2 dB at tt (2.287 dB). Because these goals
-are missed, `signoff run signoff/domira.toml` ends in SIGNOFF OPEN, not PASS.
-The last row is the junction area that Magic doubles on X through the
-bypass's charge-compensation devices, which makes the simulated input
-slightly pessimistic. The VCAS feed and the D bus lie inside the core, and
-only `make route-runs` holds them, as estimates typed into a copy of the
-extraction. The spur run (benches/spur.sp) has no row and is run with
+signoff/pending lists what is not built or not met yet: the assembled macro
+with its pins and LEF. It also holds two goals of the project's own that the
+core's drawing misses after three recorded attempts each: S21 of at least
+11.9 dB at every corner (11.755 dB at ss_hot) and a noise figure of at most
+2.2 dB at tt (2.287 dB). Because these goals are missed, `signoff run
+signoff/domira.toml` ends in SIGNOFF OPEN, not PASS. Two rows are junction
+areas that Magic doubles, on X through the bypass's charge-compensation
+devices and on rs through MP2's dummies, which make the simulated figures
+slightly pessimistic. The last is the bias's output row, whose drawn SA and SB
+move IREF by 1.14% at ss_cold, over the 1% aim (`make stress`). The VCAS
+feed and the D bus lie inside the core, and only `make route-runs` holds them,
+as estimates typed into a copy of the extraction. The spur run (benches/spur.sp) has no row and is run with
 `signoff sim` outside the sign-off run. The wakeup and function benches keep
 the sequencer in d_cosim, so the logic's own supply current is left out of
 their supply current. The powerdown, startup and spur benches use its
