@@ -71,8 +71,8 @@ only corners. It lies outside signoff/ so that CI never runs it.
 ==========
 
 Each crossing runs the short benches of each block, as listed below. Every
-figure comes from the amplifier with domira_core extracted from its layout
-(capacitance only) and domira_bias as a schematic, as in sign-off.
+figure comes from the amplifier with domira_core and domira_bias extracted
+from their layouts (capacitance only), as in sign-off.
 
 .. table:: Benches run at each crossing
 

@@ -44,7 +44,7 @@ at M1's own drain-source voltage.
                                          BYPASS   READY
 
 The core (cascode pair, mirror, VCAS branch, bypass gate, power-down
-switches and the signal-path passives) is drawn in Magic. Each coil's terminal
+switches and the signal-path passives) and the bias are drawn in Magic. Each coil's terminal
 stands at the parts that the coil resonates with: D and a VDD landing for Ld
 at the output column, and X for Lg at CB's plate. The inductors are lumped
 models with a Q of 10 at 2.44 GHz, and every capacitor is cap_mim_m3_1.
@@ -293,8 +293,9 @@ only. CLK should be stopped once READY is high where the spur matters.
 The drain current of M1 over 30 fixed-seed mismatch samples at tt is given
 below. The schematic row comes from ``signoff sim signoff/domira.toml mismatch
 --samples 30 --schematic`` before the bias gained its POWER_GOOD devices, and
-the extracted row from the CI sign-off run of commit 0092a7a. The extraction draws every finger with its
-own mismatch, so its spread is not the schematic's.
+the extracted row from ``signoff sim signoff/domira.toml mismatch`` at commit
+597ec26, with the core and the bias extracted. The extraction draws every
+finger with its own mismatch, so its spread is not the schematic's.
 
 .. table:: Drain current over 30 mismatch samples at tt
 
@@ -302,7 +303,7 @@ own mismatch, so its spread is not the schematic's.
    Netlist    Least (mA)   Most (mA)    Sigma (mA)   Limit (mA)
    =========  ===========  ===========  ===========  ===========
    schematic  3.82         4.31         0.093        3.6 to 4.4
-   extracted  3.79         4.25         0.103        3.6 to 4.4
+   extracted  3.76         4.24         0.101        3.6 to 4.4
    =========  ===========  ===========  ===========  ===========
 
 10. Stability
@@ -349,31 +350,37 @@ within the 5 dB limit at that corner.
 =====================
 
 model/domira_model.sv is a timed real-number model around the sequencer's RTL.
-The model bench fits its gain, noise figure, P1dB, supply current and wake-up
-timing at each corner from the transistor runs of that corner, and compares its
-gain with the transistors' at a -40 dBm tone after a sequenced wake-up and at a
-tone 6 dB below P1dB (doc/model.rst). The figures below come from
-the model bench of the CI sign-off run of commit 0092a7a, with the core
-extracted.
+The model bench fits its gain, band shape, compression, noise figure, supply
+current and wake-up timing at each corner from the transistor runs of that
+corner (S21, the noise figure, the compression sweep and a settled cold
+wake-up), and compares it with the transistors on stimuli that no parameter
+was fitted from: tones at 2.40 and 2.48 GHz, tones at 2.44 GHz at P1dB - 10 dB
+and P1dB + 3 dB, and a re-enable 100 ns after EN fell (doc/model.rst). The
+figures below come from ``signoff sim signoff/domira.toml model`` at the four
+corners on commit 597ec26, with the core and the bias extracted.
 
-.. table:: Model against transistors, core extracted (model bench)
+.. table:: Model against transistors, core and bias extracted (model bench)
 
-   ========  ================  =====================  ==========  ===========  =============
-   Corner    Gain error (dB)   Gain, model/tr. (dB)   NF (dB)     P1dB (dBm)   Supply (mA)
-   ========  ================  =====================  ==========  ===========  =============
-   tt        0.059             12.78 / 12.77          2.29        -8.35        5.27
-   ss_hot    0.030             11.75 / 11.72          3.12        -8.62        4.96
-   ss_cold   0.064             12.19 / 12.16          1.93        -9.27        3.81
-   ff_hot    0.013             12.42 / 12.42          2.83        -7.32        7.14
-   ========  ================  =====================  ==========  ===========  =============
+   ========  ===============  =============  =====================  ==========  ===========  =============
+   Corner    Gain error (dB)  Settling (%)   Gain, model/tr. (dB)   NF (dB)     P1dB (dBm)   Supply (mA)
+   ========  ===============  =============  =====================  ==========  ===========  =============
+   tt        0.061            0.88           12.78 / 12.78          2.29        -8.35        5.26
+   ss_hot    0.089            0.67           11.88 / 11.87          3.12        -8.62        4.96
+   ss_cold   0.125            1.76           12.32 / 12.31          1.93        -9.26        3.82
+   ff_hot    0.022            0.67           12.32 / 12.34          2.83        -7.32        7.12
+   ========  ===============  =============  =====================  ==========  ===========  =============
 
-The limit on the gain error is 0.5 dB. The sign-off run prints the same
-figures on every landing. The model's compression curve at tt is plotted below
-(make model-records).
+The gain error is the worst of the four tones, and the gain column gives the
+tone at 2.40 GHz, -30 dBm. The settling error is the worse of the cold
+wake-up and the re-enable, as a share of the transistors' settling time. The
+limit on the gain error is 0.5 dB, and the project's own goals are 0.2 dB and
+10%. The sign-off run prints the same figures on every landing. The model's
+compression curve at tt is plotted below (make model-records).
 
 .. figure:: plots/model_compression.png
 
-   Gain against input power, model with the tt parameters of the extracted core.
+   Gain against input power, model with the tt parameters of the extracted core
+   and bias.
 
 13. Runs
 ========

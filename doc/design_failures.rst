@@ -11,7 +11,7 @@ to 13 while the core was repaired, drawn and extracted and the sequencer was
 added, notes 14 to 23 while the core was redrawn with its passives and the
 power-on clear was rebuilt, notes 24 and 25 in the design runs on that
 drawing, notes 26 to 30 while the tank and the input feed were redrawn, and
-notes 31 to 38 while the bias was drawn and the model was refitted. The runs are ``signoff sim signoff/domira.toml
+notes 31 to 40 while the bias was drawn and the model was refitted. The runs are ``signoff sim signoff/domira.toml
 BENCH`` at the corner named, or a scratch copy of a bench with more nodes
 saved.
 
@@ -621,4 +621,26 @@ MN3's wider segments first merged the row's upper p-tap with the PMOS pair's
 lower n-tap, so the pair and the output row were raised 1.3 um. Lowering the
 NMOS row instead put its taps on the heads of RDA and RDB, which DRC refused.
 What remains is the output row's +0.75 to +1.14%, listed in signoff/pending.
+
+39. Schematic fault no longer reaching the rows
+===============================================
+
+Once the bias was simulated as drawn, the planted fault startup_not_gated, a
+patch to the bias's schematic, no longer reached any bench of
+signoff/domira.toml, and the sign-off run failed its fault check ("no item of
+spec:powerdown_ua went from pass to fail"). The slip is now planted in the
+layout script: the gates of the start-up's pull-up MSUP and hold-down MSUD are
+strapped to the EN track, beside enb. On a patched copy the powerdown bench at
+ff_hot gives 593 uA against the 5 uA row.
+
+40. Wake-up goal missed with the bias drawn
+===========================================
+
+With the bias extracted, the sign-off run's settling after EN at ss_cold rose
+from 0.485 to 0.508 us, over the project's own goal of 0.5 us (the row's limit
+is 1 us), and READY comes one clock later at every corner (621 and 652 ns
+against 590 and 621 ns). The extracted bias carries wiring and junction
+capacitance on its loop nodes (346 fF on rs, 338 fF on po, 207 fF on ng and
+197 fF on pg), which the schematic does not, and these slow the loop's start.
+No change was tried yet, and the goal is listed in signoff/pending.
 

@@ -464,3 +464,14 @@ segments have their gates, sources and drains on rs, which is also their
 well, so Magic gives rs 145.9 um2 of junction against 85.8 um2 drawn. rs is a
 DC node of the loop, and the excess makes the simulated wake-up slightly
 pessimistic. It is listed in signoff/pending.
+
+The bias's own configuration, signoff/domira_bias.toml, checks the drawing
+with DRC in KLayout and Magic and LVS, and runs the locked startup row with
+the bias extracted and the core as its schematic: 3.971 mA at tt (``signoff
+sim signoff/domira_bias.toml startup --corner tt``), against 3.975 mA on the
+schematic before the drawing. Its planted fault, output_strip_on_iref, puts
+one of MPC's drain strips on the IREF band, which LVS refuses (MPI 840 um
+against 800 um). In signoff/domira.toml both blocks are now simulated as
+extracted. The wake-up then settles 23 ns later at ss_cold (0.508 us, over the
+project's 0.5 us goal, design_failures.rst, note 40), and the schematic fault
+startup_not_gated was moved into the bias's layout script (note 39).

@@ -166,28 +166,27 @@ cpu_model_s                 CPU time of the model's compile and runs
 3.3 Results
 -----------
 
-The results with the core extracted are given below, each cell as model /
-transistors, and domira_bias is a schematic in every run. They come from
-``signoff sim signoff/domira.toml model --corner CORNER --out
-build/model_CORNER``, one corner a run, with the bench of commit 9d83c2d.
+The results with the core and the bias extracted are given below, each cell
+as model / transistors. They come from ``signoff sim signoff/domira.toml
+model`` at the four corners on commit 597ec26, eight runs at a time.
 
 =================================  ===============  ===============  ===============  ===============
 Figure                             tt               ss_hot           ss_cold          ff_hot
 =================================  ===============  ===============  ===============  ===============
-gain_error_db (dB)                 0.061            0.090            0.125            0.023
-2.40 GHz, -30 dBm (dB)             12.78 / 12.79    11.88 / 11.87    12.32 / 12.30    12.32 / 12.34
-2.48 GHz, -30 dBm (dB)             12.69 / 12.68    11.55 / 11.52    11.98 / 11.95    12.44 / 12.45
-P1dB - 10 dB (dB)                  12.69 / 12.62    11.66 / 11.62    12.10 / 12.01    12.33 / 12.31
-P1dB + 3 dB (dB)                   10.75 / 10.69    9.75 / 9.66      10.17 / 10.05    10.38 / 10.37
-model_settle_error_pct (%)         0.95             0.72             1.77             0.71
-Supply within 2%, cold (ns)        324 / 323        448 / 447        486 / 485        271 / 270
-Supply within 2%, re-enable (ns)   324 / 321        448 / 445        487 / 478        272 / 270
-READY after EN (ns)                589 / 590        620 / 621        620 / 621        589 / 590
-Supply current (mA)                5.27 / 5.27      4.96 / 4.96      3.82 / 3.82      7.13 / 7.13
-Supply current before EN (uA)      0.142            0.145            0.121            0.251
+gain_error_db (dB)                 0.061            0.089            0.125            0.022
+2.40 GHz, -30 dBm (dB)             12.78 / 12.78    11.88 / 11.87    12.32 / 12.31    12.32 / 12.34
+2.48 GHz, -30 dBm (dB)             12.69 / 12.68    11.55 / 11.52    11.98 / 11.95    12.43 / 12.44
+P1dB - 10 dB (dB)                  12.68 / 12.62    11.66 / 11.62    12.10 / 12.01    12.32 / 12.30
+P1dB + 3 dB (dB)                   10.75 / 10.69    9.75 / 9.66      10.17 / 10.05    10.37 / 10.36
+model_settle_error_pct (%)         0.88             0.67             1.76             0.67
+Supply within 2%, cold (ns)        339 / 337        477 / 476        509 / 508        284 / 282
+Supply within 2%, re-enable (ns)   339 / 336        477 / 474        510 / 501        284 / 282
+READY after EN (ns)                620 / 621        651 / 652        651 / 652        620 / 621
+Supply current (mA)                5.26 / 5.26      4.96 / 4.96      3.82 / 3.82      7.12 / 7.12
+Supply current before EN (uA)      0.120            0.124            0.102            0.226
 Noise figure (dB)                  2.29 / 2.29      3.12 / 3.12      1.93 / 1.93      2.83 / 2.83
-Input P1dB (dBm)                   -8.35 / -8.35    -8.62 / -8.62    -9.27 / -9.27    -7.32 / -7.31
-CPU of the transistor decks (s)    221              216              220              219
+Input P1dB (dBm)                   -8.36 / -8.35    -8.62 / -8.62    -9.27 / -9.26    -7.32 / -7.32
+CPU of the transistor decks (s)    332              314              337              318
 =================================  ===============  ===============  ===============  ===============
 
 The signed errors on the four tones, model minus transistors in dB, are
@@ -196,18 +195,21 @@ given below.
 ========  ========  ========  ========  ========
 Corner    2.40 GHz  2.48 GHz  P1dB-10   P1dB+3
 ========  ========  ========  ========  ========
-tt        -0.004    +0.011    +0.061    +0.055
-ss_hot    +0.008    +0.025    +0.043    +0.090
+tt        -0.004    +0.011    +0.061    +0.054
+ss_hot    +0.008    +0.025    +0.043    +0.089
 ss_cold   +0.014    +0.031    +0.089    +0.125
-ff_hot    -0.020    -0.009    +0.023    +0.002
+ff_hot    -0.020    -0.009    +0.022    +0.003
 ========  ========  ========  ========  ========
 
-The model's own runs take about 3 s. The former bench, which also ran the
-function deck, took 404 s of transistor CPU at tt and 394 s at ss_cold (the
-same command at commit e3eba13). The noise figure, P1dB and supply current
+The model's own runs take about 3 s. The CPU times above were taken with
+eight runs sharing the machine, and a run alone took about 220 s (commit
+9d83c2d, bias as a schematic). The former bench, which also ran the function
+deck, took 404 s of transistor CPU at tt and 394 s at ss_cold (the same command
+at commit e3eba13). The noise figure, P1dB and supply current
 agree by construction, because they are fitted.
 
-The model alone was also run again on the tone plans of these two runs with
+The model alone was also run again on the tone plans of the tt and ss_cold
+runs of commit 9d83c2d (bias as a schematic) with
 the former equations, a tanh and no band shape (RESONANCE_Q of 0.501 at 2.44
 GHz, SOFT_LIMIT of 1/0.7127 and CLIP_LIMIT of 10^6). It was off by -0.13,
 +0.22, +0.06 and +0.31 dB on the four tones at ss_cold (-0.02, +0.08, +0.04

@@ -109,68 +109,74 @@ The picture is doc/plots/domira_bias_layout.png.
 
 ## 2. Results
 
-The table below gives the figures at the four corners with the core and its
-passives extracted and domira_bias as a schematic. They come from the CI
-sign-off run of commit 0092a7a (.ci/run on a clean clone with an empty HOME,
-`signoff run signoff/domira.toml`), in which every row of the specification
-was met. That run ended in SIGNOFF OPEN, because two goals of the project's
-own are missed and listed in signoff/pending (section 6). The ss corners run
-at 1.7 V and the ff corner at 1.9 V. A cell left empty is a row that the
-specification judges at one corner only.
+The table below gives the figures at the four corners with the core, its
+passives and the bias extracted from their layouts. The sparam, noise,
+compression, wakeup and powerdown figures come from the runs of `make
+datasheet` at commit e74fb05 (its wakeup run is a copy of the wakeup bench
+that also saves BYPASS), and the startup, function, model and mismatch
+figures from `signoff sim signoff/domira.toml startup function model mismatch`
+at the four corners on commit 597ec26, whose circuits and layouts are those of
+e74fb05. Every row of the specification is met. `signoff run
+signoff/domira.toml` ends in SIGNOFF OPEN, because three goals of the
+project's own are missed and listed in signoff/pending (section 6). The ss
+corners run at 1.7 V and the ff corner at 1.9 V. A cell left empty is a row
+that the specification judges at one corner only.
 
 | Parameter | tt | ss_hot | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | 12.78 | 11.76 | 12.19 | 12.42 | at least 9, goal 11.9 |
+| S21 at 2.44 GHz (dB) | 12.78 | 11.76 | 12.19 | 12.41 | at least 9, goal 11.9 |
 | S11, worst in band (dB) | -21.5 | -20.8 | -22.2 | -20.4 | at most -7 |
 | S22, worst in band (dB) | -18.3 | -11.0 | -11.3 | -11.2 | at most -10, goal -11 |
-| K, least over 0.1 to 10 GHz | 23.9 | 26.4 | 26.5 | 22.7 | above 1 (stretch) |
+| K, least over 0.1 to 10 GHz | 23.9 | 26.4 | 26.5 | 22.8 | above 1 (stretch) |
 | Noise figure at 2.44 GHz (dB) | 2.29 | 3.12 | 1.93 | 2.83 | at most 5, 3.5 at tt (stretch), goal 2.2 at tt |
-| Input P1dB (dBm) | -8.3 | -8.6 | -9.3 | -7.3 | at least -22 |
+| Input P1dB (dBm) | -8.4 | -8.6 | -9.3 | -7.3 | at least -22 |
 | M2 peak VDS at the 1 dB point (V) | 1.86 | 1.59 | 1.74 | 1.92 | printed |
-| RMS current in Ld and CD at the 1 dB point (mA) | 22.0, 11.4 | 18.7, 10.8 | 18.2, 10.5 | 24.6, 11.1 | printed |
-| Settling after EN, worst of the wake-ups (us) | 0.32 | 0.45 | 0.49 | 0.27 | at most 1, goal 0.5 |
+| RMS current in Ld and CD at the 1 dB point (mA) | 22.0, 11.3 | 18.8, 10.8 | 18.2, 10.5 | 24.5, 11.1 | printed |
+| Settling after EN, worst of the wake-ups (us) | 0.34 | 0.48 | 0.51 | 0.28 | at most 1, goal 0.5 |
 | Peak over settled supply current after an EN edge | 1.05 | 1.04 | 1.04 | 1.05 | under 2 (goal) |
-| READY after EN (ns) | 590 | 621 | 621 | 590 | printed |
-| Supply power (mW) | 9.48 | | | | at most 15 at tt |
+| READY after EN (ns) | 621 | 652 | 652 | 621 | printed |
+| Supply power (mW) | 9.47 | | | | at most 15 at tt |
 | Power-down current, CLK running (uA) | | | | 0.814 | at most 5 at ff_hot, goal 1 |
-| Drain current after a 10 us supply ramp (mA) | 3.97 | 3.75 | 2.88 | 5.41 | at least 2 |
+| Drain current after a 10 us supply ramp (mA) | 3.97 | 3.75 | 2.88 | 5.39 | at least 2 |
 | READY rises on 100 ns and 10 us ramps | 1 | 1 | 1 | 1 | exactly 1 |
-| Gain after a sequenced wake-up (dB) | 12.77 | 11.72 | 12.16 | 12.42 | at least 9 |
-| Model gain error (dB) | 0.06 | 0.03 | 0.06 | 0.01 | at most 0.5 |
+| Gain after a sequenced wake-up (dB) | 12.77 | 11.73 | 12.16 | 12.41 | at least 9 |
+| Model gain error, worst of four held-out tones (dB) | 0.061 | 0.089 | 0.125 | 0.022 | at most 0.5, goal 0.2 |
+| Model settling error (%) | 0.88 | 0.67 | 1.76 | 0.67 | goal 10 (stretch) |
 
 The settling figure is the worst of a cold wake-up, a wake-up after a 25 ns EN
 drop inside the bypass, and a re-enable 100 ns after READY. With EN low and CLK
 running, the whole macro draws 0.814 uA at ff_hot, of which the amplifier and
 bias take 0.016 uA, the CLK pin buffer 0.429 uA, the clock gate 0.299 uA and
-the rest of the logic 0.069 uA (powerdown bench, the same run). Over 30
-fixed-seed mismatch samples at tt the drain current stays between 3.79 and
-4.25 mA, against the limit of 3.6 to 4.4 mA. The 100 us supply ramp runs
+the rest of the logic 0.069 uA (powerdown run of make datasheet). Over 30
+fixed-seed mismatch samples at tt the drain current stays between 3.76 and
+4.24 mA, against the limit of 3.6 to 4.4 mA. The 100 us supply ramp runs
 outside CI (`make slow-ramp`), and READY rose exactly once with BYPASS low at
-the end at each corner where it was run, the tt corner on this drawing
+the end at each corner where it was run, before the bias was drawn
 (doc/design_review.rst, section 3). Ld's RMS current is read in the coil and
 includes its DC current. CD's is C dV/dt of D, with CD found by connection in
-the simulated netlist, and at tt it was within 0.04% of the MIM's own current
-vector read in a copy of the deck. The drawn core has its own sign-off,
-`signoff run signoff/domira_core.toml`, with DRC in KLayout and Magic, LVS,
-extraction, and S21 with the core extracted at the four corners, which ended
-in SIGNOFF PASS in the same CI run. The behavioural model
-(model/domira_model.sv, doc/model.rst) agrees with the transistors' gain
-within 0.07 dB at every corner. The sequencer's self-checking testbench and
-reset test report no failure, no unknown output and no read with BYPASS equal
-to READY, and the sequencer goes through the stock OpenROAD flow (flow/run.sh)
-with no routing violation and positive setup and hold slack at the slow and
-fast Liberty corners with a 5% derate. The datasheet is doc/datasheet.rst,
-with tables and curves from `make datasheet` on this drawing.
-
-The CI run took 1600 s on eight cores: 23 s for the Python packages, 646 s
-for `make typical` and 927 s for `make check`.
+the simulated netlist. The drawn core has its own sign-off, `signoff run
+signoff/domira_core.toml`, with DRC in KLayout and Magic, LVS, extraction, and
+S21 with the core extracted at the four corners. The drawn bias has its own,
+`signoff run signoff/domira_bias.toml`, with DRC in both tools, LVS and the
+startup row with the bias extracted (3.97 mA at tt, `signoff sim
+signoff/domira_bias.toml startup --corner tt`). The behavioural model
+(model/domira_model.sv, doc/model.rst) is fitted from S21, the noise figure,
+the compression sweep and a settled cold wake-up, and compared on tones at
+2.40 and 2.48 GHz, at P1dB - 10 dB and P1dB + 3 dB, and on a re-enable, none
+of which any parameter was fitted from. The sequencer's self-checking
+testbench and reset test report no failure, no unknown output and no read
+with BYPASS equal to READY, and the sequencer goes through the stock OpenROAD
+flow (flow/run.sh) with no routing violation and positive setup and hold
+slack at the slow and fast Liberty corners with a 5% derate. The datasheet is
+doc/datasheet.rst, with tables and curves from `make datasheet` on this
+drawing.
 
 Six faults are planted in copies of the project, and each must fail a check
 that passes without it. They are listed below.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| startup_not_gated | the bias start-up branch is not gated by EN | power-down row at ff_hot |
+| startup_not_gated | the gates of the bias start-up's pull-up and hold-down are strapped to the EN track beside enb in the drawing | power-down row at ff_hot (593 uA on a patched copy) |
 | source_via_one_half | the via rows from M1's source sheets to the S bus are drawn under the two left segments only | mismatch row, drain current near 2 mA |
 | mirror_short_finger | M3 is drawn with 17 fingers | LVS of the drawn core |
 | replica_gate_on_vdd | the replica cascode's gate is on VDD in the schematic | LVS of the drawn core |
@@ -280,9 +286,11 @@ The sources are laid out as follows.
 signoff/pending lists what is not built or not met yet: the assembled macro
 with its pins and LEF. It also holds two goals of the project's own that the
 core's drawing misses after three recorded attempts each: S21 of at least
-11.9 dB at every corner (11.755 dB at ss_hot) and a noise figure of at most
-2.2 dB at tt (2.287 dB). Because these goals are missed, `signoff run
-signoff/domira.toml` ends in SIGNOFF OPEN, not PASS. Two rows are junction
+11.9 dB at every corner (11.757 dB at ss_hot) and a noise figure of at most
+2.2 dB at tt (2.288 dB), and, since the bias is simulated as drawn, the
+settling goal of 0.5 us (0.508 us at ss_cold, where the specification's limit
+is 1 us). Because these goals are missed, `signoff run signoff/domira.toml`
+ends in SIGNOFF OPEN, not PASS. Two rows are junction
 areas that Magic doubles, on X through the bypass's charge-compensation
 devices and on rs through MP2's dummies, which make the simulated figures
 slightly pessimistic. The last is the bias's output row, whose drawn SA and SB
