@@ -661,9 +661,9 @@ foreach net {enb sn nb half ok pgb} {
 # ------------------------------------------------------------------
 
 # Pieces of 25 um in series, with both ends at the upper heads. Each
-# piece has its own heads (about 0.9 kohm), which the single devices of
-# the schematic do not, so RPG and RNB simulate about 4% high after
-# extraction and the divider's tap moves by 0.3%.
+# piece has its own heads and length offset in the kit's model, which the
+# single devices of the schematic do not, so RPG and RNB simulate about
+# 6% high after extraction and the divider's tap moves by 0.3%.
 set thin_plan {
     RPG 25   12 VSS  POWER_GOOD
     RNB 25   8  VDD  nb
