@@ -208,6 +208,13 @@ def tank_capacitance(deck, setup):
 # 1 dB point
 # ------------------------------------------------------------------
 
+def gain_curve(setup, output):
+    """Available input power and transducer gain of each step, in dBm and dB."""
+    p_in = setup["p_start_dbm"] + setup["p_step_db"] * np.arange(setup["steps"])
+    p_out = 10 * np.log10(output**2 / (2 * setup["r_load_ohm"]) / 1e-3)
+    return p_in, p_out - p_in
+
+
 def measure(config_path, data_path, deck_path=None):
     setup = read_setup(config_path)
     vectors, data = read_wrdata(data_path, "time")
@@ -234,9 +241,7 @@ def measure(config_path, data_path, deck_path=None):
     if np.any(output <= 0):
         raise MeasurementError(f"{data_path}: no output at f0_hz in step {int(np.argmin(output))}")
 
-    p_in = setup["p_start_dbm"] + setup["p_step_db"] * np.arange(setup["steps"])
-    p_out = 10 * np.log10(output**2 / (2 * setup["r_load_ohm"]) / 1e-3)
-    gain = p_out - p_in
+    p_in, gain = gain_curve(setup, output)
     gain_small = np.mean(gain[:2])
     loss = gain_small - gain
 

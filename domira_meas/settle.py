@@ -41,6 +41,11 @@ def crossings(time, voltage, threshold):
     return rising, falling
 
 
+def supply_charge(time, current):
+    """Running integral of the supply current, trapezoidal, from the first sample."""
+    return np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+
+
 def enabled_spans(time, enable, setup, path):
     """(rise, end) of every span with EN high, the last one running to the end of the run."""
     threshold = setup["vdd_v"] / 2
@@ -105,7 +110,7 @@ def measure(config_path, data_path):
                                f"found {len(vectors) + 1} columns")
     time, enable, current = data.T
     spans = enabled_spans(time, enable, setup, data_path)
-    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    charge = supply_charge(time, current)
 
     # The first edge is the cold wake-up and the last one the re-enable. An edge between
     # them is cut short on purpose (EN falls just after READY, or a short drop follows),

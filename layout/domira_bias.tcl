@@ -233,18 +233,6 @@ proc place_resistor {name device params body_layer head_layer x y} {
         high [list [expr {$by2 + $oy}] [expr {$hy2 + $oy}]]]
 }
 
-# Well or substrate tap column in the row of small devices
-proc tap_column {x y diffusion contact net} {
-    rect $diffusion $x [expr {$y + 0.5}] [expr {$x + 0.5}] [expr {$y + 3.0}]
-    rect locali $x [expr {$y + 0.5}] [expr {$x + 0.5}] [expr {$y + 3.0}]
-    rect $contact [expr {$x + 0.165}] [expr {$y + 0.7}] [expr {$x + 0.335}] \
-        [expr {$y + 2.8}]
-    rect mcon [expr {$x + 0.165}] [expr {$y + 0.7}] [expr {$x + 0.335}] \
-        [expr {$y + 2.8}]
-    rect metal1 [expr {$x + 0.12}] [expr {$y + 0.6}] [expr {$x + 0.38}] \
-        [expr {$y + 2.9}]
-    up_stub [expr {$x + 0.25}] [expr {$y + 1.75}] $net
-}
 
 # Metal 4 riser from a lower track to the same net's upper track
 proc channel_riser {x net} {
@@ -620,17 +608,10 @@ foreach {name kind params nets gate} $small_plan {
         set x [expr {$x + 1.4}]
         continue
     }
-    set dev($name) [place_mos $name [set $kind] \
-        [concat $params {guard 0 topc 0}] $x $device_y corner]
+    set dev($name) [place_small $name [set $kind] $params $nets $x $device_y]
     lassign [dict get $dev($name) diff] x1 y1 x2 y2
     if {$kind eq "pfet"} {
         set well_top [expr {max($well_top, $y2 + 0.8)}]
-    }
-    strips $dev($name)
-    set index 0
-    foreach net $nets {
-        strip_stub $dev($name) $index $net
-        incr index
     }
     set x [expr {$x2 + 0.9}]
 }

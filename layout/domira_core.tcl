@@ -277,20 +277,9 @@ set small_plan {
     M5   nfet {w 4.26 l 0.25 nf 2} {CGEN - CGEN}  ICAS
 }
 
+
 # Well and substrate taps stand in the row, so that every device is
 # within the latch-up distance of one.
-proc tap_column {x y diffusion contact net} {
-    rect $diffusion $x [expr {$y + 0.5}] [expr {$x + 0.5}] [expr {$y + 3.0}]
-    rect locali $x [expr {$y + 0.5}] [expr {$x + 0.5}] [expr {$y + 3.0}]
-    rect $contact [expr {$x + 0.165}] [expr {$y + 0.7}] [expr {$x + 0.335}] \
-        [expr {$y + 2.8}]
-    rect mcon [expr {$x + 0.165}] [expr {$y + 0.7}] [expr {$x + 0.335}] \
-        [expr {$y + 2.8}]
-    rect metal1 [expr {$x + 0.12}] [expr {$y + 0.6}] [expr {$x + 0.38}] \
-        [expr {$y + 2.9}]
-    up_stub [expr {$x + 0.25}] [expr {$y + 1.75}] $net
-}
-
 tap_column 0.5 $device_y nsd nsc VDD
 set x 1.6
 set well_top 0.0
@@ -305,19 +294,10 @@ foreach {name kind params nets gate} $small_plan {
         set x [expr {$x + 1.4}]
         continue
     }
-    set dev($name) [place_mos $name [set $kind] \
-        [concat $params {guard 0 topc 0}] $x $device_y corner]
+    set dev($name) [place_small $name [set $kind] $params $nets $x $device_y]
     lassign [dict get $dev($name) diff] x1 y1 x2 y2
     if {$kind eq "pfet"} {
         set well_top [expr {max($well_top, $y2 + 0.8)}]
-    }
-    strips $dev($name)
-    set index 0
-    foreach net $nets {
-        if {$net ne "-"} {
-            strip_stub $dev($name) $index $net
-        }
-        incr index
     }
     set x [expr {$x2 + 0.9}]
 }

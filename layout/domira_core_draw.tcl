@@ -387,6 +387,34 @@ proc strip_stub {dev index net} {
     up_stub [lindex [dict get $dev strips] $index] [expr {($y1 + $y2) / 2.0}] $net
 }
 
+# Well or substrate tap column in a row of small devices
+proc tap_column {x y diffusion contact net} {
+    rect $diffusion $x [expr {$y + 0.5}] [expr {$x + 0.5}] [expr {$y + 3.0}]
+    rect locali $x [expr {$y + 0.5}] [expr {$x + 0.5}] [expr {$y + 3.0}]
+    rect $contact [expr {$x + 0.165}] [expr {$y + 0.7}] [expr {$x + 0.335}] \
+        [expr {$y + 2.8}]
+    rect mcon [expr {$x + 0.165}] [expr {$y + 0.7}] [expr {$x + 0.335}] \
+        [expr {$y + 2.8}]
+    rect metal1 [expr {$x + 0.12}] [expr {$y + 0.6}] [expr {$x + 0.38}] \
+        [expr {$y + 2.9}]
+    up_stub [expr {$x + 0.25}] [expr {$y + 1.75}] $net
+}
+
+# Small device at (x, y) with its strips on the channel tracks of the
+# listed nets, one a strip ("-" leaves a strip alone)
+proc place_small {name device params nets x y} {
+    set dev [place_mos $name $device [concat $params {guard 0 topc 0}] $x $y corner]
+    strips $dev
+    set index 0
+    foreach net $nets {
+        if {$net ne "-"} {
+            strip_stub $dev $index $net
+        }
+        incr index
+    }
+    return $dev
+}
+
 # Metal 1 from x at height y down to a metal 2 track of the lower channel
 proc down_stub {x y net} {
     global track_y

@@ -22,7 +22,7 @@ from domira_meas import MeasurementError                      # noqa: E402
 from domira_meas import compression, noise, sparam            # noqa: E402
 from domira_meas import model                                 # noqa: E402
 from domira_meas.readers import read_wrdata                   # noqa: E402
-from domira_meas.settle import crossings, enabled_spans, settling  # noqa: E402
+from domira_meas.settle import crossings, enabled_spans, settling, supply_charge  # noqa: E402
 
 FREQUENCY_HZ    = 2.44e9
 BELOW_P1DB_DB   = -10.0
@@ -188,13 +188,8 @@ def compression_top(folder, p1db_dbm):
     setup = compression.read_setup(folder / "compression.cfg")
     _, data = read_wrdata(folder / "compression.dat", "time")
     amplitude, _, _ = compression.fundamentals(data[:, 0], data[:, 1:2], setup, folder / "compression.dat")
-    levels = setup["p_start_dbm"] + setup["p_step_db"] * np.arange(setup["steps"])
-    gains = 10 * np.log10(amplitude[:, 0] ** 2 / (2 * setup["r_load_ohm"]) / 1e-3) - levels
+    levels, gains = compression.gain_curve(setup, amplitude[:, 0])
     return levels[-1] - p1db_dbm, np.mean(gains[:2]) - gains[-1]
-
-
-def supply_charge(times, current):
-    return np.concatenate(([0.0], np.cumsum(np.diff(times) * (current[1:] + current[:-1]) / 2)))
 
 
 def settle_setup():
