@@ -171,11 +171,11 @@ slack at the slow and fast Liberty corners with a 5% derate. The datasheet is
 doc/datasheet.rst, with tables and curves from `make datasheet` on this
 drawing.
 
-CI (.ci/run on a clean clone with an empty HOME) passed at commit 26fae10 in
-1859 s on eight cores: 20 s for the Python packages, 509 s for `make typical`
-and 1327 s for `make check`, with SIGNOFF PASS for the core and the bias and
-SIGNOFF OPEN for domira on its three missed goals. That is over the 30-minute
-aim, and it is listed in signoff/pending.
+CI (.ci/run on a clean clone with an empty HOME) passed at commit 7a02747 in
+2273 s on eight cores: 26 s for the Python packages, 682 s for `make typical`
+and 1561 s for `make check` (1859 s in all at commit 26fae10), with SIGNOFF
+PASS for the core and the bias and SIGNOFF OPEN for domira on its three missed
+goals. That is over the 30-minute aim, and it is listed in signoff/pending.
 
 Six faults are planted in copies of the project, and each must fail a check
 that passes without it. They are listed below.
