@@ -103,22 +103,36 @@ The figures are given at four corners: tt (1.8 V, 27 C), ss_hot and ss_cold
 at 1.9 V, 125 C, resistors and capacitors low). Eleven crossings of the same
 ranges are covered by doc/crossings.rst.
 
+Every figure in this datasheet comes from benches in which VDD and VSS are
+ideal at RF. The macro has no decoupling of its own between VDD and VSS.
+Ls and the output network's C2 return through VSS, and Ld and CD through
+VDD, so the figures hold only where the user's supply and ground are stiff at
+2.44 GHz and above. With VDD and VSS each through 1 nH and 0.1 ohm the amplifier
+oscillates (section 10).
+
 4. Absolute maximum ratings
 ===========================
 
 The RF input is rated by the peak drain-source voltage of the cascode M2,
 which must stay under 1.95 V, near the rating of the 1.8 V device. The input
-power at which M2 reaches it is taken at ff_hot, where the drain swings
-furthest, from the per-step peaks of the compression bench (a 2.44 GHz tone
-stepped by 2 dB into 50 ohm). The rating is the lower of the schematic and
-extracted figures, rounded down to a whole dBm.
+power at which M2 reaches it is taken at ff_hot from the per-step peaks of the
+compression bench (a 2.44 GHz tone stepped by 2 dB into 50 ohm). The rating is
+the lower of the schematic and extracted figures, rounded down to a whole dBm,
+and it holds at ff_hot only.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin rating
    :end-before: .. end rating
 
 Note that the rating is set by M2's stress and lies close to the input 1 dB
-point at ff_hot. No rating is given yet for the supply or for the EN and CLK
+point at ff_hot. It does not hold cold at the high supply, where gain and
+swing are higher: at ff, -40 C and 1.9 V an input of -7 dBm takes M2 past
+1.95 V. In the compression run at the ff_cold crossing (ff, 1.9 V, -40 C, R
+and C low, ``signoff sim crossings/domira_crossings.toml compression --corner
+ff_cold`` at commit 906c5e0, core and bias extracted), M2 reaches 1.95 V at
+-10.7 dBm and 2.13 V at the -8 dBm step. The schematic and the other
+crossings at -40 C and 1.9 V were not run for the rating, so no rating is
+given for them. No rating is given yet for the supply or for the EN and CLK
 pins beyond the operating conditions.
 
 5. Electrical characteristics
@@ -233,7 +247,11 @@ The power-down current is the supply current with EN low at ff_hot. The
 powerdown bench runs the whole macro with the sequencer's gate-level netlist
 from the flow (flow/run.sh, typed out as kit cells by scripts/gates_to_spice.py)
 and CLK running at 32 MHz, so the pin buffers, the clock gate and the cleared
-registers draw their own current.
+registers draw their own current. The kit cells are simulated from the kit's
+schematic cell netlists in both columns, which hold no capacitance of the
+cells' layout or of the wiring between them, so the switching shares of the
+CLK pin buffer and the clock gate read low. In the second column the core and
+the bias are extracted, and the logic is the same as in the first.
 
 The table below gives the supply current with EN low at ff_hot and its
 shares, each read in its own 0 V source (powerdown runs of make datasheet,
@@ -265,27 +283,12 @@ ff_hot would stay within the 5 uA limit but pass the project's own 1 uA goal
    :start-after: .. begin leakage
    :end-before: .. end leakage
 
-With CLK left running after READY, the clock pin buffer still toggles. The spur
-run (benches/spur.sp, run by ``signoff sim signoff/domira.toml spur`` at each
-corner with the core extracted and the bias as a schematic, before the bias
-was drawn, outside the sign-off run because no row uses it) feeds VDD and VSS each through 1 nH and 0.1 ohm and reads the RF_OUT power
-at 2.432 GHz, the 76th harmonic of CLK, over one clock period during the bypass
-and one after READY.
-
-.. table:: RF_OUT power at 2.432 GHz with CLK running (spur bench, core extracted)
-
-   ========  ===================  ===================
-   Corner    During bypass (dBm)  After READY (dBm)
-   ========  ===================  ===================
-   tt        -64.1                -80.8
-   ss_hot    -66.2                -86.0
-   ss_cold   -70.7                -86.5
-   ff_hot    -59.1                -76.6
-   ========  ===================  ===================
-
-Closing the clock gate on READY lowers the spur by 15 to 17 dB. ngspice devices
-are silent in transient, so these figures hold the clock's own feed-through
-only. CLK should be stopped once READY is high where the spur matters.
+With CLK left running after READY, the clock pin buffer still toggles. The
+spur bench (benches/spur.sp) feeds VDD and VSS each through 1 nH and 0.1 ohm
+and reads the RF_OUT power at 2.432 GHz, the 76th harmonic of CLK, during the
+bypass and after READY. In that supply condition the macro with its drawn
+bias oscillates (section 10), so no spur figure is given. CLK should be
+stopped once READY is high where a clock spur matters.
 
 9. Mismatch
 ===========
@@ -310,9 +313,9 @@ finger with its own mismatch, so its spread is not the schematic's.
 =============
 
 Rollett's K and Edwards and Sinsky's mu are taken from the sparam runs over 0.1
-to 10 GHz with the 100 fF pads at both ports. The least value of each and the
-frequency where it occurs are given below, with the core and the bias
-extracted.
+to 10 GHz with the 100 fF pads at both ports and VDD and VSS ideal. The least
+value of each and the frequency where it occurs are given below, with the core
+and the bias extracted.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin stability
@@ -320,8 +323,17 @@ extracted.
 
 K stays far above 1 because RD damps the output tank. mu comes closest to 1 at
 the low end of the sweep, where both ports are nearly lossless reflections, and
-stays above 1 at every corner, so the amplifier is unconditionally stable over
-the sweep.
+stays above 1 at every corner, so with VDD and VSS ideal the amplifier is
+unconditionally stable over the sweep. The macro has no decoupling between
+VDD and VSS (section 3), and with VDD and VSS each through 1 nH and 0.1 ohm
+the amplifier oscillates. In the spur run at tt (``signoff sim
+signoff/domira.toml spur --corner tt`` at commit 906c5e0, core and bias
+extracted, no RF input, 50 ohm and 100 fF at both ports), RF_OUT oscillates
+near 2.7 GHz at 130 to 190 mV peak to peak through the bypass, and the release
+of the bypass sets off a burst of up to 770 mV peak to peak that dies away
+within about 80 ns. The other corners were not run in that condition, and no
+supply or ground inductance that the macro tolerates has been found by a
+run.
 
 11. Caveats
 ===========

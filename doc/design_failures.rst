@@ -644,3 +644,47 @@ capacitance on its loop nodes (346 fF on rs, 338 fF on po, 207 fF on ng and
 197 fF on pg), which the schematic does not, and these slow the loop's start.
 No change was tried yet, and the goal is listed in signoff/pending.
 
+
+41. RF input rating taken at one corner
+=======================================
+
+The datasheet rated the RF input at -7 dBm from the compression runs at
+ff_hot, taken as the corner where the drain swings furthest. Gain and swing
+are higher cold at the high supply. The compression run at the ff_cold
+crossing (ff, 1.9 V, -40 C, R and C low, core and bias extracted, commit
+906c5e0) puts M2 at 1.95 V at -10.7 dBm and at 2.13 V at the -8 dBm step, so
+an input kept under -7 dBm overstresses M2 there. The datasheet now says that
+the rating holds at ff_hot only and gives the ff_cold run. A rating over the
+crossings needs the compression runs at each of them with both netlists,
+which were not made.
+
+42. Power-down shares read from the kit's schematic cells
+=========================================================
+
+The power-down table headed its second column Extracted, while only the core
+and the bias are extracted there: the logic's kit cells come from the kit's
+schematic cell netlists in both columns, which hold no capacitance of the
+cells' layout or of their wiring. The switching shares of the CLK pin buffer
+and the clock gate therefore read low. The caption, the heading and the
+sentences in the README and the datasheet now say so. No run with the cells
+extracted from their layouts was made.
+
+43. Oscillation with supply and ground leads
+============================================
+
+The spur table (-64.1 dBm during the bypass and -80.8 dBm after READY at tt)
+came from runs with the bias as a schematic, and their waveforms were not
+read. The spur run at tt with the core and the bias extracted (commit
+906c5e0) reads -61.8 and -78.2 dBm in the 2.432 GHz bin, but RF_OUT
+oscillates near 2.7 GHz at 130 to 190 mV peak to peak through the bypass,
+and the release of the bypass sets off a burst of up to 770 mV that dies
+within about 80 ns. A bin read beside an oscillation says nothing of the
+clock's feed-through. Whether the earlier runs with the bias as a schematic
+oscillated as well was not checked. The bench differs from the sign-off
+benches in its supply and ground, 1 nH and 0.1 ohm on each pin, and the macro
+has no decoupling between VDD and VSS, while Ls and C2 return through VSS. The
+same transient with VDD and VSS ideal was not run. The table
+and the claim that closing the clock gate lowers the spur were withdrawn,
+and the stability statement of the datasheet is qualified by ideal supplies.
+No circuit change was made, and no lead inductance that the macro tolerates
+has been found by a run.

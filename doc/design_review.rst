@@ -77,12 +77,12 @@ findings below were each shown with a failing case.
    R14   The powerdown bench leaves out the macro's kit      moderate  The RTL instantiates sky130_fd_sc_hd__dlclkp_1, and the      ``powerdown`` bench at ff_hot on the whole
          cells, and the RTL clock gate maps to a latch and             powerdown bench runs the flow's gate-level netlist as kit    macro, 1.18 uA; ``flow`` bench checks that
          an and2.                                                      cells with CLK running. CLK drives the gate directly.        the gate is kept.
-   R15   The clock keeps running after READY, with 32 MHz    moderate  The clock gate's enable is the clear and not READY. CLK may  ``spur`` bench with 1 nH and 0.1 ohm leads:
-                                                                       stop once READY is high (datasheet).                         -80.8 dBm at tt after READY, 15 to 17 dB
-         harmonics in band.                                                                                                         below the bypass phase.
+   R15   The clock keeps running after READY, with 32 MHz    moderate  The clock gate's enable is the clear and not READY. CLK may  ``spur`` bench, 1 nH and 0.1 ohm on VDD and
+         harmonics in band.                                            stop once READY is high (datasheet).                         VSS: with its drawn bias the macro oscillates
+                                                                                                                                    there, so no spur figure is given.
    R16   M2's peak drain-source voltage at the 1 dB point    moderate  No design change. The damped output network of R17 lowers    ``compression`` bench at every corner prints
-         was 1.97 V at tt and 2.05 V at ff_hot, above the              the drain swing (1.93 V at ff_hot, core extracted).          vds_m2_peak_v. The absolute maximum RF input
-         1.8 V device's rating near 1.95 V.                                                                                         belongs to the datasheet (signoff/pending).
+         was 1.97 V at tt and 2.05 V at ff_hot, above the              the drain swing (1.93 V at ff_hot, core extracted).          vds_m2_peak_v. The RF input rating, at ff_hot
+         1.8 V device's rating near 1.95 V.                                                                                         only, is in the datasheet (section 4).
    R17   S22 was -8.5 dB at 2.44 GHz at tt, and no row       moderate  RD (257 ohm res_high_po) across Ld, with CD, C1 and C2       ``sparam`` bench at every corner prints
          judged it.                                                    retuned on the extracted core. S22 is at most -10.58 dB in   s22_max_db, held by the s22_db stretch row and
                                                                        band at every corner (design_failures.rst, notes 7 and 8).   its [[goal]] of -10 dB.
@@ -475,3 +475,20 @@ against 800 um). In signoff/domira.toml both blocks are now simulated as
 extracted. The wake-up then settles 23 ns later at ss_cold (0.508 us, over the
 project's 0.5 us goal, design_failures.rst, note 40), and the schematic fault
 startup_not_gated was moved into the bias's layout script (note 39).
+
+8. Review of the datasheet against the drawn macro
+==================================================
+
+Four statements of the README and the datasheet were checked against runs of
+the macro with the core and the bias drawn. The cases behind the row below are in
+design_failures.rst, notes 41 to 43.
+
+.. table:: Findings on the datasheet
+
+   ====  ==================================================  ========  ===========================================================  ==============================================
+   No.   Failing case                                        Severity  Fix                                                          Covering test or run
+   ====  ==================================================  ========  ===========================================================  ==============================================
+   R39   The RF input rating, the power-down shares and      serious   Each stated with its conditions; spur table withdrawn.       ``compression`` at ff_cold, ``spur`` at tt.
+         stability claimed more conditions than their runs
+         held; supply leads make the macro oscillate.
+   ====  ==================================================  ========  ===========================================================  ==============================================

@@ -432,8 +432,11 @@ def powerdown_table(results, misses):
     for figure, share in POWERDOWN:
         lines.append([share, *(value(results, misses, (netlist, "powerdown", "ff_hot"), figure,
                                      "{:.3f}") for netlist in NETLISTS)])
-    return rst_table("Supply current with EN low and CLK at 32 MHz, ff_hot (uA)",
-                     ["Share", "Schematic", "Extracted"], lines)
+    # The logic's kit cells come from the kit's schematic cell netlists in both
+    # columns, without layout or wiring capacitance, so the caption says so.
+    return rst_table("Supply current with EN low and CLK at 32 MHz, ff_hot, logic from the "
+                     "kit's schematic cell netlists (uA)",
+                     ["Share", "Schematic", "Core and bias extracted"], lines)
 
 
 def liberty_leakage(path, counts):

@@ -120,7 +120,11 @@ e74fb05. Every row of the specification is met. `signoff run
 signoff/domira.toml` ends in SIGNOFF OPEN, because three goals of the
 project's own are missed and listed in signoff/pending (section 6). The ss
 corners run at 1.7 V and the ff corner at 1.9 V. A cell left empty is a row
-that the specification judges at one corner only.
+that the specification judges at one corner only. Every figure below comes
+from benches with VDD and VSS ideal at RF. The macro has no decoupling of its
+own between them, Ls and C2 return through VSS, and with VDD and VSS each
+through 1 nH and 0.1 ohm the amplifier oscillates (spur run at tt, datasheet,
+sections 3 and 10).
 
 | Parameter | tt | ss_hot | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
@@ -147,9 +151,11 @@ The settling figure is the worst of a cold wake-up, a wake-up after a 25 ns EN
 drop inside the bypass, and a re-enable 100 ns after READY. With EN low and CLK
 running, the whole macro draws 0.814 uA at ff_hot, of which the amplifier and
 bias take 0.016 uA, the CLK pin buffer 0.429 uA, the clock gate 0.299 uA and
-the rest of the logic 0.069 uA (powerdown run of make datasheet). Over 30
-fixed-seed mismatch samples at tt the drain current stays between 3.76 and
-4.24 mA, against the limit of 3.6 to 4.4 mA. The 100 us supply ramp runs
+the rest of the logic 0.069 uA (powerdown run of make datasheet). The logic's
+kit cells are simulated there from the kit's schematic cell netlists, without
+the capacitance of their layout or of the wiring, so the switching shares read
+low. Over 30 fixed-seed mismatch samples at tt the drain current stays
+between 3.76 and 4.24 mA, against the limit of 3.6 to 4.4 mA. The 100 us supply ramp runs
 outside CI (`make slow-ramp`), and READY rose exactly once with BYPASS low at
 the end at each corner where it was run, before the bias was drawn
 (doc/design_review.rst, section 3). Ld's RMS current is read in the coil and
@@ -209,7 +215,7 @@ The macro's pins are listed below.
 
 | Pin | Direction | Function |
 |---|---|---|
-| VDD, VSS | supply | 1.7 to 1.9 V |
+| VDD, VSS | supply | 1.7 to 1.9 V; no decoupling between them inside the macro (section 2) |
 | RF_IN | input | 50 ohm RF input, DC blocked |
 | RF_OUT | output | 50 ohm RF output, DC blocked |
 | EN | input | high enables the amplifier, low powers it down and clears the sequencer |
@@ -302,8 +308,10 @@ devices and on rs through MP2's dummies, which make the simulated figures
 slightly pessimistic. The last is the bias's output row, whose drawn SA and SB
 move IREF by 1.14% at ss_cold, over the 1% aim (`make stress`). The VCAS
 feed and the D bus lie inside the core, and only `make route-runs` holds them,
-as estimates typed into a copy of the extraction. The spur run (benches/spur.sp) has no row and is run with
-`signoff sim` outside the sign-off run. The wakeup and function benches keep
-the sequencer in d_cosim, so the logic's own supply current is left out of
-their supply current. The powerdown, startup and spur benches use its
-gate-level netlist as kit cells.
+as estimates typed into a copy of the extraction. No row judges the macro
+with supply and ground leads. The spur run (benches/spur.sp) has no row and is
+run with `signoff sim` outside the sign-off run, and it gives no spur figure,
+because the macro oscillates in its supply condition (section 2). The wakeup
+and function benches keep the sequencer in d_cosim, so the logic's own supply
+current is left out of their supply current. The powerdown, startup and spur
+benches use its gate-level netlist as kit cells.
