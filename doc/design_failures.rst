@@ -669,8 +669,8 @@ and the clock gate therefore read low. The caption, the heading and the
 sentences in the README and the datasheet now say so. No run with the cells
 extracted from their layouts was made.
 
-43. Oscillation with supply and ground leads
-============================================
+43. Oscillation with inductive supply and ground
+================================================
 
 The spur table (-64.1 dBm during the bypass and -80.8 dBm after READY at tt)
 came from runs with the bias as a schematic, and their waveforms were not
@@ -686,5 +686,5 @@ has no decoupling between VDD and VSS, while Ls and C2 return through VSS. The
 same transient with VDD and VSS ideal was not run. The table
 and the claim that closing the clock gate lowers the spur were withdrawn,
 and the stability statement of the datasheet is qualified by ideal supplies.
-No circuit change was made, and no lead inductance that the macro tolerates
-has been found by a run.
+No circuit change was made, and no supply or ground inductance that the macro
+tolerates has been found by a run.

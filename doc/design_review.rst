@@ -490,5 +490,5 @@ design_failures.rst, notes 41 to 43.
    ====  ==================================================  ========  ===========================================================  ==============================================
    R39   The RF input rating, the power-down shares and      serious   Each stated with its conditions; spur table withdrawn.       ``compression`` at ff_cold, ``spur`` at tt.
          stability claimed more conditions than their runs
-         held; supply leads make the macro oscillate.
+         held; supply inductance makes the macro oscillate.
    ====  ==================================================  ========  ===========================================================  ==============================================

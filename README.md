@@ -309,7 +309,7 @@ slightly pessimistic. The last is the bias's output row, whose drawn SA and SB
 move IREF by 1.14% at ss_cold, over the 1% aim (`make stress`). The VCAS
 feed and the D bus lie inside the core, and only `make route-runs` holds them,
 as estimates typed into a copy of the extraction. No row judges the macro
-with supply and ground leads. The spur run (benches/spur.sp) has no row and is
+with inductance in its supply and ground. The spur run (benches/spur.sp) has no row and is
 run with `signoff sim` outside the sign-off run, and it gives no spur figure,
 because the macro oscillates in its supply condition (section 2). The wakeup
 and function benches keep the sequencer in d_cosim, so the logic's own supply
