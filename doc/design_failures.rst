@@ -688,3 +688,16 @@ and the claim that closing the clock gate lowers the spur were withdrawn,
 and the stability statement of the datasheet is qualified by ideal supplies.
 No circuit change was made, and no supply or ground inductance that the macro
 tolerates has been found by a run.
+
+44. Start-up runs past their time-out in CI
+===========================================
+
+On a clean clone at commit b5f22a0, .ci/run failed: in ``make check`` every
+startup run of signoff/domira.toml and three of signoff/domira_bias.toml had
+not ended after their 20-minute time-out, so the rows startup_ma,
+startup_ready_rises and startup_bypass_end gave no value. Alone on the
+machine, one startup run at tt takes 10.8 minutes of CPU with the core and
+bias extracted (``signoff sim signoff/domira.toml startup --corner tt``),
+and in ``make check`` the eight startup runs of the two configurations share
+eight threads with the other benches. The bench's time-out is now 40
+minutes in both configurations; no row or limit changed.
