@@ -700,4 +700,5 @@ machine, one startup run at tt takes 10.8 minutes of CPU with the core and
 bias extracted (``signoff sim signoff/domira.toml startup --corner tt``),
 and in ``make check`` the eight startup runs of the two configurations share
 eight threads with the other benches. The bench's time-out is now 40
-minutes in both configurations; no row or limit changed.
+minutes in both configurations; no row or limit changed. In the next CI run
+(commit ea28b93) the startup runs took 18.3 to 20.5 minutes of wall time.

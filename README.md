@@ -177,11 +177,13 @@ slack at the slow and fast Liberty corners with a 5% derate. The datasheet is
 doc/datasheet.rst, with tables and curves from `make datasheet` on this
 drawing.
 
-CI (.ci/run on a clean clone with an empty HOME) passed at commit 7a02747 in
-2273 s on eight cores: 26 s for the Python packages, 682 s for `make typical`
-and 1561 s for `make check` (1859 s in all at commit 26fae10), with SIGNOFF
-PASS for the core and the bias and SIGNOFF OPEN for domira on its three missed
-goals. That is over the 30-minute aim, and it is listed in signoff/pending.
+CI (.ci/run on a clean clone with an empty HOME) passed at commit ea28b93 in
+2403 s on eight cores: 22 s for the Python packages, 686 s for `make typical`
+and 1691 s for `make check`, with SIGNOFF PASS for the core and the bias and
+SIGNOFF OPEN for domira on its three missed goals. That is over the 30-minute
+aim, and it is listed in signoff/pending. In `make check` the eight startup
+runs of the two configurations share the machine with the other benches, and
+each took 18.3 to 20.5 minutes of wall time (design_failures.rst, note 44).
 
 Six faults are planted in copies of the project, and each must fail a check
 that passes without it. They are listed below.
