@@ -107,8 +107,8 @@ Every figure in this datasheet comes from benches in which VDD and VSS are
 ideal at RF. The macro has no decoupling of its own between VDD and VSS.
 Ls and the output network's C2 return through VSS, and Ld and CD through
 VDD, so the figures hold only where the user's supply and ground are stiff at
-2.44 GHz and above. With VDD and VSS each through 1 nH and 0.1 ohm the amplifier
-oscillates (section 10).
+2.44 GHz and above. With VDD and VSS each through 1 nH and 0.1 ohm the
+amplifier oscillates (section 10).
 
 4. Absolute maximum ratings
 ===========================
@@ -131,9 +131,9 @@ swing are higher: at ff, -40 C and 1.9 V an input of -7 dBm takes M2 past
 and C low, ``signoff sim crossings/domira_crossings.toml compression --corner
 ff_cold`` at commit 906c5e0, core and bias extracted), M2 reaches 1.95 V at
 -10.7 dBm and 2.13 V at the -8 dBm step. The schematic and the other
-crossings at -40 C and 1.9 V were not run for the rating, so no rating is
-given for them. No rating is given yet for the supply or for the EN and CLK
-pins beyond the operating conditions.
+crossings at -40 C and 1.9 V were not run for the rating. No rating is given
+yet for the supply or for the EN and CLK pins beyond the operating
+conditions.
 
 5. Electrical characteristics
 =============================
@@ -324,9 +324,8 @@ and the bias extracted.
 K stays far above 1 because RD damps the output tank. mu comes closest to 1 at
 the low end of the sweep, where both ports are nearly lossless reflections, and
 stays above 1 at every corner, so with VDD and VSS ideal the amplifier is
-unconditionally stable over the sweep. The macro has no decoupling between
-VDD and VSS (section 3), and with VDD and VSS each through 1 nH and 0.1 ohm
-the amplifier oscillates. In the spur run at tt (``signoff sim
+unconditionally stable over the sweep. With VDD and VSS each through 1 nH and
+0.1 ohm the amplifier oscillates (section 3). In the spur run at tt (``signoff sim
 signoff/domira.toml spur --corner tt`` at commit 906c5e0, core and bias
 extracted, no RF input, 50 ohm and 100 fF at both ports), RF_OUT oscillates
 near 2.7 GHz at 130 to 190 mV peak to peak through the bypass, and the release

@@ -644,7 +644,6 @@ capacitance on its loop nodes (346 fF on rs, 338 fF on po, 207 fF on ng and
 197 fF on pg), which the schematic does not, and these slow the loop's start.
 No change was tried yet, and the goal is listed in signoff/pending.
 
-
 41. RF input rating taken at one corner
 =======================================
 
@@ -683,9 +682,9 @@ clock's feed-through. Whether the earlier runs with the bias as a schematic
 oscillated as well was not checked. The bench differs from the sign-off
 benches in its supply and ground, 1 nH and 0.1 ohm on each pin, and the macro
 has no decoupling between VDD and VSS, while Ls and C2 return through VSS. The
-same transient with VDD and VSS ideal was not run. The table
-and the claim that closing the clock gate lowers the spur were withdrawn,
-and the stability statement of the datasheet is qualified by ideal supplies.
+same transient with VDD and VSS ideal was not run. The table and the claim
+that closing the clock gate lowers the spur were withdrawn, and the stability
+statement of the datasheet is qualified by ideal supplies.
 No circuit change was made, and no supply or ground inductance that the macro
 tolerates has been found by a run.
 

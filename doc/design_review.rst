@@ -480,8 +480,8 @@ startup_not_gated was moved into the bias's layout script (note 39).
 ==================================================
 
 Four statements of the README and the datasheet were checked against runs of
-the macro with the core and the bias drawn. The cases behind the row below are in
-design_failures.rst, notes 41 to 43.
+the macro with the core and the bias drawn. The cases behind the row below
+are in design_failures.rst, notes 41 to 43.
 
 .. table:: Findings on the datasheet
 

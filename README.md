@@ -155,8 +155,8 @@ the rest of the logic 0.069 uA (powerdown run of make datasheet). The logic's
 kit cells are simulated there from the kit's schematic cell netlists, without
 the capacitance of their layout or of the wiring, so the switching shares read
 low. Over 30 fixed-seed mismatch samples at tt the drain current stays
-between 3.76 and 4.24 mA, against the limit of 3.6 to 4.4 mA. The 100 us supply ramp runs
-outside CI (`make slow-ramp`), and READY rose exactly once with BYPASS low at
+between 3.76 and 4.24 mA, against the limit of 3.6 to 4.4 mA. The 100 us
+supply ramp runs outside CI (`make slow-ramp`), and READY rose exactly once with BYPASS low at
 the end at each corner where it was run, before the bias was drawn
 (doc/design_review.rst, section 3). Ld's RMS current is read in the coil and
 includes its DC current. CD's is C dV/dt of D, with CD found by connection in
@@ -311,9 +311,9 @@ slightly pessimistic. The last is the bias's output row, whose drawn SA and SB
 move IREF by 1.14% at ss_cold, over the 1% aim (`make stress`). The VCAS
 feed and the D bus lie inside the core, and only `make route-runs` holds them,
 as estimates typed into a copy of the extraction. No row judges the macro
-with inductance in its supply and ground. The spur run (benches/spur.sp) has no row and is
-run with `signoff sim` outside the sign-off run, and it gives no spur figure,
-because the macro oscillates in its supply condition (section 2). The wakeup
-and function benches keep the sequencer in d_cosim, so the logic's own supply
-current is left out of their supply current. The powerdown, startup and spur
-benches use its gate-level netlist as kit cells.
+with inductance in its supply and ground. The spur run (benches/spur.sp) has
+no row and is run with `signoff sim` outside the sign-off run, and it gives no
+spur figure, because the macro oscillates in its supply condition (section
+2). The wakeup and function benches keep the sequencer in d_cosim, so the
+logic's own supply current is left out of their supply current. The
+powerdown, startup and spur benches use its gate-level netlist as kit cells.
