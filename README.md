@@ -181,9 +181,11 @@ CI (.ci/run on a clean clone with an empty HOME) passed at commit ea28b93 in
 2403 s on eight cores: 22 s for the Python packages, 686 s for `make typical`
 and 1691 s for `make check`, with SIGNOFF PASS for the core and the bias and
 SIGNOFF OPEN for domira on its three missed goals. That is over the 30-minute
-aim, and it is listed in signoff/pending. In `make check` the eight startup
-runs of the two configurations share the machine with the other benches, and
-each took 18.3 to 20.5 minutes of wall time (design_failures.rst, note 44).
+aim, and it is listed in signoff/pending. It passed again at commit 1e44cb2,
+which changes only documents, in 2714 s (26 s, 857 s and 1826 s). In `make
+check` the eight startup runs of the two configurations share the machine
+with the other benches, and each took 17.0 to 20.5 minutes of wall time over
+the two runs (design_failures.rst, note 44).
 
 Six faults are planted in copies of the project, and each must fail a check
 that passes without it. They are listed below.
